@@ -1,0 +1,45 @@
+* Dawlet function: en rises through its pin, a -30 dBm 2.44 GHz tone through 50 ohm, gain from the output swing
+.include common.inc
+
+Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+
+* The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF.
+Vrf vs 0 dc 0 sin(0 20m 2.44G)
+Rs vs rfin 50
+Rl rfout 0 50
+Rtin tin 0 50
+Rmdet vdet 0 10meg
+Cmdet vdet 0 20p
+Rmref vdetref 0 10meg
+Cmref vdetref 0 20p
+* en rises at 20 ns with a 1 ns edge, through 1 kohm; tm and tap low.
+Ven en_s 0 pwl(0 0 20n 0 21n {vdd})
+Ren en_s en 1k
+Vtm tm_s 0 dc 0
+Rtm tm_s tm 1k
+Vtap tap_s 0 dc 0
+Rtap tap_s tap 1k
+
+* Fundamental of the output over whole cycles: v(rfout) times sine and cosine at 2.44 GHz, integrated.
+Bsin osin 0 v=v(rfout)*sin(2*pi*2.44e9*time)
+Bcos ocos 0 v=v(rfout)*cos(2*pi*2.44e9*time)
+
+.option method=gear
+.control
+tran 5p 420n 0 5p
+* 48 whole cycles ending at 420 ns.
+let t1 = 420e-9 - 48/2.44e9
+meas tran qs integ v(osin) from=$&t1 to=420n
+meas tran qc integ v(ocos) from=$&t1 to=420n
+let vout_pk = 2*sqrt(qs^2 + qc^2)/(48/2.44e9)
+let gain_db = 20*log10(2*vout_pk/20e-3)
+print vout_pk gain_db
+* Turn-on: from en's half-way crossing to the gate bias within 1 % of its final value.
+meas tran vg_end avg v(xdut.g) from=$&t1 to=420n
+meas tran t_en when v(en)=0.6 rise=1
+let vg_lo = 0.99*vg_end
+meas tran t_g when v(xdut.g)=$&vg_lo rise=1
+let turn_on_ns = (t_g - t_en)*1e9
+print turn_on_ns
+.endc
+.end

@@ -1,0 +1,40 @@
+* Dawlet noise figure across 2.40 to 2.48 GHz from .noise, 290 K source, amplifier mode
+.include common.inc
+
+Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+
+* Source: 50 ohm at 290 K. ngspice 45 reads a resistor's own temp 27 K high in .noise (docs/design-notes.md,
+* noise source temperature), so temp=-10.15 gives 290 K; the calibration below prints it as src_temp_k.
+Vs vs 0 dc 0 ac 1
+Rs vs rfin 50 temp=-10.15
+* Load: 50 ohm, noiseless, as the two-port noise figure leaves the load out.
+Rl rfout 0 50 noisy=0
+Rtin tin 0 50
+Rmdet vdet 0 10meg
+Cmdet vdet 0 20p
+Rmref vdetref 0 10meg
+Cmref vdetref 0 20p
+Ven en_s 0 dc {vdd}
+Ren en_s en 1k
+Vtm tm_s 0 dc 0
+Rtm tm_s tm 1k
+Vtap tap_s 0 dc 0
+Rtap tap_s tap 1k
+
+* Calibration: the same source resistor alone into a noiseless load, to show its temperature.
+Vcal vcal 0 dc 0 ac 1
+Rcal vcal cal 50 temp=-10.15
+Rlcal cal 0 50 noisy=0
+
+.control
+option sparse
+noise v(rfout) Vs lin 9 2.40G 2.48G
+let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_band_db = vecmax(nf_db)
+let nf_typ_db = nf_db[4]
+print nf_band_db nf_typ_db
+noise v(cal) Vcal lin 3 2.40G 2.48G
+let src_temp_k = vecmax(inoise_spectrum^2/(4*1.380649e-23*50))
+print src_temp_k
+.endc
+.end

@@ -1,0 +1,23 @@
+* dawlet_core: the drawn core of Dawlet, every MOS, resistor and capacitor, the five blocks wired.
+* rfin: RF input pad node (Lg's outer end, injection coupler, input tap); lg: Lg's core end, into the DC block;
+* g: M1's gate (bias feed enters here); src: M1's source, to Ls; drn: cascode drain, to Ld; rfout: 50 ohm output.
+* tin: test injection input; vdet, vdetref: detector outputs; en, tm, tap: CMOS mode pins; iref: bench bias.
+.include lna_stage.sp
+.include lna_bias.sp
+.include lna_pdsw.sp
+.include lna_inject.sp
+.include lna_detector.sp
+
+.subckt dawlet_core rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd vss
+Xstage lg g src drn rfout vdd vss lna_stage
+Xbias  iref g nbias vdd vss lna_bias
+Xpdsw  en iref nbias g vdd vss lna_pdsw
+Xinj   tin rfin tm vdd vss lna_inject
+Xdet   rfin rfout vdet vdetref tm tap nbias vdd vss lna_detector
+* Estimated wiring between the blocks (the blocks carry their own): rfin runs from the pad exit to the
+* coupler and the input tap, about 100 um of Metal5 at about 0.05 fF/um; rfout likewise to the output tap
+* and the pad exit; nbias about 80 um to the detector's sink.
+XCw_rfin  rfin  vss cparasitic c=5f
+XCw_rfout rfout vss cparasitic c=5f
+XCw_nbias nbias vss cparasitic c=4f
+.ends dawlet_core

@@ -1,0 +1,50 @@
+* lna_stage: cascode common-source stage with inductive source degeneration (Dawlet).
+* lg:    from the gate spiral Lg (off-core); g: gate of M1 after the DC block (bias enters here)
+* src:   M1's source, to the source spiral Ls (off-core) and so to vss
+* drn:   cascode drain, to the load spiral Ld (off-core, from vdd)
+* rfout: output, matched to 50 Ohm by Cout with the pad; vdd, vss: core supply
+* Match (R1): Re Zin = gm*Ls/Ct + series R (Lg, Ls, gate) = 50 Ohm at 2.44 GHz; Ct = Cgs plus
+* the Miller share of Cgd with Cblk in series, resonated by Lg + Ls (about 7.3 nH).
+* Gain (R9): the rppd Rd across Ld sets the drain load, so S21 (about 17 dB) does not follow Ld's Q.
+* Junction areas from fingers (kit's formulas, even ng, source strips outside):
+*   as = wf*(2*z1 + (ng-2)/2*z2), ad = wf*z2/2*ng, ps = 2*(wf*(2+(ng-2)/2) + 2*z1 + (ng-2)/2*z2),
+*   pd = (wf + z2)*ng, with z1 = 0.34u (end strip), z2 = 0.38u (shared strip).
+.subckt lna_stage lg g src drn rfout vdd vss
+.param z1=0.34u z2=0.38u
+.param wf1=3.3u ng1=120
+* M1: 120 x 3.3 um = 396 um; L minimum for fT (about 23 GHz at 6 mA); W sets Ct about 0.6 pF.
+* Its bias replica in lna_bias is 2 fingers of the same 3.3 um (a 1:60 ratio by fingers).
+XM1 mid g src vss sg13_lv_nmos w={wf1*ng1} l=0.13u ng={ng1}
++ as={wf1*(2*z1+(ng1-2)/2*z2)} ad={wf1*z2/2*ng1}
++ ps={2*(wf1*(2+(ng1-2)/2)+2*z1+(ng1-2)/2*z2)} pd={(wf1+z2)*ng1}
+* M2: cascode, same fingers as M1 (its Vgs sets M1's Vds = vdd - Vgs2, which lna_bias replicates);
+* isolates the drain from the gate for mu > 1.
+XM2 drn vcas mid vss sg13_lv_nmos w={wf1*ng1} l=0.13u ng={ng1}
++ as={wf1*(2*z1+(ng1-2)/2*z2)} ad={wf1*z2/2*ng1}
++ ps={2*(wf1*(2+(ng1-2)/2)+2*z1+(ng1-2)/2*z2)} pd={(wf1+z2)*ng1}
+* Cascode gate fed from vdd through an rppd-cmim low-pass (R5): about 5 kOhm and 4 pF, 8 MHz;
+* 4 pF is 16 Ohm at 2.44 GHz against Cgs2's 250 fF, so the gate is an RF ground.
+XRcas vdd vcas vss rppd w=0.5u l=9.5u
+XCcas vcas vss cap_cmim w=52u l=52u
+* DC block from the gate spiral into M1's gate: 4 pF, large against Ct so the match barely moves.
+XCblk g lg cap_cmim w=52u l=52u
+* Drain load de-Q'd (R9): Rd about 200 Ohm in parallel with Ld's own Rp (about 600 Ohm at Q 10)
+* sets the tank near 150 Ohm; 4 um wide for the RF current.
+XRd drn vdd vss rppd w=4u l=3u
+* Output match: series Cout from the tank to 50 Ohm (with the pad's shunt C an L-section).
+XCout drn rfout cap_cmim w=24u l=24u
+* Supply decoupling (R5): four 60 x 60 um cmim, 4 x 5.4 pF = 21.6 pF.
+XCd1 vdd vss cap_cmim w=60u l=60u
+XCd2 vdd vss cap_cmim w=60u l=60u
+XCd3 vdd vss cap_cmim w=60u l=60u
+XCd4 vdd vss cap_cmim w=60u l=60u
+* Estimated wire loads.
+XCw_lg   lg   vss cparasitic c=30f  ; Cblk's bottom plate (about 24 fF) and the lg exit
+XCw_g    g    vss cparasitic c=20f  ; gate bus over 120 fingers
+XCw_src  src  vss cparasitic c=20f  ; source bus and the src exit
+XCw_mid  mid  vss cparasitic c=10f  ; M1 drain to M2 source, short
+XCw_drn  drn  vss cparasitic c=25f  ; drain bus, Rd, Cout plate and the drn exit
+XCw_rfo  rfout vss cparasitic c=10f ; Cout's other plate to the rfout pad
+XCw_vcas vcas vss cparasitic c=5f   ; cascode gate bus
+XCw_vdd  vdd  vss cparasitic c=50f  ; supply straps (negligible beside the decoupling)
+.ends lna_stage
