@@ -4,7 +4,7 @@
 * drn:   cascode drain, to the load spiral Ld (off-core, from vdd)
 * rfout: output, matched to 50 Ohm by Cout with the pad; vdd, vss: core supply
 * Match (R1): Re Zin = gm*Ls/Ct + series R (Lg, Ls, gate) = 50 Ohm at 2.44 GHz; Ct = Cgs plus
-* the Miller share of Cgd with Cblk in series, resonated by Lg + Ls (about 7.3 nH).
+* the Miller share of Cgd with Cblk in series, resonated by Lg + Ls (about 8 nH).
 * Gain (R9): the rppd Rd across Ld sets the drain load, so S21 (about 17 dB) does not follow Ld's Q.
 * Junction areas from fingers (kit's formulas, even ng, source strips outside):
 *   as = wf*(2*z1 + (ng-2)/2*z2), ad = wf*z2/2*ng, ps = 2*(wf*(2+(ng-2)/2) + 2*z1 + (ng-2)/2*z2),
@@ -12,7 +12,7 @@
 .subckt lna_stage lg g src drn rfout vdd vss
 .param z1=0.34u z2=0.38u
 .param wf1=3.3u ng1=120
-* M1: 120 x 3.3 um = 396 um; L minimum for fT (about 23 GHz at 6 mA); W sets Ct about 0.6 pF.
+* M1: 120 x 3.3 um = 396 um; L minimum for fT; at 5.5 mA (14 uA/um) wT Ls = 50 Ohm needs Ls about 0.95 nH; W sets Ct about 0.6 pF.
 * Its bias replica in lna_bias is 2 fingers of the same 3.3 um (a 1:60 ratio by fingers).
 XM1 mid g src vss sg13_lv_nmos w={wf1*ng1} l=0.13u ng={ng1}
 + as={wf1*(2*z1+(ng1-2)/2*z2)} ad={wf1*z2/2*ng1}
@@ -28,11 +28,12 @@ XRcas vdd vcas vss rppd w=0.5u l=9.5u
 XCcas vcas vss cap_cmim w=52u l=52u
 * DC block from the gate spiral into M1's gate: 4 pF, large against Ct so the match barely moves.
 XCblk g lg cap_cmim w=52u l=52u
-* Drain load de-Q'd (R9): Rd about 200 Ohm in parallel with Ld's own Rp (about 600 Ohm at Q 10)
-* sets the tank near 150 Ohm; 4 um wide for the RF current.
-XRd drn vdd vss rppd w=4u l=3u
-* Output match: series Cout from the tank to 50 Ohm (with the pad's shunt C an L-section).
-XCout drn rfout cap_cmim w=24u l=24u
+* Drain load de-Q'd (R9): Rd about 1 kOhm in parallel with Ld's own Rp (about 700 Ohm at Q 10)
+* sets the tank near 400 Ohm, so the gain does not follow Ld's Q alone; 4 um wide for the RF current.
+XRd drn vdd vss rppd w=4u l=16u
+* Output match: series Cout (about 0.6 pF, 110 Ohm) lifts 50 Ohm to about 300 Ohm at the tank;
+* Ld (about 4.8 nH) resonates the drain, Cout and the pad at 2.44 GHz.
+XCout drn rfout cap_cmim w=20u l=20u
 * Supply decoupling (R5): four 60 x 60 um cmim, 4 x 5.4 pF = 21.6 pF.
 XCd1 vdd vss cap_cmim w=60u l=60u
 XCd2 vdd vss cap_cmim w=60u l=60u

@@ -16,11 +16,15 @@ Equations (all lengths in metres inside this file, um in the table):
   Cox   = l w eps_ox / (2 h) at each end (h: TopMetal2 to silicon, eps_ox: series mean of the stack)
   Cp    = n w^2 eps_ox / h(TM2-TM1) across the spiral (underpass overlaps)
   Rsub Csi = eps_r(Si) eps_0 rho_sub, sized from the spiral's area (see substrate()).
-The skin effect is a series R_DC with one R||L section per half, whose corner sits at f0 =
-2.44 GHz: its real part at f0 is R_AC - R_DC exactly, at DC it is a short; the main inductance
-is lowered by the section's own inductance at f0, so that L and R_AC are both exact at f0.
-Sheet resistances are the global parameters tm2_rsh and tm1_rsh (never defined here) and every
-resistance follows the simulation temperature through `temper`.
+The skin effect is a series R_DC with one R||L section per conductor, at DC a short. At 27 C
+the section's reactance at f0 = 2.44 GHz is four times its resistance, R = (17/16) (R_AC - R_DC):
+its real part at f0 is then R_AC - R_DC exactly, and the inductance it adds there (a quarter of
+R_AC - R_DC over omega0) comes off the main L, so that L and R_AC are both exact at f0.
+Sheet resistances are the global parameters tm2_rsh and tm1_rsh (never defined here). Every
+resistance follows the simulation temperature through `temper`; inductances do not (ngspice
+turns an inductor whose value names `temper` into a behavioural source, which stalls transients),
+so the section's inductance is set at 27 C, and its real part at f0 follows R_AC - R_DC to about
+3 % of itself over -40 to 85 C (X = 4 R keeps the section nearly linear in R).
 """
 import argparse
 import math
@@ -36,6 +40,7 @@ RHO_SUB_OHM_CM = 50.0    # SG13G2 Process Specification, 2.13: substrate resisti
 TC_TM2 = 3800e-6         # SG13G2 Process Specification, 2.13: TC1RSTM2
 TC_TM1 = 3700e-6         # SG13G2 Process Specification, 2.13: TC1RSTM1
 F0 = 2.44e9              # the band centre, where R_AC is made exact
+SKIN_X = 17 / 16         # skin section R over (R_AC - R_DC): R X^2/(R^2 + X^2) with X = 4 R
 K1_SQ, K2_SQ = 2.34, 2.75  # Mohan et al. 1999, Table I, square
 VIA_TV2_R = 1.1          # itf: TopVia2 RPV (ohm per via), AREA 0.81 um^2
 VIA_TV2_PITCH = 1.9e-6   # 0.9 um via with 1.0 um spacing (estimate of the array pitch)
@@ -227,17 +232,19 @@ def values(dsg, tm2_rsh, tm1_rsh, temp):
     r2 = tm2_rsh * (1 + TC_TM2 * (temp - 27))
     r1 = tm1_rsh * (1 + TC_TM1 * (temp - 27))
     k = skin_ratio(r2, dsg["t"], F0)
+    k27 = skin_ratio(tm2_rsh, dsg["t"], F0)
     w0 = 2 * math.pi * F0
     v = {"rsh2": r2, "rsh1": r1, "k": k}
     for part, sq, lind in (("sp", dsg["sq_spiral"] / 2, dsg["L_spiral"] / 2),
                            ("la", dsg["sq_lead_a"], dsg["L_lead_a"]),
                            ("lb", dsg["sq_lead_b"], dsg["L_lead_b"])):
         rdc = r2 * sq
-        dr = rdc * (k - 1)
+        dr = rdc * (k - 1)                  # R_AC - R_DC at f0 and temp
+        dr27 = tm2_rsh * sq * (k27 - 1)     # the same at 27 C, which sets the inductances
         v[f"rdc_{part}"] = rdc
-        v[f"rsk_{part}"] = 2 * dr          # R||L section, corner at f0: real part dr at f0
-        v[f"lsk_{part}"] = 2 * dr / w0
-        v[f"l_{part}"] = lind - dr / w0     # the section adds dr/w0 at f0
+        v[f"rsk_{part}"] = SKIN_X * dr      # R||L section: real part dr at f0 where X = 4 R
+        v[f"lsk_{part}"] = 4 * SKIN_X * dr27 / w0
+        v[f"l_{part}"] = lind - dr27 / (4 * w0)   # the section adds R X^2/(R^2+X^2)/4 = dr/4 at f0
     v["r_under"] = r1 * dsg["sq_under"] + dsg["r_vias"]
     return v
 
@@ -278,12 +285,16 @@ def netlist(name, geom, dsg, stk):
         f".func rs1() {{tm1_rsh*(1+{TC_TM1:g}*(temper-27))}}",
         ".func skx() {tm/sqrt(rs2()*tm/(pi*f0*mu0))}",
         ".func skk() {skx()/(1-exp(-skx()))}",
-        "* a conductor of sq squares: R_DC = rs2 sq; section R||L with corner f0, real part",
-        "* R_DC (k - 1) at f0; its inductance there, R_DC (k - 1)/w0, comes off the main L",
+        "* the skin ratio at 27 C, for the inductances (no temper in an inductor's value)",
+        ".param skx27={tm/sqrt(tm2_rsh*tm/(3.14159265358979*f0*mu0))}",
+        ".param skk27={skx27/(1-exp(-skx27))}",
+        "* a conductor of sq squares: R_DC = rs2 sq; section R||L with X = 4 R at f0 and 27 C,",
+        "* R = (17/16) R_DC (k - 1), real part R_DC (k - 1) at f0; the section's inductance at",
+        "* f0, R_DC (k - 1)/(4 w0), comes off the main L",
         ".func rdc(sq) {rs2()*sq}",
-        ".func rsk(sq) {2*rs2()*sq*(skk()-1)}",
-        ".func lsk(sq) {2*rs2()*sq*(skk()-1)/w0}",
-        ".func lmain(l, sq) {l-rs2()*sq*(skk()-1)/w0}",
+        f".func rsk(sq) {{{SKIN_X:.6g}*rs2()*sq*(skk()-1)}}",
+        f".func lsk(sq) {{{4*SKIN_X:.6g}*tm2_rsh*sq*(skk27-1)/w0}}",
+        ".func lmain(l, sq) {l-tm2_rsh*sq*(skk27-1)/(4*w0)}",
     ]
     body = []
     # outer-end lead (a side), only where that end returns to the core
