@@ -1,14 +1,23 @@
-# Dawlet: build and characterisation. `make models` writes the spiral and pad models.
-PYTHON  ?= python3
+# Dawlet: build and characterisation.
+#   make        the spiral and pad models, then the typical characterisation: every bench at tt
+#   make test   the models from source, pytest, then `signoff run` on each configuration in signoff/
+PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
-ITF     ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
-GEOM    := tools/geometry.toml
-RHO_SUB ?= 50
-MODELS  := build/models
+export PDK_ROOT
+ITF      ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
+GEOM     := tools/geometry.toml
+RHO_SUB  ?= 50
+MODELS   := build/models
+CONFIG   := signoff/dawlet.toml
+BENCHES  := sparam noise power function testmode inductors
+# Every sign-off configuration in signoff/ (the locked limits file is included by them, not run alone).
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all models characterise test pytest signoff clean
+all: models characterise
 
 # ---- spiral and pad models (tools/spiral.py, tools/pad.py; geometry in tools/geometry.toml)
 SPIRALS := lg ls ld
-.PHONY: models clean
 models: $(SPIRALS:%=$(MODELS)/%.sp) $(MODELS)/pad.sp
 
 $(MODELS)/pad.sp: tools/pad.py tools/spiral.py $(GEOM)
@@ -16,6 +25,24 @@ $(MODELS)/pad.sp: tools/pad.py tools/spiral.py $(GEOM)
 
 $(MODELS)/%.sp: tools/spiral.py $(GEOM)
 	$(PYTHON) tools/spiral.py $* --table $(GEOM) --itf $(ITF) --rho-sub $(RHO_SUB) -o $@
+
+# ---- typical characterisation: each bench once at tt; the figures go to build/char/BENCH.txt
+# (signoff sim prints what the bench prints, and the rows it meets or misses; it is not a sign-off).
+characterise: models
+	@mkdir -p build/char
+	@set -e; for b in $(BENCHES); do \
+	    echo "== $$b (tt, schematic)"; \
+	    signoff sim $(CONFIG) $$b --corner tt 2>&1 | tee build/char/$$b.txt; \
+	done
+
+# ---- tests: pytest on the tools, then the whole sign-off of each configuration
+test: models pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: models
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:
 	rm -rf build

@@ -3,8 +3,9 @@
 
 Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
 
-* The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF.
-Vrf vs 0 dc 0 sin(0 20m 2.44G)
+* The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF. It starts at
+* 2 us, once the bias has settled (turn-on below), so that the steps before it may be long.
+Vrf vs 0 dc 0 sin(0 20m 2.44G 2u)
 Rs vs rfin 50
 Rl rfout 0 50
 Rtin tin 0 50
@@ -25,17 +26,21 @@ Bsin osin 0 v=v(rfout)*sin(2*pi*2.44e9*time)
 Bcos ocos 0 v=v(rfout)*cos(2*pi*2.44e9*time)
 
 .option method=gear
+* trtol=1 (default 7) holds the local truncation error tight under the tone with 100 ps the longest
+* step: at tt it reads 13.70 dB against 13.60 dB with trtol 7 and 20 ps, and 13.48 dB at 5 ps over a
+* shorter settling (runs of 2026-12-25, docs/design-notes.md, function bench).
+.option trtol=1
 .control
-tran 5p 420n 0 5p
-* 48 whole cycles ending at 420 ns.
-let t1 = 420e-9 - 48/2.44e9
-meas tran qs integ v(osin) from=$&t1 to=420n
-meas tran qc integ v(ocos) from=$&t1 to=420n
+tran 5p 2.1u 0 100p
+* 48 whole cycles ending at 2.1 us: 244 cycles after the tone's start.
+let t1 = 2.1e-6 - 48/2.44e9
+meas tran qs integ v(osin) from=$&t1 to=2.1u
+meas tran qc integ v(ocos) from=$&t1 to=2.1u
 let vout_pk = 2*sqrt(qs^2 + qc^2)/(48/2.44e9)
 let gain_db = 20*log10(2*vout_pk/20e-3)
 print vout_pk gain_db
 * Turn-on: from en's half-way crossing to the gate bias within 1 % of its final value.
-meas tran vg_end avg v(xdut.g) from=$&t1 to=420n
+meas tran vg_end avg v(xdut.g) from=$&t1 to=2.1u
 meas tran t_en when v(en)=0.6 rise=1
 let vg_lo = 0.99*vg_end
 meas tran t_g when v(xdut.g)=$&vg_lo rise=1

@@ -34,6 +34,10 @@ XRd drn vdd vss rppd w=4u l=16u
 * Output match: series Cout (about 0.6 pF, 110 Ohm) lifts 50 Ohm to about 300 Ohm at the tank;
 * Ld (about 4.8 nH) resonates the drain, Cout and the pad at 2.44 GHz.
 XCout drn rfout cap_cmim w=20u l=20u
+* rfout's DC return, about 2 kOhm: the pin sits at 0 V, not floating, and below the band, where Cout
+* blocks and Ld shorts the drain, the output is no longer lossless: mu at 0.1 GHz is about 1.05
+* instead of 1.0002 (1/|S22|), for 0.09 dB of S21 (run of 2026-12-25, docs/design-notes.md).
+XRo rfout vss vss rppd w=0.5u l=4u
 * Supply decoupling (R5): four 60 x 60 um cmim, 4 x 5.4 pF = 21.6 pF.
 XCd1 vdd vss cap_cmim w=60u l=60u
 XCd2 vdd vss cap_cmim w=60u l=60u
@@ -45,7 +49,7 @@ XCw_g    g    vss cparasitic c=20f  ; gate bus over 120 fingers
 XCw_src  src  vss cparasitic c=20f  ; source bus and the src exit
 XCw_mid  mid  vss cparasitic c=10f  ; M1 drain to M2 source, short
 XCw_drn  drn  vss cparasitic c=25f  ; drain bus, Rd, Cout plate and the drn exit
-XCw_rfo  rfout vss cparasitic c=10f ; Cout's other plate to the rfout pad
+XCw_rfo  rfout vss cparasitic c=10f ; Cout's other plate and Ro to the rfout pad
 XCw_vcas vcas vss cparasitic c=5f   ; cascode gate bus
 XCw_vdd  vdd  vss cparasitic c=50f  ; supply straps (negligible beside the decoupling)
 .ends lna_stage

@@ -1,0 +1,53 @@
+# Dawlet design notes: failures met, their causes and fixes
+
+Each note: what failed and where it was seen; the cause; the fix. Figures are from the schematic
+(the five blocks as transistors with their estimated wire loads, the spirals and pads as 2-pi
+models), at tt unless a corner is named, from the runs named with them.
+
+## Noise bench: the 290 K source read 317 K
+- Seen: a 50 Ohm resistor with `temp=16.85` alone into a noiseless load gave 4kTR with T = 317 K
+  in .noise (hand run of 2026-12-25, ngspice 45); `dtemp=-10.15` and `temp=-10.15` both give 290 K.
+- Cause: ngspice 45 reads a resistor's instance temperature 27 K high (it behaves as a difference
+  from 27 C), whatever the circuit's temperature.
+- Fix: the source is `Rs ... temp=-10.15`; the bench measures the same resistor alone on every run
+  and prints `src_temp_k`, held to 289.5 to 290.5 K by the project's row noise_source at every corner.
+
+## Noise bench: the figures were not found after .noise
+- Seen: `vector inoise_spectrum is not available` (first noise run of 2026-12-25).
+- Cause: after `noise` the current plot is the integrated-noise plot, not the spectrum.
+- Fix: `setplot noise1` (and `noise3` for the calibration) before reading the spectra.
+
+## Spiral models stalled every transient
+- Seen: power bench at tt, `Timestep too small; time = 1.99e-14 ... trouble with node xdut.xlg.llb_int2`.
+- Cause: the inductances were written with `temper` in their values (the skin section's share);
+  ngspice turns such an inductor into a behavioural source with internal nodes, which stalls.
+- Fix: tools/spiral.py sets every inductance at 27 C (from tm2_rsh) and keeps `temper` in the
+  resistors only; the skin section became R||L with X = 4R at 2.44 GHz, so that its real part still
+  follows the hot or cold R_AC - R_DC to about 3 % (module docstring). Power at tt: 6.89 mW.
+
+## First-cut amplifier: S21 11.5 dB and S11 -12 dB at 2.44 GHz
+- Seen: sparam at tt on the first cut: S21 11.48 dB (row s21_typ wants 12), Zin 31.5 - j7.5 Ohm,
+  input and drain resonances at 2.60 and 2.62 GHz.
+- Cause: M1 (396 um at 5.5 mA, 14 uA/um) with the pad and Cblk gives wT Ls far below the
+  architecture's estimate: with Ls 0.47 nH (leads included) Re Zin was 31.5 Ohm, not 50; Ld 3.2 nH
+  with Cout 0.86 pF tuned the drain high, and Rd 200 Ohm loaded it.
+- Fix (hand sweeps of 2026-12-25 on copies of the sparam run): Ls 130 um (0.95 nH with leads),
+  Lg 318 um (7.1 nH), Ld 265 um (4.8 nH), Cout 20 x 20 um (0.6 pF), Rd 1 kOhm. Now S21 13.8 dB,
+  S11 -35.6 dB at 2.44 GHz, Zin 48.5 - j0.7 Ohm. Raising M1's current 20 % (replica 2.75 um
+  fingers) gave only 0.5 dB more and was not taken.
+
+## mu at 0.1 GHz stood at 1.0002
+- Seen: sparam at every corner run: mu_min 1.0001 to 1.0002 at 0.1 GHz, the sweep's low end.
+- Cause: below the band Cout blocks and Ld shorts the drain, so the output is lossless:
+  |S22| = 0.9999 and mu = 1/|S22| within numerical noise of 1.
+- Fix: rfout's DC return, 2 kOhm rppd to vss (XRo in lna_stage): mu 1.047 at 0.1 GHz for 0.09 dB
+  of S21 (hand run of 2026-12-25 on a copy of the sparam run at tt).
+
+## Function bench: -10.4 dB at 420 ns
+- Seen: function at tt, gain_db -10.4 dB with the tone on from t = 0 and the bench ending at 420 ns;
+  M1's gate at 0.335 V of its 0.56 V.
+- Cause: the bias takes about 1.7 us to settle after en rises (Rf 50 kOhm with Cnb 2 pF, then Rfeed
+  20 kOhm into Cblk and Ct), longer than the bench waited.
+- Fix: the tone starts at 2 us and the bench ends at 2.1 us, with 100 ps the longest step and
+  trtol=1 so that the steps under the tone stay short: 13.70 dB against S21 13.81 dB.
+  The turn-on time (turn_on_ns, about 1.7 us) is printed for the datasheet.
