@@ -1,21 +1,24 @@
-Dawlet inductors bench: S-parameters of the Lg, Ls and Ld 2-pi models, 0.1 to 10 GHz
+Dawlet inductors bench: S-parameters of the Lg, Ls and Ld 2-pi models, 0.1 to 100 GHz
 * Each spiral is a two-port between 50 Ohm ports (a: port 1, b: port 2), its sub node grounded;
 * the three are uncoupled, so the 6-port sweep holds each one's 2-port S-parameters exactly.
 * Writes lg.s2p, ls.s2p, ld.s2p into the working folder; the post script
 *   python3 tools/extract.py --bench      (reads them from $SIGNOFF_DIR, default: .)
-* prints lg_l_nh, lg_q, ls_l_nh, ls_q, ld_l_nh, ld_q (and *_srf_ghz where the sweep crosses it).
-* By hand, from the project's root after `make models`:
-*   ngspice -b benches/inductors.sp && python3 tools/extract.py --bench
+* prints lg_l_nh, lg_l_f0_nh, lg_q, lg_srf_ghz and the same for ls and ld.
+* Sweep: 10 MHz steps, so that 2.44 GHz and 0.5 to 1 GHz fall on points; up to 100 GHz so that
+* every self-resonance (Ls's near 50 GHz in the lumped model) is crossed: extract.py --bench
+* fails on a spiral whose resonance the sweep misses.
+* The .include lines are relative to this file's folder (as the sign-off tool inlines them).
+* By hand after `make models`, in a scratch folder (the .s2p files land in the working folder):
+*   ngspice -b ROOT/benches/inductors.sp && python3 ROOT/tools/extract.py --bench
 * Typical sheet resistances for running by hand; the sign-off corner sets its own after these.
 * ngspice runs at 27 C unless the corner sets the temperature (.temp 85 / -40 by hand).
-.param vdd=1.2
 .param tm2_rsh=0.011 tm1_rsh=0.018
 .csparam Rbase=50
 
-* the models (drop these three lines if the sign-off tool includes them)
-.include build/models/lg.sp
-.include build/models/ls.sp
-.include build/models/ld.sp
+* the models, written by `make models` (tools/spiral.py from tools/geometry.toml)
+.include ../build/models/lg.sp
+.include ../build/models/ls.sp
+.include ../build/models/ld.sp
 
 Vlg1 lg_a 0 dc 0 ac 1 portnum 1 z0 50
 Vlg2 lg_b 0 dc 0 ac 0 portnum 2 z0 50
@@ -27,7 +30,7 @@ Xlg lg_a lg_b 0 spiral_lg
 Xls ls_a ls_b 0 spiral_ls
 Xld ld_a ld_b 0 spiral_ld
 
-.sp dec 100 1e8 1e10
+.sp lin 9991 0.1G 100G
 
 .control
 run

@@ -1,0 +1,173 @@
+"""Tests of tools/extract.py on the Touchstone cases in tests/cases/extract/: the synthetic pi
+files are written by make_cases.py beside them (numpy, not scikit-rf); the garbled_* files were
+made by hand (each says in its first line what was changed).
+
+The pi network: series R = 5 ohm + L = 5 nH, shunt C1 = 100 fF at port 1 and C2 = 50 fF at port 2.
+By hand, at f0 = 2.44 GHz: w0 = 2 pi 2.44e9 = 1.533097e10 rad/s, X = w0 L = 76.65486 ohm,
+R^2 + X^2 = 5900.968 ohm^2.
+  L: -1/Y12 = R + j w L at every frequency, so Im(-1/Y12)/w = 5 nH exactly (0.5 to 1 GHz and f0).
+  Q (port 2 shorted): Y11 = (R - j X)/(R^2 + X^2) + j w C1, so
+     Q = -Im(Y11)/Re(Y11) = (X - w C1 (R^2 + X^2)) / R
+  port 1 at C1: w0 C1 (R^2 + X^2) = 1.533097e-3 x 5900.968 = 9.046757;  Q = 67.60810/5 = 13.52162
+  port 1 at C2 (swapped): w0 C2 (R^2 + X^2) = 4.523379;                Q = 72.13148/5 = 14.42630
+  SRF (Im Y11 = 0): w^2 = 1/(L C) - R^2/L^2
+     C1: 2e21 - 1e18 = 1.999e21, w = 4.471018e10, f = 7.115846 GHz
+     C2: 4e21 - 1e18, f = 10.0646 GHz, beyond the 10 GHz sweep: no srf printed
+"""
+import filecmp
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+
+import extract
+
+CASE_DIR = os.path.join(CASES, "extract")
+SCRIPT = os.path.join(ROOT, "tools", "extract.py")
+
+L_NH = 5.0
+Q_PORT_C1 = 13.52162
+Q_PORT_C2 = 14.42630
+SRF_C1_GHZ = 7.115846
+
+
+def case(name):
+    return os.path.join(CASE_DIR, name)
+
+
+def run(*args, env=None):
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
+                          env=env, cwd=ROOT)
+
+
+def parse(stdout):
+    out = {}
+    for ln in stdout.splitlines():
+        name, eq, val = ln.partition(" = ")
+        assert eq, f"not a 'name = number' line: {ln!r}"
+        out[name] = float(val)
+    return out
+
+
+def test_case_files_are_what_the_generator_writes(tmp_path):
+    proc = subprocess.run([sys.executable, case("make_cases.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    written = sorted(os.listdir(tmp_path))
+    assert written == ["pi.s2p", "pi_from3g.s2p", "pi_ma_ghz.s2p", "pi_swapped.s2p",
+                       "pi_to5g.s2p"]
+    for name in written:
+        assert filecmp.cmp(tmp_path / name, case(name), shallow=False), name
+
+
+def test_pi_network_returns_its_own_l_q_and_srf():
+    proc = run(case("pi.s2p"))
+    assert proc.returncode == 0, proc.stderr
+    got = parse(proc.stdout)
+    assert set(got) == {"l_nh", "l_f0_nh", "q", "srf_ghz"}
+    assert got["l_nh"] == pytest.approx(L_NH, rel=1e-6)
+    assert got["l_f0_nh"] == pytest.approx(L_NH, rel=1e-6)
+    assert got["q"] == pytest.approx(Q_PORT_C1, rel=1e-5)
+    # 10 MHz steps around the resonance, interpolated linearly
+    assert got["srf_ghz"] == pytest.approx(SRF_C1_GHZ, rel=1e-4)
+
+
+def test_swapped_ports_give_the_same_l():
+    a = parse(run(case("pi.s2p")).stdout)
+    proc = run(case("pi_swapped.s2p"))
+    assert proc.returncode == 0, proc.stderr
+    b = parse(proc.stdout)
+    assert b["l_nh"] == pytest.approx(a["l_nh"], rel=1e-9)
+    assert b["l_f0_nh"] == pytest.approx(a["l_f0_nh"], rel=1e-9)
+    # Q is seen from port 1, now the C2 side: the hand value for that side
+    assert b["q"] == pytest.approx(Q_PORT_C2, rel=1e-5)
+    assert "srf_ghz" not in b
+
+
+def test_ma_ghz_format_reads_the_same():
+    a = parse(run(case("pi.s2p")).stdout)
+    proc = run(case("pi_ma_ghz.s2p"), "--name", "lg")
+    assert proc.returncode == 0, proc.stderr
+    b = parse(proc.stdout)
+    assert set(b) == {"lg_" + k for k in a}
+    for k, v in a.items():
+        assert b["lg_" + k] == pytest.approx(v, rel=1e-8)
+
+
+@pytest.mark.parametrize("name", ["garbled_token.s2p", "garbled_short_row.s2p",
+                                  "garbled_truncated.s2p", "garbled_shifted.s2p",
+                                  "garbled_prose.s2p"])
+def test_garbled_file_fails_with_a_clear_message(name):
+    proc = run(case(name))
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert "not a readable Touchstone file" in proc.stderr and name in proc.stderr
+
+
+def test_empty_and_missing_files_fail(tmp_path):
+    empty = tmp_path / "empty.s2p"
+    empty.write_text("")
+    proc = run(str(empty))
+    assert proc.returncode != 0 and proc.stdout == ""
+    assert "empty.s2p" in proc.stderr and "not a readable Touchstone file" in proc.stderr
+    proc = run(str(tmp_path / "none.s2p"))
+    assert proc.returncode != 0 and "no such file" in proc.stderr
+
+
+def test_one_port_file_fails(tmp_path):
+    p = tmp_path / "one.s1p"
+    p.write_text("# GHz S RI R 50\n0.5 0.1 0.2\n1.0 0.1 0.3\n2.5 0.1 0.4\n")
+    proc = run(str(p))
+    assert proc.returncode != 0 and "2-port file is needed" in proc.stderr
+
+
+def test_sweep_without_the_low_band_fails():
+    proc = run(case("pi_from3g.s2p"))
+    assert proc.returncode != 0 and proc.stdout == ""
+    assert "no point from 0.5 to 1 GHz" in proc.stderr
+
+
+def test_capacitor_is_not_an_inductor():
+    f = np.linspace(0.5e9, 3e9, 26)
+    w = 2 * np.pi * f
+    y = np.zeros((f.size, 2, 2), dtype=complex)
+    ys = 1j * w * 1e-12 + 1e-3            # 1 pF with 1 mS across: Im(-1/Y12) < 0
+    y[:, 0, 0] = y[:, 1, 1] = ys
+    y[:, 0, 1] = y[:, 1, 0] = -ys
+    with pytest.raises(extract.ExtractError, match="not an inductor"):
+        extract.extract(f, y, "cap")
+
+
+def bench_dir(tmp_path, files):
+    for dst, src in files.items():
+        shutil.copy(case(src), tmp_path / f"{dst}.s2p")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return env
+
+
+def test_bench_mode_prints_every_spiral(tmp_path):
+    env = bench_dir(tmp_path, {"lg": "pi.s2p", "ls": "pi.s2p", "ld": "pi_ma_ghz.s2p"})
+    proc = run("--bench", env=env)
+    assert proc.returncode == 0, proc.stderr
+    got = parse(proc.stdout)
+    assert list(got) == [f"{n}_{k}" for n in ("lg", "ls", "ld")
+                         for k in ("l_nh", "l_f0_nh", "q", "srf_ghz")]
+    assert got["ld_q"] == pytest.approx(Q_PORT_C1, rel=1e-5)
+
+
+def test_bench_mode_fails_on_a_missing_resonance(tmp_path):
+    env = bench_dir(tmp_path, {"lg": "pi.s2p", "ls": "pi.s2p", "ld": "pi_to5g.s2p"})
+    proc = run("--bench", env=env)
+    assert proc.returncode != 0
+    assert "ld.s2p" in proc.stderr and "no self-resonance" in proc.stderr
+
+
+def test_bench_mode_fails_on_a_missing_file(tmp_path):
+    env = bench_dir(tmp_path, {"lg": "pi.s2p", "ld": "pi.s2p"})
+    proc = run("--bench", env=env)
+    assert proc.returncode != 0 and "ls.s2p: no such file" in proc.stderr

@@ -51,3 +51,20 @@ models), at tt unless a corner is named, from the runs named with them.
 - Fix: the tone starts at 2 us and the bench ends at 2.1 us, with 100 ps the longest step and
   trtol=1 so that the steps under the tone stay short: 13.70 dB against S21 13.81 dB.
   The turn-on time (turn_on_ns, about 1.7 us) is printed for the datasheet.
+
+## Inductors bench: two self-resonances never printed
+- Seen: the first-cut inductors bench at tt printed no srf for Ls and Ld, so the 3 x 2.44 GHz
+  self-resonance rows had nothing to judge.
+- Cause: the sweep stopped at 10 GHz, the amplifier's span, below the lumped models' resonances
+  (Ls about 51 GHz, Ld about 15.9 GHz); tools/extract.py left out a resonance it did not cross.
+- Fix: the bench sweeps 0.1 to 100 GHz in 10 MHz steps; `extract.py --bench` fails, naming the
+  file, when a resonance is missed; the deck's .include lines are relative to benches/.
+
+## Spiral models read more inductance below the band (a property, kept)
+- Seen: inductors bench at tt: Lg 7.45 nH by Im(-1/Y12)/omega over 0.5 to 1 GHz, 7.13 nH at 2.44 GHz
+  (8.0 nH at DC); Ls and Ld read 12 % and 9 % high at 0.5 to 1 GHz.
+- Cause: the skin section R||L with X = 4R at 2.44 GHz (chosen so that its real part follows the
+  temperature, see "Spiral models stalled every transient") carries about 4 (R_AC - R_DC)/omega0
+  of inductance towards DC; the models are exact at 2.44 GHz, where the match was tuned.
+- Not changed in this issue: a smaller X/R shrinks the excess but makes the hot and cold Q wrong.
+  The datasheet states L at 2.44 GHz (lg_l judges lg_l_f0_nh); the extraction band's L is printed too.
