@@ -13,7 +13,7 @@ BENCHES  := sparam noise power function testmode inductors
 # Every sign-off configuration in signoff/ (the locked limits file is included by them, not run alone).
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models characterise test pytest signoff clean
+.PHONY: all models characterise results test pytest signoff clean
 all: models characterise
 
 # ---- spiral and pad models (tools/spiral.py, tools/pad.py; geometry in tools/geometry.toml)
@@ -34,6 +34,10 @@ characterise: models
 	    echo "== $$b (tt, schematic)"; \
 	    signoff sim $(CONFIG) $$b --corner tt 2>&1 | tee build/char/$$b.txt; \
 	done
+
+# ---- the README's table of results, from the last `signoff run signoff/dawlet.toml`
+results:
+	$(PYTHON) tools/results.py --run build/signoff/dawlet --readme README.md
 
 # ---- tests: pytest on the tools, then the whole sign-off of each configuration
 test: models pytest signoff

@@ -8,18 +8,10 @@ Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
 Vrf vs 0 dc 0 sin(0 20m 2.44G 2u)
 Rs vs rfin 50
 Rl rfout 0 50
-Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
-* en rises at 20 ns with a 1 ns edge, through 1 kohm; tm and tap low.
+* en rises at 20 ns with a 1 ns edge, through 1 kohm; tm and tap low (amp_mode.inc).
+.include amp_mode.inc
 Ven en_s 0 pwl(0 0 20n 0 21n {vdd})
 Ren en_s en 1k
-Vtm tm_s 0 dc 0
-Rtm tm_s tm 1k
-Vtap tap_s 0 dc 0
-Rtap tap_s tap 1k
 
 * Fundamental of the output over whole cycles: v(rfout) times sine and cosine at 2.44 GHz, integrated.
 Bsin osin 0 v=v(rfout)*sin(2*pi*2.44e9*time)

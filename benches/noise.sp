@@ -9,17 +9,9 @@ Vs vs 0 dc 0 ac 1
 Rs vs rfin 50 temp=-10.15
 * Load: 50 ohm, noiseless, as the two-port noise figure leaves the load out.
 Rl rfout 0 50 noisy=0
-Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include amp_mode.inc
 Ven en_s 0 dc {vdd}
 Ren en_s en 1k
-Vtm tm_s 0 dc 0
-Rtm tm_s tm 1k
-Vtap tap_s 0 dc 0
-Rtap tap_s tap 1k
 
 * Calibration: the same source resistor alone into a noiseless load, to show its temperature.
 Vcal vcal 0 dc 0 ac 1

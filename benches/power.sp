@@ -3,20 +3,12 @@
 
 Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
 
-* RF ports terminated in 50 ohm, no signal; tester's meter on vdet and vdetref.
+* RF ports terminated in 50 ohm, no signal; tin, vdet, vdetref, tm and tap as in amp_mode.inc.
 Rin rfin 0 50
 Rout rfout 0 50
-Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include amp_mode.inc
 Ven en_s 0 dc {vdd}
 Ren en_s en 1k
-Vtm tm_s 0 dc 0
-Rtm tm_s tm 1k
-Vtap tap_s 0 dc 0
-Rtap tap_s tap 1k
 
 .option method=gear
 .control

@@ -3,22 +3,14 @@
 
 Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
 
-* RF ports, 50 ohm; tin terminated in the tester's 50 ohm; vdet and vdetref into the tester's meter.
+* RF ports, 50 ohm; tin, vdet, vdetref, tm and tap as in amplifier mode (amp_mode.inc).
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
-Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
 
-* Control pins through 1 kohm from static CMOS levels.
+.include amp_mode.inc
+* en high through 1 kohm.
 Ven en_s 0 dc {vdd}
 Ren en_s en 1k
-Vtm tm_s 0 dc 0
-Rtm tm_s tm 1k
-Vtap tap_s 0 dc 0
-Rtap tap_s tap 1k
 
 .csparam Rbase=50
 .control

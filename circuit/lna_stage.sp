@@ -43,6 +43,15 @@ XCd1 vdd vss cap_cmim w=60u l=60u
 XCd2 vdd vss cap_cmim w=60u l=60u
 XCd3 vdd vss cap_cmim w=60u l=60u
 XCd4 vdd vss cap_cmim w=60u l=60u
+* Damped decoupling: the supply's bond wire (1 nH) and a package ground (0.3 nH) ring with the
+* 21.6 pF above near 0.95 GHz, and the ground's bounce gave the input a negative resistance (package
+* bench: mu -1.0 at 1 GHz). Two more 5.4 pF cmim, each in series with about 25 Ohm of rppd
+* (sqrt(L/C) of the loop, shared), damp it: mu 1.045 at 0.89 GHz, for 0.07 dB of S21 with the
+* ideal ground (runs of 2026-12-25, docs/design-notes.md).
+XCd5 vdd dmp5 cap_cmim w=60u l=60u
+XRd5 dmp5 vss vss rppd w=10u l=1u
+XCd6 vdd dmp6 cap_cmim w=60u l=60u
+XRd6 dmp6 vss vss rppd w=10u l=1u
 * Estimated wire loads.
 XCw_lg   lg   vss cparasitic c=30f  ; Cblk's bottom plate (about 24 fF) and the lg exit
 XCw_g    g    vss cparasitic c=20f  ; gate bus over 120 fingers

@@ -68,3 +68,14 @@ models), at tt unless a corner is named, from the runs named with them.
   of inductance towards DC; the models are exact at 2.44 GHz, where the match was tuned.
 - Not changed in this issue: a smaller X/R shrinks the excess but makes the hot and cold Q wrong.
   The datasheet states L at 2.44 GHz (lg_l judges lg_l_f0_nh); the extraction band's L is printed too.
+
+## Package run: negative input resistance near 1 GHz
+- Seen: package bench (vss through 0.3 nH) at tt: |S11| 1.12 and mu -1.0 at 1.0 GHz; with the ideal
+  ground the sparam bench showed mu 1.047.
+- Cause: the supply's bond wire and the package ground (1.3 nH together) ring with the core's
+  21.6 pF of decoupling near 0.95 GHz, undamped; the core's vss bounces against the ports' ground
+  and feeds the gate-source loop.
+- Fix: two more 60 x 60 um cmim, each through about 25 Ohm of rppd (w 10u, l 1u), damp the ring:
+  package mu 1.045 at 0.89 GHz at tt, S21 with the ideal ground 13.65 dB (was 13.72). Damping all
+  four decoupling caps instead cost 1 dB of S21 (the drain tank's top lost its RF ground); two
+  damped branches with 24u rppd left mu 0.98. The margin is thin: the corners are the next issue.
