@@ -9,11 +9,11 @@ GEOM     := tools/geometry.toml
 RHO_SUB  ?= 50
 MODELS   := build/models
 CONFIG   := signoff/dawlet.toml
-BENCHES  := sparam noise power function testmode inductors
+BENCHES  := sparam package noise power function testmode inductors
 # Every sign-off configuration in signoff/ (the locked limits file is included by them, not run alone).
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models characterise results test pytest signoff clean
+.PHONY: all models characterise substrate results test pytest signoff clean
 all: models characterise
 
 # ---- spiral and pad models (tools/spiral.py, tools/pad.py; geometry in tools/geometry.toml)
@@ -34,6 +34,21 @@ characterise: models
 	    echo "== $$b (tt, schematic)"; \
 	    signoff sim $(CONFIG) $$b --corner tt 2>&1 | tee build/char/$$b.txt; \
 	done
+
+# ---- substrate run (design review R4): the spirals and pads at 37.5 and 62.5 ohm cm (the process
+# specification's spread of 50), sparam, noise and inductors at tt; figures in build/char/substrate_*.txt.
+# The models are put back at 50 ohm cm afterwards, also when a run fails.
+substrate:
+	@mkdir -p build/char
+	@status=0; for r in 37.5 62.5; do \
+	    $(MAKE) -B --no-print-directory models RHO_SUB=$$r >/dev/null || { status=1; break; }; \
+	    for b in sparam noise inductors; do \
+	        echo "== $$b (tt, schematic, substrate $$r ohm cm)"; \
+	        signoff sim $(CONFIG) $$b --corner tt > build/char/substrate_$${r}_$$b.txt 2>&1 || status=1; \
+	        head -1 build/char/substrate_$${r}_$$b.txt; \
+	    done; \
+	done; \
+	$(MAKE) -B --no-print-directory models >/dev/null || status=1; exit $$status
 
 # ---- the README's table of results, from the last `signoff run signoff/dawlet.toml`
 results:
