@@ -1,15 +1,25 @@
-* Dawlet test mode: S21 and S11 at 2.44 GHz in amplifier mode, then one test-mode transient per tap
-* (source off, lower level, upper level 6 dB higher), then the tap isolation; post: tools/testproc.py --bench.
-* Test condition (architecture, test-mode error): rfin and rfout terminated in 50 ohm, tin driven by the
-* tester through 50 ohm, vdet and vdetref into the tester's meter (10 Mohm with 20 pF). Each reading is the
-* mean of vdet - vdetref over whole RF cycles after more than 10 filter time constants, reltol 1e-6 (R3).
-* The deck writes, in its working folder: testmode_sp.txt (S21, S11 at 2.44 GHz, amplifier mode),
-* testmode_readings.txt (the six tester readings, volts), testmode_aux.txt (injected levels and isolation).
+* Dawlet test mode: S21 and S11 at 2.44 GHz in amplifier mode, one test-mode transient per tap, tap isolation
+* Test condition (architecture, "Test condition"): rfin and rfout terminated in 50 ohm (the port sources are
+* 50 ohm in every analysis), tin driven by the tester through 50 ohm, vdet and vdetref into the tester's meter
+* (10 Mohm with 20 pF), control pins through 1 kohm. Each transient (en=1, tm=1; tap=0 input tap, tap=1 output
+* tap) reads three levels: source off, lower level, upper level 6 dB higher. Each reading is the mean of
+* vdet - vdetref over nwin whole RF cycles; a level's window opens nset cycles after the level starts, 10
+* filter time constants or more (R7; the bench prints tau_ns and settle_taus = nset cycles over tau). The
+* transient starts from the operating point with the source off, which is the settled state, so the off
+* window opens after a lead of nlead cycles only. reltol 1e-6 (R3).
+* The deck writes, in its working folder, for tools/testproc.py (the production test procedure, run as post):
+*   testmode_readings.txt  in_off in_lo in_up out_off out_lo out_up: the six tester readings, volts
+*   testmode_sp.txt        s21_re s21_im s11_re s11_im: S-parameters at 2.44 GHz, amplifier mode (tm=0)
+* and prints: s11_db, isolation_db (rfout driven alone, rfin shorted, input tap chosen: 20 log of rfout over
+* the leak onto the follower's gate, R2), injection_compression_db (tin-to-rfin transfer at the upper level
+* against the lower level's, R8; positive is compression), amp_compression_db (the same for rfout, the
+* amplifier's own), tau_ns (the detector's time constant, read from the output tap's upper step) and
+* settle_uv (largest change of any reading between the two halves of its window).
 .include common.inc
 
 Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
 
-* RF ports, 50 ohm (the port sources are 50 ohm terminations in the transients too).
+* RF ports, 50 ohm (z0 is the sources' own resistance in op, ac and tran too).
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 * rfin's short to vss for the isolation run only (1 Tohm, open, otherwise).
@@ -17,11 +27,14 @@ Rsh rfin 0 1e12
 
 * The tester's tone on tin, through 50 ohm: two equal 2.44 GHz tones in series, the second starting a whole
 * number of cycles after the first, so that they add in phase: off, then ainj, then 2 ainj (6 dB) of EMF.
-* A segment is nseg cycles (about 160 ns): 10 time constants of the filter (12 ns) plus a read window of
-* nwin cycles at its end.
-.param f0=2.44e9 nseg=390 nwin=96 ainj=0.16
-Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {nseg/f0})
-Vtup tup tlo dc 0 sin(0 {ainj} {f0} {2*nseg/f0})
+* ainj (0.25 V of EMF, 0.5 V at the upper level) sets rfin to about 8 mV peak at the lower level: the input
+* tap's upper step is then 170 uV or more at every corner (R3 wants 100 uV), and the output tap's gate swing
+* (about 55 mV at the upper level at tt) stays in the follower's square-law region.
+* Lower level from t1 = nlead + nwin cycles, upper from t2 = t1 + nset + nwin, stop at t2 + nset + nwin.
+.param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.25
+.param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset}
+Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {t1c/f0})
+Vtup tup tlo dc 0 sin(0 {ainj} {f0} {t2c/f0})
 Rtg  tup tin 50
 
 * The tester's meter on vdet and vdetref.
@@ -30,7 +43,8 @@ Cmdet vdet 0 20p
 Rmref vdetref 0 10meg
 Cmref vdetref 0 20p
 
-* Control pins through 1 kohm from static CMOS levels; tm and tap are set per run below.
+* Control pins through 1 kohm from static CMOS levels (they hold still through each analysis, so no edge
+* enters a run); tm and tap are set per run below.
 Ven  en_s  0 dc {vdd}
 Ren  en_s  en 1k
 Vtm  tm_s  0 dc 0
@@ -38,78 +52,110 @@ Rtm  tm_s  tm 1k
 Vtap tap_s 0 dc 0
 Rtap tap_s tap 1k
 
-.csparam f0c={f0} nsegc={nseg} nwinc={nwin}
-.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
-.csparam Rbase=50
+* Times for the control section (the const plot holds these for every analysis).
+.csparam vddc={vdd}
+.csparam fc0={f0}
+.csparam tstop={t3c/f0}
+.csparam w1a={nlead/f0} w1m={(nlead+nwin/2)/f0} w1b={t1c/f0}
+.csparam w2a={(t2c-nwin)/f0} w2m={(t2c-nwin/2)/f0} w2b={t2c/f0}
+.csparam w3a={(t3c-nwin)/f0} w3m={(t3c-nwin/2)/f0} w3b={t3c/f0}
+.csparam t2s={t2c/f0} tsetns={1e9*nset/f0}
+* Tolerances: reltol 1e-6 (R3). trap with a 10 ps largest step (41 points a cycle); trtol=100 leaves the step
+* to that limit and to Newton rather than to the truncation estimate, which at reltol 1e-6 halves the step:
+* against trtol 7 (and against a 5 ps limit) the readings move by under 0.5 % and the gain by 0.01 dB at tt,
+* in half the time (hand runs, this session).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap trtol=100
+
 .control
+set num_threads=1
 * The sign-off tool's own options come after the deck's lines: set the tolerances again here.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear
-op
-let vddc = v(vsup)
+option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap trtol=100
 * ---- Amplifier mode (en=1, tm=0): S-parameters at 2.44 GHz.
 sp lin 1 2.44G 2.44G
 let s21_re = real(S_2_1)
 let s21_im = imag(S_2_1)
 let s11_re = real(S_1_1)
 let s11_im = imag(S_1_1)
+let s11_db = db(S_1_1)
 print s21_re s21_im s11_re s11_im > testmode_sp.txt
-* ---- Test mode: windows [k nseg - nwin, k nseg] cycles, k = 1 (off), 2 (lower), 3 (upper).
-let tc = 1/f0c
-let tstop = 3*nsegc*tc
-let w1a = (nsegc - nwinc)*tc
-let w1b = nsegc*tc
-let w2a = (2*nsegc - nwinc)*tc
-let w2b = 2*nsegc*tc
-let w3a = (3*nsegc - nwinc)*tc
-let w3b = 3*nsegc*tc
-alter vtm dc = vddc
-* Input tap (tap=0).
+print s11_db
+* ---- Test mode, input tap (tm=1, tap=0).
+alter vtm dc = $&vddc
 alter vtap dc = 0
-tran 2p $&tstop 0 8p
+save v(vdet) v(vdetref) v(rfin) v(rfout)
+tran 2p $&tstop 0 10p
 let vd = v(vdet) - v(vdetref)
-let fs = v(rfin)*sin(2*pi*f0c*time)
-let fc = v(rfin)*cos(2*pi*f0c*time)
+let fs = v(rfin)*sin(2*pi*fc0*time)
+let fc = v(rfin)*cos(2*pi*fc0*time)
 meas tran in_off avg vd from=$&w1a to=$&w1b
 meas tran in_lo  avg vd from=$&w2a to=$&w2b
 meas tran in_up  avg vd from=$&w3a to=$&w3b
-meas tran qs_lo  avg fs from=$&w2a to=$&w2b
-meas tran qc_lo  avg fc from=$&w2a to=$&w2b
-meas tran qs_up  avg fs from=$&w3a to=$&w3b
-meas tran qc_up  avg fc from=$&w3a to=$&w3b
-let rfin_lo_in = 2*sqrt(qs_lo^2 + qc_lo^2)
-let rfin_up_in = 2*sqrt(qs_up^2 + qc_up^2)
+meas tran in_off1 avg vd from=$&w1a to=$&w1m
+meas tran in_off2 avg vd from=$&w1m to=$&w1b
+meas tran in_lo1 avg vd from=$&w2a to=$&w2m
+meas tran in_lo2 avg vd from=$&w2m to=$&w2b
+meas tran in_up1 avg vd from=$&w3a to=$&w3m
+meas tran in_up2 avg vd from=$&w3m to=$&w3b
+meas tran ri_slo avg fs from=$&w2a to=$&w2b
+meas tran ri_clo avg fc from=$&w2a to=$&w2b
+meas tran ri_sup avg fs from=$&w3a to=$&w3b
+meas tran ri_cup avg fc from=$&w3a to=$&w3b
+let rfin_lo = 2*sqrt(ri_slo^2 + ri_clo^2)
+let rfin_up = 2*sqrt(ri_sup^2 + ri_cup^2)
+let injection_compression_db = 20*log10(2*rfin_lo/rfin_up)
+* settle: the largest |second half - first half| of the three windows (max(a, b) = (a + b + |a - b|)/2),
+* kept in a variable for the next plot.
+let d1 = abs(in_off2 - in_off1)
+let d2 = abs(in_lo2 - in_lo1)
+let d3 = abs(in_up2 - in_up1)
+let d12 = (d1 + d2 + abs(d1 - d2))/2
+let settle_in = (d12 + d3 + abs(d12 - d3))/2
+set settle_in = $&settle_in
 print in_off in_lo in_up > testmode_readings.txt
-print rfin_lo_in rfin_up_in > testmode_aux.txt
-* Output tap (tap=1).
-alter vtap dc = vddc
-tran 2p $&tstop 0 8p
+print rfin_lo rfin_up injection_compression_db
+* ---- Test mode, output tap (tm=1, tap=1).
+alter vtap dc = $&vddc
+tran 2p $&tstop 0 10p
 let vd = v(vdet) - v(vdetref)
-let fs = v(rfin)*sin(2*pi*f0c*time)
-let fc = v(rfin)*cos(2*pi*f0c*time)
-let gs = v(rfout)*sin(2*pi*f0c*time)
-let gc = v(rfout)*cos(2*pi*f0c*time)
+let gs = v(rfout)*sin(2*pi*fc0*time)
+let gc = v(rfout)*cos(2*pi*fc0*time)
 meas tran out_off avg vd from=$&w1a to=$&w1b
 meas tran out_lo  avg vd from=$&w2a to=$&w2b
 meas tran out_up  avg vd from=$&w3a to=$&w3b
-meas tran qs_lo  avg fs from=$&w2a to=$&w2b
-meas tran qc_lo  avg fc from=$&w2a to=$&w2b
-meas tran qs_up  avg fs from=$&w3a to=$&w3b
-meas tran qc_up  avg fc from=$&w3a to=$&w3b
-meas tran ps_up  avg gs from=$&w3a to=$&w3b
-meas tran pc_up  avg gc from=$&w3a to=$&w3b
-let rfin_lo_out = 2*sqrt(qs_lo^2 + qc_lo^2)
-let rfin_up_out = 2*sqrt(qs_up^2 + qc_up^2)
-let rfout_up_out = 2*sqrt(ps_up^2 + pc_up^2)
+meas tran out_off1 avg vd from=$&w1a to=$&w1m
+meas tran out_off2 avg vd from=$&w1m to=$&w1b
+meas tran out_lo1 avg vd from=$&w2a to=$&w2m
+meas tran out_lo2 avg vd from=$&w2m to=$&w2b
+meas tran out_up1 avg vd from=$&w3a to=$&w3m
+meas tran out_up2 avg vd from=$&w3m to=$&w3b
+meas tran ro_slo avg gs from=$&w2a to=$&w2b
+meas tran ro_clo avg gc from=$&w2a to=$&w2b
+meas tran ro_sup avg gs from=$&w3a to=$&w3b
+meas tran ro_cup avg gc from=$&w3a to=$&w3b
+let rfout_lo = 2*sqrt(ro_slo^2 + ro_clo^2)
+let rfout_up = 2*sqrt(ro_sup^2 + ro_cup^2)
+let amp_compression_db = 20*log10(2*rfout_lo/rfout_up)
+* The detector's time constant: where the output tap's upper step reaches 1 - 1/e of its final value.
+let v63 = out_lo + (1 - exp(-1))*(out_up - out_lo)
+meas tran t63 when vd=$&v63 td=$&t2s rise=1
+let tau_ns = (t63 - t2s)*1e9
+let settle_taus = tsetns/tau_ns
+let d1 = abs(out_off2 - out_off1)
+let d2 = abs(out_lo2 - out_lo1)
+let d3 = abs(out_up2 - out_up1)
+let d12 = (d1 + d2 + abs(d1 - d2))/2
+let d123 = (d12 + d3 + abs(d12 - d3))/2
+let settle_uv = 1e6*(d123 + $settle_in + abs(d123 - $settle_in))/2
 print out_off out_lo out_up >> testmode_readings.txt
-print rfin_lo_out rfin_up_out rfout_up_out >> testmode_aux.txt
-* ---- Isolation: input tap chosen, rfin shorted, rfout driven alone through its port.
+print rfout_lo rfout_up amp_compression_db tau_ns settle_taus settle_uv
+* ---- Isolation (R2): input tap chosen, rfin shorted, rfout driven alone through its port.
 alter vtap dc = 0
 alter rsh = 1e-3
 alter vp1 acmag = 0
 alter vp2 acmag = 1
+save v(rfout) v(xdut.xcore.xdet.fg)
 ac lin 1 2.44G 2.44G
-let iso_re = real(v(xdut.xcore.xdet.fg)/v(rfout))
-let iso_im = imag(v(xdut.xcore.xdet.fg)/v(rfout))
-print iso_re iso_im >> testmode_aux.txt
+let isolation_db = -db(v(xdut.xcore.xdet.fg)/v(rfout))
+print isolation_db
 .endc
 .end

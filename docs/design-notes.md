@@ -79,3 +79,42 @@ models), at tt unless a corner is named, from the runs named with them.
   package mu 1.045 at 0.89 GHz at tt, S21 with the ideal ground 13.65 dB (was 13.72). Damping all
   four decoupling caps instead cost 1 dB of S21 (the drain tank's top lost its RF ground); two
   damped branches with 24u rppd left mu 0.98. The margin is thin: the corners are the next issue.
+
+## Testmode bench: every reading failed
+- Seen: first-cut testmode at tt, `&w1a: no such variable` on every `meas`; no readings were written
+  and the second transient ran with no stop time.
+- Cause: vectors made with `let` live in the current plot, so each new analysis hides them.
+- Fix: all times and vdd as `.csparam` (the const plot); values carried between plots in `set` variables.
+
+## Testmode bench: one run took over 2 minutes (R7)
+- Seen: the first working two-transient deck took 3 min 7 s at tt (one thread).
+- Cause: at reltol 1e-6 the truncation estimate halved the step and 30 % of steps were rejected; the
+  46 PSP devices (4.6 us an evaluation against 0.7 us for an rppd) set the time.
+- Fix: `method=trap trtol=100` with a 10 ps limit (readings move under 0.5 % and the gain 0.01 dB
+  against trtol 7 with 5 ps); the off window follows the operating point after 10 cycles; fewer MOS in
+  the decode (16 to 12) and the injection path (6 to 4). Now about 72 s a run through signoff.
+
+## Injection shunt cost NF and gain
+- Seen: sparam and noise at tt, first-cut lna_inject against the new one on the same lna_stage:
+  NF 1.153 to 1.049 dB, S21 13.637 to 13.727 dB.
+- Cause: the 2 um shunt (about 0.3 kOhm) behind the 97 fF coupler is a conductance (omega C)^2 R at
+  rfin, about 1.4 kOhm across the 50 Ohm input.
+- Fix: a 10 um shunt (62 Ohm), about 7 kOhm at rfin.
+
+## Detector: taps read 7 % apart; isolation 39 dB (R2)
+- Seen: AC probes at tt with the first sizes: tap transfers 0.441 and 0.412; 39 dB from rfout to the
+  follower's gate; with decaps on the select lines, -20 dB from rfin reached the gate with the output tap chosen.
+- Cause: the core's vdd carries about as much 2.44 GHz as rfin (the load tank's current through the
+  decoupling and the bond wire); it reached the gate through the follower's Cgd and through select
+  lines held high from vdd that couple into the tap switches' channels.
+- Fix: the gates run from vdl (20 kOhm with 1 pF), the follower's drain from vdf (600 Ohm with 2.4 pF),
+  97 fF decaps on the select lines: 73 dB of isolation at tt, transfers 0.676 and 0.679.
+
+## Detector: input-tap step under 100 uV (R3)
+- Seen: AC probe at tt with the first cut's 6 x 6 um taps and 0.15 pF Cc: tap-to-gate transfer 0.44,
+  tin-to-rfin coupling 0.025: about 20 uV of upper step at the first cut's levels (an estimate from
+  the probe, not a bench run).
+- Cause: the follower's gate capacitance against small taps, and a weak coupler that cannot grow
+  because the input match is tuned with it.
+- Fix: 12 x 12 um taps, 0.3 pF Cc, a 24 um/0.13 um follower (transfer 0.68), a 1 pF DC block (coupling
+  0.032), tester's EMF 0.25/0.5 V: 170 to 319 uV over the four corners.
