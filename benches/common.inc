@@ -7,13 +7,19 @@
 .param vdd=1.2
 .param tm2_rsh=0.011 tm1_rsh=0.018
 
-* The macro with its spirals and pads.
-.include ../circuit/dawlet.sp
+* The drawn core and what sits outside it (spirals and pads). Each bench instantiates both at its top
+* level (design review R24: signoff rewrites a probe path only from the listed cell's own instance):
+*   Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
+*   Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+.include ../circuit/dawlet_core.sp
+.include ../circuit/dawlet_offcore.sp
 
-* Supply: an ideal source behind a bond wire, 1 nH with 0.5 ohm (design review R5); vss is the ports' reference.
+* Supply: an ideal source behind a bond wire, lsup (1 nH) with 0.5 ohm (design review R5); vss is the
+* ports' reference. The package bench sweeps lsup (R16).
+.param lsup=1n
 Vsup vsup 0 dc {vdd}
 Rbond vsup vbond 0.5
-Lbond vbond vdd 1n
+Lbond vbond vdd {lsup}
 
 * Bias reference current from the bench into pin iref, from its own source at the supply's level,
 * so that power can count it and the power-down current can leave it out.

@@ -1,7 +1,8 @@
 * Dawlet function: en rises through its pin, a -30 dBm 2.44 GHz tone through 50 ohm, gain from the output swing
 .include common.inc
 
-Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
+Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
 
 * The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF. It starts at
 * 2 us, once the bias has settled (turn-on below), so that the steps before it may be long.
@@ -32,10 +33,10 @@ let vout_pk = 2*sqrt(qs^2 + qc^2)/(48/2.44e9)
 let gain_db = 20*log10(2*vout_pk/20e-3)
 print vout_pk gain_db
 * Turn-on: from en's half-way crossing to the gate bias within 1 % of its final value.
-meas tran vg_end avg v(xdut.g) from=$&t1 to=2.1u
+meas tran vg_end avg v(g) from=$&t1 to=2.1u
 meas tran t_en when v(en)=0.6 rise=1
 let vg_lo = 0.99*vg_end
-meas tran t_g when v(xdut.g)=$&vg_lo rise=1
+meas tran t_g when v(g)=$&vg_lo rise=1
 let turn_on_ns = (t_g - t_en)*1e9
 print turn_on_ns
 .endc

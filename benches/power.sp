@@ -1,7 +1,8 @@
 * Dawlet supply power, amplifier on (en=1, tm=0), then the power-down current (en=0), from transients
 .include common.inc
 
-Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
+Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
 
 * RF ports terminated in 50 ohm, no signal; tin, vdet, vdetref, tm and tap as in amp_mode.inc.
 Rin rfin 0 50

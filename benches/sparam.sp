@@ -1,7 +1,8 @@
 * Dawlet S-parameters, 0.1 to 10 GHz, amplifier mode (en=1, tm=0, tap=0): test circuits attached and off
 .include common.inc
 
-Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
+Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
 
 * RF ports, 50 ohm; tin, vdet, vdetref, tm and tap as in amplifier mode (amp_mode.inc).
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -17,7 +17,8 @@
 * settle_uv (largest change of any reading between the two halves of its window).
 .include common.inc
 
-Xdut rfin rfout tin vdet vdetref en tm tap iref vdd 0 dawlet
+Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
+Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
 
 * RF ports, 50 ohm (z0 is the sources' own resistance in op, ac and tran too).
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
@@ -153,9 +154,9 @@ alter vtap dc = 0
 alter rsh = 1e-3
 alter vp1 acmag = 0
 alter vp2 acmag = 1
-save v(rfout) v(xdut.xcore.xdet.fg)
+save v(rfout) v(xcore.xdet.fg)
 ac lin 1 2.44G 2.44G
-let isolation_db = -db(v(xdut.xcore.xdet.fg)/v(rfout))
+let isolation_db = -db(v(xcore.xdet.fg)/v(rfout))
 print isolation_db
 .endc
 .end

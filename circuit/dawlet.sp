@@ -1,20 +1,9 @@
-* dawlet: the macro. The drawn core with the off-core spirals Lg (rfin-lg), Ls (src-vss), Ld (vdd-drn)
-* and the RF pads on rfin, rfout and tin. The spiral and pad models are written by make into build/models/
-* by tools/spiral.py and tools/pad.py (2-pi models, leads to the core included).
+* dawlet: the macro for users. The drawn core (dawlet_core.sp) with what sits outside it
+* (dawlet_offcore.sp: the spirals Lg, Ls, Ld as 2-pi models and the RF pads).
 .include dawlet_core.sp
-.include ../build/models/lg.sp
-.include ../build/models/ls.sp
-.include ../build/models/ld.sp
-.include ../build/models/pad.sp
+.include dawlet_offcore.sp
 
 .subckt dawlet rfin rfout tin vdet vdetref en tm tap iref vdd vss
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd vss dawlet_core
-* Spirals: a is the outer (pad or supply) end, b the core end; the substrate is vss.
-XLg rfin lg  vss spiral_lg
-XLs vss  src vss spiral_ls
-XLd vdd  drn vss spiral_ld
-* RF pads, each a capacitance with its own Rsub-Csi network.
-XPin  rfin  vss pad_rf
-XPout rfout vss pad_rf
-XPtin tin   vss pad_rf
+Xoff  rfin lg src drn rfout tin vdd vss dawlet_offcore
 .ends dawlet

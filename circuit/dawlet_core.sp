@@ -9,7 +9,7 @@
 .include lna_detector.sp
 
 .subckt dawlet_core rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd vss
-Xstage lg g src drn rfout vdd vss lna_stage
+Xstage lg g src drn rfout vdd vdd vss lna_stage
 Xbias  iref g nbias vdd vss lna_bias
 Xpdsw  en iref nbias g vdd vss lna_pdsw
 Xinj   tin rfin tm vdd vss lna_inject

@@ -3,13 +3,15 @@
 * src:   M1's source, to the source spiral Ls (off-core) and so to vss
 * drn:   cascode drain, to the load spiral Ld (off-core, from vdd)
 * rfout: output, matched to 50 Ohm by Cout with the pad; vdd, vss: core supply
+* vcg:   the cascode gate's supply, from lna_pdsw: vdd when enabled, vss in power-down, so that M2
+*        stacks off M1's leakage (design review R18)
 * Match (R1): Re Zin = gm*Ls/Ct + series R (Lg, Ls, gate) = 50 Ohm at 2.44 GHz; Ct = Cgs plus
 * the Miller share of Cgd with Cblk in series, resonated by Lg + Ls (about 8 nH).
 * Gain (R9): the rppd Rd across Ld sets the drain load, so S21 (about 17 dB) does not follow Ld's Q.
 * Junction areas from fingers (kit's formulas, even ng, source strips outside):
 *   as = wf*(2*z1 + (ng-2)/2*z2), ad = wf*z2/2*ng, ps = 2*(wf*(2+(ng-2)/2) + 2*z1 + (ng-2)/2*z2),
 *   pd = (wf + z2)*ng, with z1 = 0.34u (end strip), z2 = 0.38u (shared strip).
-.subckt lna_stage lg g src drn rfout vdd vss
+.subckt lna_stage lg g src drn rfout vcg vdd vss
 .param z1=0.34u z2=0.38u
 .param wf1=3.3u ng1=120
 * M1: 120 x 3.3 um = 396 um; L minimum for fT; at 5.5 mA (14 uA/um) wT Ls = 50 Ohm needs Ls about 0.95 nH; W sets Ct about 0.6 pF.
@@ -22,9 +24,9 @@ XM1 mid g src vss sg13_lv_nmos w={wf1*ng1} l=0.13u ng={ng1}
 XM2 drn vcas mid vss sg13_lv_nmos w={wf1*ng1} l=0.13u ng={ng1}
 + as={wf1*(2*z1+(ng1-2)/2*z2)} ad={wf1*z2/2*ng1}
 + ps={2*(wf1*(2+(ng1-2)/2)+2*z1+(ng1-2)/2*z2)} pd={(wf1+z2)*ng1}
-* Cascode gate fed from vdd through an rppd-cmim low-pass (R5): about 5 kOhm and 4 pF, 8 MHz;
+* Cascode gate fed from vcg (vdd when enabled) through an rppd-cmim low-pass (R5): about 5 kOhm and 4 pF, 8 MHz;
 * 4 pF is 16 Ohm at 2.44 GHz against Cgs2's 250 fF, so the gate is an RF ground.
-XRcas vdd vcas vss rppd w=0.5u l=9.5u
+XRcas vcg vcas vss rppd w=0.5u l=9.5u
 XCcas vcas vss cap_cmim w=52u l=52u
 * DC block from the gate spiral into M1's gate: 4 pF, large against Ct so the match barely moves.
 XCblk g lg cap_cmim w=52u l=52u

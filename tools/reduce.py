@@ -10,6 +10,9 @@ Reads dawlet.s2p from $SIGNOFF_DIR (or the folder given as the first argument) a
   s22_band_db   highest |S22| in dB across the band (for the datasheet)
   mu_min        lowest Edwards-Sinsky mu from 0.1 to 10 GHz
   mu_min_ghz    where it lies
+  mu_inner      lowest mu from 0.5 to 10 GHz (design review R17: mu_min sits at the sweep's 0.1 GHz
+                edge, set by the DC-blocked ports, and can hide a dip inside the span)
+  mu_inner_ghz  where it lies
 Any file it cannot read, or a frequency range the file does not cover, is an error (exit 1).
 """
 
@@ -22,6 +25,7 @@ import numpy as np
 F0 = 2.44e9
 BAND = (2.40e9, 2.48e9)
 MU_SPAN = (0.1e9, 10e9)
+MU_INNER_FROM = 0.5e9
 
 
 def fail(message):
@@ -61,6 +65,7 @@ def figures(network):
     at = lambda x: np.interp(F0, f, db(x))
     span = (f >= MU_SPAN[0] * 0.999) & (f <= MU_SPAN[1] * 1.001)
     mu = edwards_sinsky_mu(s)[span]
+    inner = f[span] >= MU_INNER_FROM * 0.999
     out = {
         "s21_db": at(s[:, 1, 0]),
         "s21_band_db": db(s[band, 1, 0]).min(),
@@ -69,6 +74,8 @@ def figures(network):
         "s22_band_db": db(s[band, 1, 1]).max(),
         "mu_min": mu.min(),
         "mu_min_ghz": f[span][mu.argmin()] / 1e9,
+        "mu_inner": mu[inner].min(),
+        "mu_inner_ghz": f[span][inner][mu[inner].argmin()] / 1e9,
     }
     if not all(np.isfinite(value) for value in out.values()):
         fail(f"a figure is not finite: {out}")
