@@ -10,7 +10,7 @@
 * The drawn core and what sits outside it (spirals and pads). Each bench instantiates both at its top
 * level (design review R24: signoff rewrites a probe path only from the listed cell's own instance):
 *   Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
-*   Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+*   Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 .include ../circuit/dawlet_core.sp
 .include ../circuit/dawlet_offcore.sp
 

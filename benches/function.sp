@@ -2,7 +2,7 @@
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
-Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
 * The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF. It starts at
 * 2 us, once the bias has settled (turn-on below), so that the steps before it may be long.

@@ -2,7 +2,7 @@
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
-Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
 * Source: 50 ohm at 290 K. ngspice 45 reads a resistor's own temp 27 K high in .noise (docs/design-notes.md,
 * noise source temperature), so temp=-10.15 gives 290 K; the calibration below prints it as src_temp_k.

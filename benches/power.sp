@@ -2,7 +2,7 @@
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
-Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
 * RF ports terminated in 50 ohm, no signal; tin, vdet, vdetref, tm and tap as in amp_mode.inc.
 Rin rfin 0 50

@@ -2,7 +2,7 @@
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
-Xoff  rfin lg src drn rfout tin vdd 0 dawlet_offcore
+Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
 * RF ports, 50 ohm; tin, vdet, vdetref, tm and tap as in amplifier mode (amp_mode.inc).
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -118,3 +118,17 @@ models), at tt unless a corner is named, from the runs named with them.
   because the input match is tuned with it.
 - Fix: 12 x 12 um taps, 0.3 pF Cc, a 24 um/0.13 um follower (transfer 0.68), a 1 pF DC block (coupling
   0.032), tester's EMF 0.25/0.5 V: 170 to 319 uV over the four corners.
+
+## Package grid: mu under 1 whenever vss had inductance (R16)
+- Seen: package bench over the review's grid (supply wire 0.3 to 2 nH, vss through 0 to 0.5 nH) at tt
+  and ff_cold, schematic (signoff sim of 2026-12-25): every point with vss through 0.3 or 0.5 nH but
+  one fell under mu 1, down to -0.98 (ff_cold, 1 nH supply, 0.5 nH ground, 0.89 GHz); the dips sat
+  at the resonance of the supply and ground wires with the 21.6 pF of undamped decoupling.
+- Cause: Ls returned to the core's vss, so the gate-source loop held the package's ground wire that
+  the supply loop's ringing and the output current also cross; the bounce, raised by the input
+  network's Q, fed the gate (S12 -20 dB at 2 GHz, with S21 near 14 dB).
+- Fix: the degeneration's own return: Ls's outer lead goes to a ground pad of its own, vssls, bonded
+  apart from vss (circuit/dawlet_offcore.sp, a new macro pin). The same grid at every corner: mu
+  1.043 or more (signoff sim package, four corners, 48 points). Damping all six decoupling caps
+  (6 x 5.4 pF each through about 26 ohm) instead left mu 0.83 at 4.2 GHz (tt, 2 nH supply, 0.5 nH
+  ground) and cost 0.7 dB of S21 with the ideal ground, so the decoupling stays as it was.
