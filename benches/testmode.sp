@@ -2,13 +2,17 @@
 * Test condition (architecture, "Test condition"): rfin and rfout terminated in 50 ohm (the port sources are
 * 50 ohm in every analysis), tin driven by the tester through 50 ohm, vdet and vdetref into the tester's meter
 * (10 Mohm with 20 pF), control pins through 1 kohm. Each transient (en=1, tm=1; tap=0 input tap, tap=1 output
-* tap) reads three levels: source off, lower level, upper level 6 dB higher. Each reading is the mean of
-* vdet - vdetref over nwin whole RF cycles; a level's window opens nset cycles after the level starts, 10
-* filter time constants or more (R7; the bench prints tau_ns and settle_taus = nset cycles over tau). The
-* transient starts from the operating point with the source off, which is the settled state, so the off
-* window opens after a lead of nlead cycles only. reltol 1e-6 (R3).
+* tap) reads four levels: source off, lower level, upper level 6 dB higher, source off again (R22: the
+* second off reading lets tools/testproc.py correct a drift of the detector's baseline across the run, or
+* refuse it). Each reading is the mean of vdet - vdetref over nwin whole RF cycles; a level's window opens
+* nset cycles after the level starts (the off-again window nset cycles after the source stops), 10 filter
+* time constants or more (R7; the bench prints tau_ns and settle_taus = nset cycles over tau). The
+* transient starts from the operating point with the source off, which is the settled state, so the first
+* off window opens after a lead of nlead cycles only; the four windows' centres are then nset + nwin cycles
+* apart. reltol 1e-6 (R3).
 * The deck writes, in its working folder, for tools/testproc.py (the production test procedure, run as post):
-*   testmode_readings.txt  in_off in_lo in_up out_off out_lo out_up: the six tester readings, volts
+*   testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2: the eight tester
+*                          readings, volts
 *   testmode_sp.txt        s21_re s21_im s11_re s11_im: S-parameters at 2.44 GHz, amplifier mode (tm=0)
 * and prints: s11_db, isolation_db (rfout driven alone, rfin shorted, input tap chosen: 20 log of rfout over
 * the leak onto the follower's gate, R2), injection_compression_db (tin-to-rfin transfer at the upper level
@@ -27,16 +31,19 @@ Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Rsh rfin 0 1e12
 
 * The tester's tone on tin, through 50 ohm: two equal 2.44 GHz tones in series, the second starting a whole
-* number of cycles after the first, so that they add in phase: off, then ainj, then 2 ainj (6 dB) of EMF.
+* number of cycles after the first, so that they add in phase: off, then ainj, then 2 ainj (6 dB) of EMF;
+* a third, of -2 ainj, starts a whole number of cycles later still and cancels them: off again.
 * ainj (0.25 V of EMF, 0.5 V at the upper level) sets rfin to about 8 mV peak at the lower level: the input
 * tap's upper step is then 170 uV or more at every corner (R3 wants 100 uV), and the output tap's gate swing
 * (about 55 mV at the upper level at tt) stays in the follower's square-law region.
-* Lower level from t1 = nlead + nwin cycles, upper from t2 = t1 + nset + nwin, stop at t2 + nset + nwin.
+* Lower level from t1 = nlead + nwin cycles, upper from t2 = t1 + nset + nwin, off again from
+* t3 = t2 + nset + nwin, stop at t4 = t3 + nset + nwin.
 .param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.25
-.param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset}
+.param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset} t4c={nlead+4*nwin+3*nset}
 Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {t1c/f0})
 Vtup tup tlo dc 0 sin(0 {ainj} {f0} {t2c/f0})
-Rtg  tup tin 50
+Vtof tof tup dc 0 sin(0 {-2*ainj} {f0} {t3c/f0})
+Rtg  tof tin 50
 
 * The tester's meter on vdet and vdetref.
 Rmdet vdet 0 10meg
@@ -56,10 +63,11 @@ Rtap tap_s tap 1k
 * Times for the control section (the const plot holds these for every analysis).
 .csparam vddc={vdd}
 .csparam fc0={f0}
-.csparam tstop={t3c/f0}
+.csparam tstop={t4c/f0}
 .csparam w1a={nlead/f0} w1m={(nlead+nwin/2)/f0} w1b={t1c/f0}
 .csparam w2a={(t2c-nwin)/f0} w2m={(t2c-nwin/2)/f0} w2b={t2c/f0}
 .csparam w3a={(t3c-nwin)/f0} w3m={(t3c-nwin/2)/f0} w3b={t3c/f0}
+.csparam w4a={(t4c-nwin)/f0} w4m={(t4c-nwin/2)/f0} w4b={t4c/f0}
 .csparam t2s={t2c/f0} tsetns={1e9*nset/f0}
 * Tolerances: reltol 1e-6 (R3). trap with a 10 ps largest step (41 points a cycle); trtol=100 leaves the step
 * to that limit and to Newton rather than to the truncation estimate, which at reltol 1e-6 halves the step:
@@ -91,12 +99,15 @@ let fc = v(rfin)*cos(2*pi*fc0*time)
 meas tran in_off avg vd from=$&w1a to=$&w1b
 meas tran in_lo  avg vd from=$&w2a to=$&w2b
 meas tran in_up  avg vd from=$&w3a to=$&w3b
-meas tran in_off1 avg vd from=$&w1a to=$&w1m
-meas tran in_off2 avg vd from=$&w1m to=$&w1b
+meas tran in_off2 avg vd from=$&w4a to=$&w4b
+meas tran in_off1h avg vd from=$&w1a to=$&w1m
+meas tran in_off2h avg vd from=$&w1m to=$&w1b
 meas tran in_lo1 avg vd from=$&w2a to=$&w2m
 meas tran in_lo2 avg vd from=$&w2m to=$&w2b
 meas tran in_up1 avg vd from=$&w3a to=$&w3m
 meas tran in_up2 avg vd from=$&w3m to=$&w3b
+meas tran in_of1 avg vd from=$&w4a to=$&w4m
+meas tran in_of2 avg vd from=$&w4m to=$&w4b
 meas tran ri_slo avg fs from=$&w2a to=$&w2b
 meas tran ri_clo avg fc from=$&w2a to=$&w2b
 meas tran ri_sup avg fs from=$&w3a to=$&w3b
@@ -104,15 +115,17 @@ meas tran ri_cup avg fc from=$&w3a to=$&w3b
 let rfin_lo = 2*sqrt(ri_slo^2 + ri_clo^2)
 let rfin_up = 2*sqrt(ri_sup^2 + ri_cup^2)
 let injection_compression_db = 20*log10(2*rfin_lo/rfin_up)
-* settle: the largest |second half - first half| of the three windows (max(a, b) = (a + b + |a - b|)/2),
+* settle: the largest |second half - first half| of the four windows (max(a, b) = (a + b + |a - b|)/2),
 * kept in a variable for the next plot.
-let d1 = abs(in_off2 - in_off1)
+let d1 = abs(in_off2h - in_off1h)
 let d2 = abs(in_lo2 - in_lo1)
 let d3 = abs(in_up2 - in_up1)
+let d4 = abs(in_of2 - in_of1)
+let d3 = (d3 + d4 + abs(d3 - d4))/2
 let d12 = (d1 + d2 + abs(d1 - d2))/2
 let settle_in = (d12 + d3 + abs(d12 - d3))/2
 set settle_in = $&settle_in
-print in_off in_lo in_up > testmode_readings.txt
+print in_off in_lo in_up in_off2 > testmode_readings.txt
 print rfin_lo rfin_up injection_compression_db
 * ---- Test mode, output tap (tm=1, tap=1).
 alter vtap dc = $&vddc
@@ -123,12 +136,15 @@ let gc = v(rfout)*cos(2*pi*fc0*time)
 meas tran out_off avg vd from=$&w1a to=$&w1b
 meas tran out_lo  avg vd from=$&w2a to=$&w2b
 meas tran out_up  avg vd from=$&w3a to=$&w3b
-meas tran out_off1 avg vd from=$&w1a to=$&w1m
-meas tran out_off2 avg vd from=$&w1m to=$&w1b
+meas tran out_off2 avg vd from=$&w4a to=$&w4b
+meas tran out_off1h avg vd from=$&w1a to=$&w1m
+meas tran out_off2h avg vd from=$&w1m to=$&w1b
 meas tran out_lo1 avg vd from=$&w2a to=$&w2m
 meas tran out_lo2 avg vd from=$&w2m to=$&w2b
 meas tran out_up1 avg vd from=$&w3a to=$&w3m
 meas tran out_up2 avg vd from=$&w3m to=$&w3b
+meas tran out_of1 avg vd from=$&w4a to=$&w4m
+meas tran out_of2 avg vd from=$&w4m to=$&w4b
 meas tran ro_slo avg gs from=$&w2a to=$&w2b
 meas tran ro_clo avg gc from=$&w2a to=$&w2b
 meas tran ro_sup avg gs from=$&w3a to=$&w3b
@@ -141,13 +157,15 @@ let v63 = out_lo + (1 - exp(-1))*(out_up - out_lo)
 meas tran t63 when vd=$&v63 td=$&t2s rise=1
 let tau_ns = (t63 - t2s)*1e9
 let settle_taus = tsetns/tau_ns
-let d1 = abs(out_off2 - out_off1)
+let d1 = abs(out_off2h - out_off1h)
 let d2 = abs(out_lo2 - out_lo1)
 let d3 = abs(out_up2 - out_up1)
+let d4 = abs(out_of2 - out_of1)
+let d3 = (d3 + d4 + abs(d3 - d4))/2
 let d12 = (d1 + d2 + abs(d1 - d2))/2
 let d123 = (d12 + d3 + abs(d12 - d3))/2
 let settle_uv = 1e6*(d123 + $settle_in + abs(d123 - $settle_in))/2
-print out_off out_lo out_up >> testmode_readings.txt
+print out_off out_lo out_up out_off2 >> testmode_readings.txt
 print rfout_lo rfout_up amp_compression_db tau_ns settle_taus settle_uv
 * ---- Isolation (R2): input tap chosen, rfin shorted, rfout driven alone through its port.
 alter vtap dc = 0

@@ -16,6 +16,10 @@ CASES = os.path.join(ROOT, "tests", "cases")
 if TOOLS not in sys.path:
     sys.path.insert(0, TOOLS)
 
+# The cases are inputs, not tests: pytest would otherwise collect every testmode_readings.txt as a
+# doctest file (its default glob is test*.txt) and fail on the deliberately unreadable encodings.
+collect_ignore_glob = ["cases/*", "faults/*"]
+
 KIT_ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
 

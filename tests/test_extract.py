@@ -1,6 +1,7 @@
 """Tests of tools/extract.py on the Touchstone cases in tests/cases/extract/: the synthetic pi
 files are written by make_cases.py beside them (numpy, not scikit-rf); the garbled_* files were
-made by hand (each says in its first line what was changed).
+made by hand (each says in its first line what was changed), as were the bad_* files (review R22:
+non-finite data, unreadable encodings, a zero reference, two option lines, a negative frequency).
 
 The pi network: series R = 5 ohm + L = 5 nH, shunt C1 = 100 fF at port 1 and C2 = 50 fF at port 2.
 By hand, at f0 = 2.44 GHz: w0 = 2 pi 2.44e9 = 1.533097e10 rad/s, X = w0 L = 76.65486 ohm,
@@ -15,6 +16,7 @@ R^2 + X^2 = 5900.968 ohm^2.
      C2: 4e21 - 1e18, f = 10.0646 GHz, beyond the 10 GHz sweep: no srf printed
 """
 import filecmp
+import math
 import os
 import shutil
 import subprocess
@@ -59,8 +61,8 @@ def test_case_files_are_what_the_generator_writes(tmp_path):
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     written = sorted(os.listdir(tmp_path))
-    assert written == ["pi.s2p", "pi_from3g.s2p", "pi_ma_ghz.s2p", "pi_swapped.s2p",
-                       "pi_to5g.s2p"]
+    assert written == ["pi.s2p", "pi_from3g.s2p", "pi_lossless.s2p", "pi_ma_ghz.s2p",
+                       "pi_swapped.s2p", "pi_to5g.s2p", "pi_y.s2p", "pi_z.s2p"]
     for name in written:
         assert filecmp.cmp(tmp_path / name, case(name), shallow=False), name
 
@@ -171,3 +173,63 @@ def test_bench_mode_fails_on_a_missing_file(tmp_path):
     env = bench_dir(tmp_path, {"lg": "pi.s2p", "ld": "pi.s2p"})
     proc = run("--bench", env=env)
     assert proc.returncode != 0 and "ls.s2p: no such file" in proc.stderr
+
+
+# ---- bad input (review R22) --------------------------------------------------------------------
+
+@pytest.mark.parametrize("name,words", [
+    ("pi_y.s2p", ["Y-parameter data", "only S-parameter files"]),
+    ("pi_z.s2p", ["Z-parameter data", "only S-parameter files"]),
+    ("bad_nan.s2p", ["non-finite data"]),
+    ("bad_inf.s2p", ["non-finite data"]),
+    ("bad_utf16.s2p", ["UTF-16"]),
+    ("bad_cp1252.s2p", ["not UTF-8", "cp1252"]),
+    ("bad_ref_zero.s2p", ["reference impedance"]),
+    ("bad_two_options.s2p", ["2 option lines"]),
+    ("bad_negative_freq.s2p", ["frequencies must be positive"]),
+])
+def test_bad_file_is_refused_with_a_message(name, words):
+    proc = run(case(name))
+    assert proc.returncode == 2, proc.stderr
+    assert proc.stdout == ""
+    assert "Traceback" not in proc.stderr, proc.stderr
+    assert name in proc.stderr
+    for w in words:
+        assert w in proc.stderr, (w, proc.stderr)
+
+
+def test_y_file_is_refused_in_bench_mode_too(tmp_path):
+    env = bench_dir(tmp_path, {"lg": "pi.s2p", "ls": "pi_y.s2p", "ld": "pi.s2p"})
+    proc = run("--bench", env=env)
+    assert proc.returncode == 2 and proc.stdout == ""
+    assert "ls.s2p" in proc.stderr and "Y-parameter data" in proc.stderr
+
+
+def test_lossless_inductor_has_an_unbounded_q():
+    """R = 0: Re(Y11) at 2.44 GHz is rounding only; Q is reported as unbounded, not as a number."""
+    proc = run(case("pi_lossless.s2p"))
+    assert proc.returncode == 0, proc.stderr
+    got = parse(proc.stdout)
+    assert math.isinf(got["q"]) and got["q"] > 0
+    assert got["l_nh"] == pytest.approx(L_NH, rel=1e-6)
+    assert "Q unbounded" in proc.stderr and "lossless" in proc.stderr
+
+
+def test_lossless_inductor_fails_the_bench(tmp_path):
+    env = bench_dir(tmp_path, {"lg": "pi.s2p", "ls": "pi_lossless.s2p", "ld": "pi.s2p"})
+    proc = run("--bench", env=env)
+    assert proc.returncode == 2 and proc.stdout == ""
+    assert "ls.s2p" in proc.stderr and "Q unbounded" in proc.stderr
+
+
+def test_q_just_below_the_unbounded_bound_is_a_number():
+    """A pi with Q about 5000 at 2.44 GHz (R = w0 L/5000) gives that number, not inf."""
+    f = np.array([0.5e9, 0.75e9, 1e9, 2.44e9, 3e9])
+    w = 2 * np.pi * f
+    r = 2 * np.pi * 2.44e9 * 5e-9 / 5000
+    ys = 1 / (r + 1j * w * 5e-9)
+    y = np.zeros((f.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = ys
+    y[:, 0, 1] = y[:, 1, 0] = -ys
+    got = extract.extract(f, y, "q5000")
+    assert got["q"] == pytest.approx(5000, rel=1e-6)

@@ -8,6 +8,7 @@ By hand:
   Csi  = 11.9 eps0 rho / Rsub = 11.9 x 8.8541878e-12 x 0.5 / 3165.10          = 16.6448 fF
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -37,3 +38,52 @@ def test_pad_missing_stack_fails_with_a_clear_message(tmp_path):
     assert proc.returncode != 0
     assert "layer stack not found" in proc.stderr and "nokit_typ.itf" in proc.stderr
     assert not out.exists()
+
+
+# ---- bad input (review R22): each file under tests/cases/pad/ says what it holds -----------------
+
+PAD_BAD = os.path.join(CASES, "pad")
+PAD_CASES = {
+    "side_nan.toml": ["pad side", "not a finite number"],
+    "side_inf.toml": ["pad side", "not a finite number"],
+    "side_zero.toml": ["pad side", "must be at least 10"],
+    "side_negative.toml": ["pad side", "must be at least 10"],
+    "side_true.toml": ["pad side", "a number is needed"],
+    "side_string.toml": ["pad side", "a number is needed"],
+    "side_huge.toml": ["pad side", "must be at most 500"],
+    "utf16.toml": ["UTF-16"],
+    "cp1252.toml": ["not UTF-8", "cp1252"],
+}
+
+
+@pytest.mark.parametrize("fname", sorted(PAD_CASES))
+def test_bad_pad_table_is_refused_with_a_message(tmp_path, fname):
+    out = tmp_path / "pad.sp"
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "pad.py"), "rf",
+                           "-t", os.path.join(PAD_BAD, fname), "--itf", STACK, "-o", str(out)],
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert "Traceback" not in proc.stderr, proc.stderr
+    for w in PAD_CASES[fname]:
+        assert w in proc.stderr, (w, proc.stderr)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("rho", ["nan", "inf", "0", "-50"])
+def test_bad_pad_substrate_resistivity_is_refused(tmp_path, rho):
+    out = tmp_path / "pad.sp"
+    proc = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "pad.py"), "rf",
+                           "--itf", STACK, "--rho-sub", rho, "-o", str(out)], capture_output=True, text=True)
+    assert proc.returncode != 0 and "Traceback" not in proc.stderr and "rho_sub" in proc.stderr
+    assert not out.exists()
+
+
+def test_pad_case_files_are_each_tested():
+    assert sorted(os.listdir(PAD_BAD)) == sorted(PAD_CASES)
+
+
+def test_pad_model_is_plain_elements_without_temper():
+    """R13: the pad's substrate resistor is a plain element (noisy in .noise)."""
+    text = pad.netlist("rf", pad.design(70.0, spiral.stack(STACK), 50.0), spiral.stack(STACK))
+    assert "temper" not in text.lower()
+    assert re.search(r"^Rsub ps sub [\d.]+\s", text, re.M)

@@ -1,4 +1,4 @@
-"""Tests of tools/testproc.py, the production test procedure (design review R10).
+"""Tests of tools/testproc.py, the production test procedure (design review R10, R22).
 
 Each case is a folder under tests/cases/testproc/ (see its README.md), written by hand; the expected figures
 are worked out in the case files' comments. The procedure runs as a subprocess, as the testmode bench's post
@@ -91,7 +91,7 @@ def test_missing_reading_is_an_error():
 
 
 def test_garbled_line_is_an_error():
-    expect_error("garbled", 2, "testmode_readings.txt:4: not a 'name = number' line")
+    expect_error("garbled", 2, "testmode_readings.txt:5: not a 'name = number' line")
 
 
 def test_reads_signoff_dir_as_post_script():
@@ -105,3 +105,60 @@ def test_no_input_folder_is_an_error():
     assert proc.returncode == 2
     assert fig == {}
     assert "no input folder" in proc.stderr
+
+
+# ---- drift, the detector's range, the floors, bad input (review R22) ------------------------------
+
+def test_linear_drift_is_corrected():
+    proc, fig = run("drift_linear")
+    assert proc.returncode == 0, proc.stderr
+    assert fig["testmode_gain_db"] == pytest.approx(13.97940, abs=1e-4)
+    assert fig["step_in_up_uv"] == pytest.approx(200, abs=1e-6)
+    assert fig["step_in_lo_uv"] == pytest.approx(50, abs=1e-6)
+    assert fig["step_out_up_uv"] == pytest.approx(5000, abs=1e-6)
+    assert fig["drift_in_uv"] == pytest.approx(1.5, abs=1e-6)
+    assert fig["drift_out_uv"] == pytest.approx(30, abs=1e-6)
+    assert fig["law_in_db"] == pytest.approx(10 * math.log10(4), abs=1e-4)
+
+
+def test_drift_beyond_its_bound_is_refused():
+    err = expect_error("drift_large", 1, "drift: input tap", "20.000 uV", "1 % of the upper step")
+    assert "output tap" not in err
+
+
+def test_step_exactly_at_its_floor_is_accepted():
+    proc, fig = run("floor_exact")
+    assert proc.returncode == 0, proc.stderr
+    assert fig["step_in_lo_uv"] == pytest.approx(25, abs=1e-6)
+    assert fig["smallest_step_uv"] == pytest.approx(25, abs=1e-6)
+    assert fig["testmode_gain_db"] == pytest.approx(13.97940, abs=1e-4)
+
+
+def test_a_tap_read_in_mv_is_beyond_the_detectors_range():
+    err = expect_error("range_mv", 1, "step beyond the detector's range: input tap, lower level",
+                       "step beyond the detector's range: input tap, upper level")
+    assert "output tap" not in err
+
+
+@pytest.mark.parametrize("case,code,reasons", [
+    ("utf16", 2, ["UTF-16"]),
+    ("cp1252", 2, ["not UTF-8", "cp1252"]),
+    ("nan_reading", 2, ["in_up = 'nan'", "is not a finite number"]),
+    ("inf_reading", 2, ["out_lo = '-inf'", "is not a finite number"]),
+    ("bool_reading", 2, ["in_lo = 'true'", "is not a number"]),
+    ("big_reading", 1, ["out of range: out_up = 6.9"]),
+    ("six_readings", 2, ["missing reading: in_off2", "missing reading: out_off2"]),
+    ("s21_nan", 2, ["s21_re", "is not a finite number"]),
+])
+def test_bad_input_is_refused_with_its_reason(case, code, reasons):
+    err = expect_error(case, code, *reasons)
+    assert "Traceback" not in err
+
+
+def test_every_case_folder_is_tested():
+    """Each folder under tests/cases/testproc/ is named in this file (a case is never left unrun)."""
+    with open(__file__) as fh:
+        text = fh.read()
+    for name in os.listdir(CASES):
+        if os.path.isdir(os.path.join(CASES, name)):
+            assert f'"{name}"' in text, name

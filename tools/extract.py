@@ -15,11 +15,20 @@
   extract.py --bench                 reads lg.s2p, ls.s2p, ld.s2p from $SIGNOFF_DIR (default: the
                                      current folder), the inductors bench's post script; there
                                      every spiral's srf_ghz is required
-Lines are "name = number". Exits 2 with a message on a file it cannot read, a sweep with no
-point from 0.5 to 1 GHz, one that does not cover 2.44 GHz, a network that is not inductive from
-0.5 to 1 GHz, and (--bench) a sweep that misses a self-resonance.
+Lines are "name = number". Exits 2 with a message (never a traceback) on a file it cannot read:
+missing, not UTF-8 text (UTF-16, cp1252), not Touchstone, not S-parameters (the option line is read
+here: Y, Z, H and G files are refused, since scikit-rf 2.3 mis-scales version-1 Y data by R), a
+reference impedance that is not a positive real number, non-finite data (nan, inf), frequencies that
+are not positive and increasing; on a sweep with no point from 0.5 to 1 GHz, one that does not cover
+2.44 GHz, a network that is not inductive from 0.5 to 1 GHz, and (--bench) a sweep that misses a
+self-resonance.
+Q is unbounded where Re(Y11) at 2.44 GHz is at most |Im(Y11)|/Q_MAX (1e4: no on-chip spiral comes
+near; below it the data's own rounding sets the figure, 1e7 to 1e13 for a lossless network written
+to 7 digits): a lossless inductor. It is then printed as "q = inf" with a note on stderr, and
+--bench, whose rows need a finite Q, exits 2 naming the spiral.
 """
 import argparse
+import math
 import os
 import sys
 import warnings
@@ -28,18 +37,69 @@ import numpy as np
 
 F_LO, F_HI = 0.5e9, 1.0e9
 F_Q = 2.44e9
+Q_MAX = 1e4
 BENCH_FILES = ("lg", "ls", "ld")
+UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 
 
 class ExtractError(Exception):
     pass
 
 
+def option_line(path):
+    """Check the file's text and its option line ("# unit parameter format R z0", read here, not by
+    scikit-rf): UTF-8 text, S-parameters, a positive real reference. No option line is the standard's
+    default, "# GHz S MA R 50"."""
+    try:
+        with open(path, "rb") as fh:
+            raw = fh.read()
+    except OSError as exc:
+        raise ExtractError(f"{path}: cannot read: {exc.strerror}")
+    if raw.startswith((b"\xff\xfe", b"\xfe\xff")) or b"\x00" in raw:
+        raise ExtractError(f"{path}: UTF-16 (or another wide encoding): not a readable Touchstone file")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        raise ExtractError(f"{path}: not UTF-8 text (byte 0x{raw[exc.start]:02x} at offset {exc.start}; "
+                           "cp1252?): not a readable Touchstone file")
+    options = [ln.split("!", 1)[0].strip() for ln in text.splitlines() if ln.lstrip().startswith("#")]
+    if len(options) > 1:
+        raise ExtractError(f"{path}: {len(options)} option lines: not a readable Touchstone file")
+    tokens = options[0][1:].upper().split() if options else []
+    param, z0 = "S", 50.0
+    k = 0
+    while k < len(tokens):
+        tok = tokens[k]
+        if tok == "R":
+            if k + 1 >= len(tokens):
+                raise ExtractError(f"{path}: option line ends after R: not a readable Touchstone file")
+            try:
+                z0 = float(tokens[k + 1])
+            except ValueError:
+                raise ExtractError(f"{path}: reference {tokens[k + 1]!r} on the option line is not a "
+                                   "number: not a readable Touchstone file")
+            k += 2
+            continue
+        if tok in ("S", "Y", "Z", "H", "G"):
+            param = tok
+        elif tok not in UNITS and tok not in ("MA", "DB", "RI"):
+            raise ExtractError(f"{path}: option line token {tok!r} is not Touchstone: "
+                               "not a readable Touchstone file")
+        k += 1
+    if param != "S":
+        raise ExtractError(f"{path}: {param}-parameter data: only S-parameter files are read "
+                           "(convert to S first; scikit-rf 2.3 mis-scales version-1 Y and Z data)")
+    if not (math.isfinite(z0) and z0 > 0):
+        raise ExtractError(f"{path}: reference impedance R {z0:g}: a positive finite number is needed")
+    return z0
+
+
 def read(path):
-    """Frequencies (Hz) and Y-parameters (N x 2 x 2) of a 2-port Touchstone file."""
+    """Frequencies (Hz) and Y-parameters (N x 2 x 2) of a 2-port Touchstone S-parameter file."""
     import skrf
     if not os.path.isfile(path):
         raise ExtractError(f"{path}: no such file")
+    z0 = option_line(path)
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("ignore")
@@ -49,11 +109,24 @@ def read(path):
     if net.nports != 2:
         raise ExtractError(f"{path}: {net.nports}-port data, a 2-port file is needed")
     f = np.asarray(net.f, dtype=float)
-    y = np.asarray(net.y)
-    if f.size < 2 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(y)):
-        raise ExtractError(f"{path}: empty or non-finite data")
+    s = np.asarray(net.s)
+    if f.size < 2:
+        raise ExtractError(f"{path}: fewer than two frequencies")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(s)):
+        bad = int(np.count_nonzero(~np.isfinite(s)) + np.count_nonzero(~np.isfinite(f)))
+        raise ExtractError(f"{path}: non-finite data (nan or inf) in {bad} value(s)")
+    if f[0] <= 0:
+        raise ExtractError(f"{path}: frequencies must be positive (first {f[0]:g} Hz)")
     if np.any(np.diff(f) <= 0):
         raise ExtractError(f"{path}: frequencies are not increasing")
+    # Y = (I - S)(I + S)^-1 / z0 for one real reference at both ports (done here, not by scikit-rf)
+    eye = np.eye(2)
+    try:
+        y = np.array([(eye - sk) @ np.linalg.inv(eye + sk) / z0 for sk in s])
+    except np.linalg.LinAlgError:
+        raise ExtractError(f"{path}: S + I is singular at some frequency: no Y-parameters")
+    if not np.all(np.isfinite(y)):
+        raise ExtractError(f"{path}: Y-parameters are not finite (S + I near singular)")
     return f, y
 
 
@@ -74,11 +147,15 @@ def extract(f, y, name=""):
         raise ExtractError(f"{name}: the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz) does not cover 2.44 GHz")
     y11 = y[:, 0, 0]
     y11q = np.interp(F_Q, f, y11.real) + 1j * np.interp(F_Q, f, y11.imag)
-    if y11q.real <= 0:
-        raise ExtractError(f"{name}: Re(Y11) at 2.44 GHz is not positive: {y11q.real:g}")
+    if y11q.real <= abs(y11q.imag) / Q_MAX:
+        if y11q.real < -abs(y11q.imag) / Q_MAX:
+            raise ExtractError(f"{name}: Re(Y11) at 2.44 GHz is negative ({y11q.real:g} S): "
+                               "an active network, not an inductor")
+        q = math.inf                    # lossless within the data's precision
+    else:
+        q = -y11q.imag / y11q.real
     y12q = np.interp(F_Q, f, y12.real) + 1j * np.interp(F_Q, f, y12.imag)
-    out = {"l_nh": l * 1e9, "l_f0_nh": np.imag(-1.0 / y12q) / (2 * np.pi * F_Q) * 1e9,
-           "q": -y11q.imag / y11q.real}
+    out = {"l_nh": l * 1e9, "l_f0_nh": np.imag(-1.0 / y12q) / (2 * np.pi * F_Q) * 1e9, "q": q}
     im = y11.imag
     cross = np.nonzero((im[:-1] < 0) & (im[1:] >= 0))[0]
     if cross.size:
@@ -93,6 +170,12 @@ def report(path, name, need_srf=False):
     if need_srf and "srf_ghz" not in res:
         raise ExtractError(f"{path}: no self-resonance up to {f[-1]*1e-9:.4g} GHz: "
                            "extend the sweep")
+    if math.isinf(res["q"]):
+        note = (f"{path}: Q unbounded: Re(Y11) at 2.44 GHz is under |Im(Y11)|/{Q_MAX:g}, "
+                "a lossless inductor")
+        if need_srf:
+            raise ExtractError(note + ": the bench needs a finite Q")
+        print(f"extract.py: note: {note}", file=sys.stderr)
     pre = f"{name}_" if name else ""
     return [f"{pre}{k} = {v:.6g}" for k, v in res.items()]
 

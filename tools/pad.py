@@ -7,7 +7,9 @@ the kit's stack, in series with its own Rsub-Csi network.
          (Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances",
          IEEE Trans. Electron Devices 30(2), 1983: a line's 2.80 (t/h)^0.222 for its two edges)
   Rsub = rho / (4 a), a disc of the pad's area on a half-space; Csi = eps_r(Si) eps_0 rho / Rsub
-The pad is TopMetal2 alone (no lower metals under it), side from tools/geometry.toml [pad.NAME].
+The pad is TopMetal2 alone (no lower metals under it), side from tools/geometry.toml [pad.NAME]:
+a finite number of um from 10 to 500 (a TOML boolean, a string, nan, inf, 0 or a negative side is
+refused with a message and exit status 1, as is a table that is not UTF-8 text).
 """
 import argparse
 import math
@@ -18,9 +20,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spiral  # noqa: E402  (stack parser and substrate network)
 
 
+SIDE_UM = (10.0, 500.0)
+
+
 def design(side_um, stk, rho_sub_ohm_cm=spiral.RHO_SUB_OHM_CM):
-    if side_um <= 0:
-        raise ValueError("pad side must be positive")
+    side_um = spiral.real(side_um, "pad side (um)", SIDE_UM[0], SIDE_UM[1], lo_open=False)
+    rho_sub_ohm_cm = spiral.real(rho_sub_ohm_cm, "rho_sub (ohm cm)", 0.0, 1e4)
     a = side_um * 1e-6
     eps = spiral.EPS0 * stk["er_tm2"]
     h, t = stk["h_tm2"], stk["t_tm2"]
@@ -53,17 +58,23 @@ def main(argv=None):
     ap.add_argument("name", help="pad name in the table (rf)")
     ap.add_argument("-t", "--table", default=os.path.join(os.path.dirname(__file__), "geometry.toml"))
     ap.add_argument("--itf", default=spiral.DEFAULT_ITF)
-    ap.add_argument("--rho-sub", type=float, default=spiral.RHO_SUB_OHM_CM, help="ohm cm")
+    ap.add_argument("--rho-sub", default=str(spiral.RHO_SUB_OHM_CM), help="ohm cm")
     ap.add_argument("-o", "--out", required=True)
     a = ap.parse_args(argv)
-    table = spiral.load_table(a.table)
+    table = spiral.load_table(a.table, tool="pad.py")
     try:
-        side = float(table["pad"][a.name]["side"])
-    except (KeyError, TypeError, ValueError):
+        side = table["pad"][a.name]["side"]
+    except (KeyError, TypeError):
         raise SystemExit(f"pad.py: no [pad.{a.name}] with a side in {a.table}")
     try:
+        rho = float(a.rho_sub)
+    except ValueError:
+        raise SystemExit(f"pad.py: --rho-sub {a.rho_sub!r}: a number is needed")
+    try:
         stk = spiral.stack(a.itf)
-        dsg = design(side, stk, a.rho_sub)
+        dsg = design(side, stk, rho)
+    except spiral.GeometryError as exc:
+        raise SystemExit(f"pad.py: {a.table}: [pad.{a.name}]: {exc}")
     except (spiral.StackError, ValueError) as exc:
         raise SystemExit(f"pad.py: {exc}")
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)

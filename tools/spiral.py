@@ -1,30 +1,61 @@
 #!/usr/bin/env python3
-"""Lumped 2-pi model of a square planar spiral in TopMetal2 with a TopMetal1 underpass.
+"""Lumped 2-pi model of a square planar spiral in TopMetal2 with a TopMetal1 underpass and its leads.
 
 Writes `.subckt spiral_NAME a b sub` (a: outer end, at the pad or supply; b: core end; sub: the
 substrate's ground) from turns n, outer diameter d, width w and spacing s (tools/geometry.toml),
 the kit's layer stack (libs.tech/parasitics/itf/sg13g2_typ.itf) and the substrate resistivity.
 
-Equations (all lengths in metres inside this file, um in the table):
-  d_in  = d - 2 n w - 2 (n - 1) s,  d_avg = (d + d_in)/2,  rho_fill = (d - d_in)/(d + d_in)
-  L     = K1 mu0 n^2 d_avg / (1 + K2 rho_fill), K1 = 2.34, K2 = 2.75 (square)
-          Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for planar spiral
-          inductances", IEEE JSSC 34(10), 1999, Section II-A (modified Wheeler formula), Table I.
-  l     = 4 n d_avg  (centre-line length of the turns; exact for a square spiral of whole turns)
-  R_DC  = tm2_rsh l / w (1 + 3800e-6 (T - 27))  (SG13G2 Process Specification, section 2.13)
-  R_AC  = rho l / (w delta (1 - exp(-t/delta))), delta = sqrt(rho / (pi f mu0)), rho = rsh(T) t
-  Cox   = l w eps_ox / (2 h) at each end (h: TopMetal2 to silicon, eps_ox: series mean of the stack)
-  Cp    = n w^2 eps_ox / h(TM2-TM1) across the spiral (underpass overlaps)
-  Rsub Csi = eps_r(Si) eps_0 rho_sub, sized from the spiral's area (see substrate()).
-The skin effect is a series R_DC with one R||L section per conductor, at DC a short. At 27 C
-the section's reactance at f0 = 2.44 GHz is four times its resistance, R = (17/16) (R_AC - R_DC):
-its real part at f0 is then R_AC - R_DC exactly, and the inductance it adds there (a quarter of
-R_AC - R_DC over omega0) comes off the main L, so that L and R_AC are both exact at f0.
-Sheet resistances are the global parameters tm2_rsh and tm1_rsh (never defined here). Every
-resistance follows the simulation temperature through `temper`; inductances do not (ngspice
-turns an inductor whose value names `temper` into a behavioural source, which stalls transients),
-so the section's inductance is set at 27 C, and its real part at f0 follows R_AC - R_DC to about
-3 % of itself over -40 to 85 C (X = 4 R keeps the section nearly linear in R).
+The drawn geometry (centre lines, um in the table, metres in this file; p = w + s, D = d - w):
+  turns   4 n straight TopMetal2 segments from the outer end A = (-D/2, -D/2): +x D, +y D, -x D,
+          then -y, +x, +y, -x ... each pair a pitch p shorter (D - p, D - p, D - 2p, ...), n whole turns
+  underpass  from the inner end along -x in TopMetal1, under the turns, to one pitch outside the
+          outer turn's centre line (x = -D/2 - p), with a TopVia2 array at each end
+  lead b  from there along -x in TopMetal2 (lead_b = [length, width]) to the core pin b
+  lead a  from A along -x in TopMetal2 (lead_a; length 0: the pad abuts the outer turn)
+Both leads leave on the side facing the core; their currents run opposite ways.
+
+Inductance: Greenhouse's segment summation (Greenhouse, "Design of planar rectangular
+microelectronic inductors", IEEE Trans. Parts, Hybrids and Packaging 10(2), 1974):
+  L = sum_i L_i + sum_(i != j) s_ij M_ij over every pair of parallel segments, s_ij = +1 for
+  currents in the same direction and -1 for opposite ones (perpendicular segments couple nothing)
+  L_i   = mu0/(2 pi) l (ln(2 l/(w + t)) + 0.50049 + (w + t)/(3 l))      (a bar's self-inductance)
+  M_ij  = mu0/(4 pi) [F(q2 - r1) - F(q2 - r2) - F(q1 - r1) + F(q1 - r2)], F(x) = x asinh(x/g) - sqrt(x^2 + g^2)
+          for filaments spanning [r1, r2] and [q1, q2] along their common axis at distance g
+          (Grover's parallel filaments; for equal, aligned segments this is Greenhouse's 2 l Q)
+  g     = the geometric mean distance: for side-by-side tapes of width w at centre distance c,
+          ln g = ln c - 1/(12 (c/w)^2) - 1/(60 (c/w)^4) - 1/(168 (c/w)^6) - 1/(360 (c/w)^8) (Greenhouse);
+          for segments on one line, 0.2235 (w + t) (a rectangle's own GMD); across layers, c itself.
+This is the uniform-current (DC) inductance L_GH; the model's L at DC is exactly L_GH.
+Mohan's modified Wheeler formula (Mohan, Hershenson, Boyd and Lee, "Simple accurate expressions for
+planar spiral inductances", IEEE JSSC 34(10), 1999) stays as a cross-check (wheeler_l, tests).
+
+Series resistance: R_DC = rsh sq (sq = centre-line length / width), R_AC at f0 = 2.44 GHz from the
+skin depth, R_AC = rho l/(w delta (1 - exp(-t/delta))), rho = rsh t, delta = sqrt(rho/(pi f mu0)).
+Each side of the model (a: lead a and the outer half of the turns; b: the inner half, the
+underpass and lead b) carries R_DC in series with one skin section per metal, R_s || L_s:
+  dR  = R_AC - R_DC at f0 and 27 C, from the corner's sheet resistance
+  R_s = dR (1 + x0^2)/x0^2,  L_s = dR (1 + x0^2)/(x0 omega0),  x0 = omega0 L_s/R_s = 1/2
+so the section's real part at f0 is dR exactly, and its corner (R_s/L_s) sits at twice f0: the
+section keeps most of its inductance through the band and gives it up above it. The side's main inductor is
+its share of L_GH less L_s, so that L(DC) = L_GH. What the section changes: L(DC) - L(f0) = x0 dR/omega0,
+under the trace's internal inductance mu0 t/3 a square (a one-sided current sheet of thickness t,
+the same picture as the R_AC formula); L(DC) - L(inf) = L_s = 2.5 dR/omega0. No passive network can
+give the R_AC formula with less than 2 dR/omega0 (for any R-L one-port, dR(omega) <= omega (L(0) -
+L(inf))/2), which is 1.16 (tt) to 1.31 (ss) times mu0 t/3 a square (1.0 at ff): the formula's R_AC
+(2.02 R_DC in TopMetal2 at tt) is above the exact one-sided slab's (Re of (1+j)/(sigma delta)
+coth((1+j) t/delta): 1.49 R_DC), whose change is mu0 t/3 a square. The tests list that miss.
+
+Temperature: every resistor is a plain element (no `temper` in any value: ngspice would make it a
+noiseless behavioural source). R_DC follows the metal's coefficient (tc1 = 3800 ppm/K TopMetal2,
+3700 ppm/K TopMetal1; TopVia2 taken with TopMetal1's). The skin section's inductance is fixed, so its
+real part follows R_s the wrong way round (x0 < 1): tc1/tc2 of R_s are fitted (skin_tc) so that
+R_AC at f0 tracks the formula over -40 to 85 C at the process's sheet resistances (TopMetal2 7.5,
+11, 14.5 mOhm/sq; TopMetal1 15, 18, 21); the netlist's header states the residual.
+Every value is a parameter expression of the global parameters tm2_rsh and tm1_rsh (ohm/sq at 27 C,
+never defined here: the deck holds typical values, the sign-off corner sets its own).
+
+Oxide and substrate: Cox = l w eps_ox/(2 h) at each end, a half at the middle node;
+Cp = n w^2 eps_ox/h(TM2-TM1) across the spiral; Rsub Csi = eps_r(Si) eps_0 rho_sub (substrate()).
 """
 import argparse
 import math
@@ -39,11 +70,17 @@ EPS_SI = 11.9            # relative permittivity of silicon
 RHO_SUB_OHM_CM = 50.0    # SG13G2 Process Specification, 2.13: substrate resistivity RSBLK 37.5/50/62.5
 TC_TM2 = 3800e-6         # SG13G2 Process Specification, 2.13: TC1RSTM2
 TC_TM1 = 3700e-6         # SG13G2 Process Specification, 2.13: TC1RSTM1
+RSH_TM2 = (0.0075, 0.011, 0.0145)   # TopMetal2 sheet resistance, min/typ/max (ohm/sq, 27 C)
+RSH_TM1 = (0.015, 0.018, 0.021)     # TopMetal1
+T_FIT = (-40.0, 85.0)    # the specification's temperature range, C
 F0 = 2.44e9              # the band centre, where R_AC is made exact
-SKIN_X = 17 / 16         # skin section R over (R_AC - R_DC): R X^2/(R^2 + X^2) with X = 4 R
-K1_SQ, K2_SQ = 2.34, 2.75  # Mohan et al. 1999, Table I, square
+W0 = 2 * math.pi * F0
+X0 = 0.5                 # skin section's X/R at f0 and 27 C: its corner at f0/X0
 VIA_TV2_R = 1.1          # itf: TopVia2 RPV (ohm per via), AREA 0.81 um^2
 VIA_TV2_PITCH = 1.9e-6   # 0.9 um via with 1.0 um spacing (estimate of the array pitch)
+GMD_SELF = 0.2235        # a rectangle's own GMD over (w + t) (Grover; Greenhouse)
+LIMITS_UM = {"d": (20.0, 2000.0), "w": (2.0, 100.0), "s": (2.0, 100.0)}   # WMIN, SMIN of TopMetal2
+N_MAX = 20
 
 DEFAULT_ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
@@ -53,40 +90,110 @@ class StackError(Exception):
     pass
 
 
+class GeometryError(ValueError):
+    """A geometry value that is missing, not a number, not finite or out of range."""
+
+
+# ---- reading inputs ------------------------------------------------------------------------
+
+def read_text(path, what):
+    """A text file as str: UTF-8 only (a BOM-less UTF-16 or a cp1252 file is refused, not guessed)."""
+    try:
+        with open(path, "rb") as fh:
+            raw = fh.read()
+    except FileNotFoundError:
+        raise StackError(f"{what} not found: {path}")
+    except OSError as exc:
+        raise StackError(f"{what} {path}: cannot read: {exc.strerror}")
+    if raw.startswith((b"\xff\xfe", b"\xfe\xff")) or (len(raw) > 1 and b"\x00" in raw[:200]):
+        raise StackError(f"{what} {path}: UTF-16 (or another wide encoding): UTF-8 text is needed")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        raise StackError(f"{what} {path}: not UTF-8 text (byte 0x{raw[exc.start]:02x} at offset "
+                         f"{exc.start}; cp1252?): UTF-8 text is needed")
+    return text.removeprefix("\ufeff")
+
+
+def real(value, name, lo=None, hi=None, lo_open=True):
+    """A finite real number from a TOML value (int or float, never a boolean or a string), within
+    (lo, hi] (or [lo, hi] with lo_open False); GeometryError names the value otherwise."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise GeometryError(f"{name} = {value!r}: a number is needed")
+    x = float(value)
+    if not math.isfinite(x):
+        raise GeometryError(f"{name} = {value!r}: not a finite number")
+    if lo is not None and (x <= lo if lo_open else x < lo):
+        raise GeometryError(f"{name} = {value!r}: must be {'above' if lo_open else 'at least'} {lo:g}")
+    if hi is not None and x > hi:
+        raise GeometryError(f"{name} = {value!r}: must be at most {hi:g}")
+    return x
+
+
+def check_geometry(geom, where="spiral"):
+    """Validated geometry (um): n (whole turns), d, w, s, lead_a, lead_b ([length, width])."""
+    if not isinstance(geom, dict):
+        raise GeometryError(f"{where}: a table of n, d, w, s is needed")
+    for key in ("n", "d", "w", "s"):
+        if key not in geom:
+            raise GeometryError(f"{where}: {key} is missing")
+    unknown = set(geom) - {"n", "d", "w", "s", "lead_a", "lead_b"}
+    if unknown:
+        raise GeometryError(f"{where}: unknown keys {sorted(unknown)}")
+    n = real(geom["n"], f"{where}.n", 0.0, N_MAX)
+    if n != int(n):
+        raise GeometryError(f"{where}.n = {geom['n']!r}: whole turns are needed")
+    g = {"n": int(n)}
+    for key, (lo, hi) in LIMITS_UM.items():
+        g[key] = real(geom[key], f"{where}.{key}", lo, hi, lo_open=False)
+    for key in ("lead_a", "lead_b"):
+        lead = geom.get(key, [0.0, g["w"]])
+        if not isinstance(lead, list) or len(lead) != 2:
+            raise GeometryError(f"{where}.{key} = {lead!r}: [length, width] in um is needed")
+        length = real(lead[0], f"{where}.{key}[0] (length)", 0.0, 2000.0, lo_open=False)
+        width = real(lead[1], f"{where}.{key}[1] (width)", *LIMITS_UM["w"], lo_open=False)
+        g[key] = [length, width]
+    p = g["w"] + g["s"]
+    inner = g["d"] - g["w"] - (2 * g["n"] - 1) * p      # the last segment's centre-line length
+    if inner < p:
+        raise GeometryError(f"{where}: {g['n']} turns of {g['w']:g} um at {p:g} um pitch do not fit "
+                            f"in d = {g['d']:g} um (innermost side {inner:.1f} um, at least {p:g} needed)")
+    return g
+
+
 def parse_itf(path):
     """Layers of an ITF file, top first: dicts with kind, name, t (m) and er or rpsq."""
-    if not os.path.isfile(path):
-        raise StackError(f"layer stack not found: {path}")
+    text = read_text(path, "layer stack")
     layers = []
     pat = re.compile(r"^(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}\s*$")
-    with open(path) as fh:
-        for num, raw in enumerate(fh, 1):
-            line = raw.strip()
-            if not line or line.startswith("$"):
-                continue
-            if not line.startswith(("DIELECTRIC", "CONDUCTOR")):
-                continue   # TECHNOLOGY, VIA and the like are not part of the vertical stack
-            m = pat.match(line)
-            if not m:
-                raise StackError(f"{path}:{num}: cannot parse layer line: {line!r}")
-            fields = {}
-            for item in m.group(3).split():
-                if "=" not in item:
-                    raise StackError(f"{path}:{num}: bad field {item!r}")
-                k, v = item.split("=", 1)
-                fields[k.upper()] = v
-            try:
-                lay = {"kind": m.group(1), "name": m.group(2),
-                       "t": float(fields["THICKNESS"]) * 1e-6}
-                if m.group(1) == "DIELECTRIC":
-                    lay["er"] = float(fields["ER"])
-                else:
-                    lay["rpsq"] = float(fields["RPSQ"])
-            except (KeyError, ValueError) as exc:
-                raise StackError(f"{path}:{num}: missing or bad THICKNESS/ER/RPSQ: {exc}")
-            if lay["t"] <= 0:
-                raise StackError(f"{path}:{num}: thickness must be positive")
-            layers.append(lay)
+    for num, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("$"):
+            continue
+        if not line.startswith(("DIELECTRIC", "CONDUCTOR")):
+            continue   # TECHNOLOGY, VIA and the like are not part of the vertical stack
+        m = pat.match(line)
+        if not m:
+            raise StackError(f"{path}:{num}: cannot parse layer line: {line!r}")
+        fields = {}
+        for item in m.group(3).split():
+            if "=" not in item:
+                raise StackError(f"{path}:{num}: bad field {item!r}")
+            k, v = item.split("=", 1)
+            fields[k.upper()] = v
+        try:
+            lay = {"kind": m.group(1), "name": m.group(2),
+                   "t": float(fields["THICKNESS"]) * 1e-6}
+            if m.group(1) == "DIELECTRIC":
+                lay["er"] = float(fields["ER"])
+            else:
+                lay["rpsq"] = float(fields["RPSQ"])
+        except (KeyError, ValueError) as exc:
+            raise StackError(f"{path}:{num}: missing or bad THICKNESS/ER/RPSQ: {exc}")
+        vals = [lay["t"], lay.get("er", 1.0), lay.get("rpsq", 1.0)]
+        if not all(math.isfinite(v) and v > 0 for v in vals):
+            raise StackError(f"{path}:{num}: thickness, ER and RPSQ must be positive finite numbers")
+        layers.append(lay)
     return layers
 
 
@@ -142,24 +249,17 @@ def inner_diameter(n, d, w, s):
 
 
 def wheeler_l(n, d, w, s):
-    """Modified Wheeler formula (Mohan et al. 1999, Section II-A, Table I, square)."""
+    """Modified Wheeler formula (Mohan et al. 1999, Section II-A, Table I, square): the cross-check."""
     din = inner_diameter(n, d, w, s)
     if din <= 0:
         raise ValueError(f"spiral does not fit: inner diameter {din*1e6:.1f} um")
     davg = 0.5 * (d + din)
     fill = (d - din) / (d + din)
-    return K1_SQ * MU0 * n * n * davg / (1 + K2_SQ * fill)
-
-
-def trace_length(n, d, w, s):
-    """Centre-line length of n square turns: sum of 4 (d - w - 2 i (w + s)) = 4 n d_avg."""
-    din = inner_diameter(n, d, w, s)
-    return 4 * n * 0.5 * (d + din)
+    return 2.34 * MU0 * n * n * davg / (1 + 2.75 * fill)
 
 
 def bar_l(length, w, t):
-    """Self-inductance of a straight rectangular bar (Greenhouse, "Design of planar rectangular
-    microelectronic inductors", IEEE Trans. PHP 10(2), 1974, the Grover segment formula)."""
+    """Self-inductance of a straight rectangular bar (Greenhouse 1974, after Grover)."""
     if length <= 0:
         return 0.0
     return MU0 / (2 * math.pi) * length * (
@@ -168,8 +268,7 @@ def bar_l(length, w, t):
 
 def skin_ratio(rsh, t, f):
     """R_AC / R_DC = (t/delta) / (1 - exp(-t/delta)), rho = rsh t."""
-    delta = math.sqrt(rsh * t / (math.pi * f * MU0))
-    x = t / delta
+    x = math.sqrt(math.pi * f * MU0 * t / rsh)
     return x / (1 - math.exp(-x))
 
 
@@ -188,173 +287,311 @@ def vias(w):
     return VIA_TV2_R / (per_side * per_side)
 
 
+# ---- Greenhouse's segment summation ----------------------------------------------------------
+
+def segments(g, stk):
+    """Straight segments of the drawn geometry (SI units), in the order the current runs from a to b:
+    dicts with part (lead_a, turns, under, lead_b), axis (0: x, 1: y), pos (the other in-plane
+    coordinate), z (centre height), lo, hi (span along the axis), sign (+1: current towards +axis),
+    length, w, t."""
+    n, p = g["n"], (g["w"] + g["s"]) * 1e-6
+    w, D = g["w"] * 1e-6, (g["d"] - g["w"]) * 1e-6
+    t2, t1 = stk["t_tm2"], stk["t_tm1"]
+    z2, z1 = stk["h_tm2"] + t2 / 2, stk["h_tm1"] + t1 / 2
+    segs = []
+
+    def add(part, x0, y0, x1, y1, width, t, z):
+        axis = 0 if y0 == y1 else 1
+        a0, a1 = (x0, x1) if axis == 0 else (y0, y1)
+        segs.append({"part": part, "axis": axis, "pos": y0 if axis == 0 else x0, "z": z,
+                     "lo": min(a0, a1), "hi": max(a0, a1), "sign": 1 if a1 > a0 else -1,
+                     "length": abs(a1 - a0), "w": width, "t": t})
+
+    ax, ay = -D / 2, -D / 2
+    la, wa = (v * 1e-6 for v in g["lead_a"])
+    if la > 0:
+        add("lead_a", ax - la, ay, ax, ay, wa, t2, z2)
+    x, y = ax, ay
+    dirs = ((1, 0), (0, 1), (-1, 0), (0, -1))
+    for k in range(4 * n):
+        length = D if k == 0 else D - ((k - 1) // 2) * p
+        dx, dy = dirs[k % 4]
+        add("turns", x, y, x + dx * length, y + dy * length, w, t2, z2)
+        x, y = x + dx * length, y + dy * length
+    xu = -D / 2 - p
+    add("under", x, y, xu, y, w, t1, z1)
+    lb, wb = (v * 1e-6 for v in g["lead_b"])
+    if lb > 0:
+        add("lead_b", xu, y, xu - lb, y, wb, t2, z2)
+    return segs
+
+
+def gmd(si, sj):
+    """Geometric mean distance of two parallel segments (Greenhouse's tape series in one layer)."""
+    dp, dz = abs(si["pos"] - sj["pos"]), abs(si["z"] - sj["z"])
+    c = math.hypot(dp, dz)
+    wt = 0.5 * (si["w"] + si["t"] + sj["w"] + sj["t"])
+    if c < 0.5 * GMD_SELF * wt:
+        return GMD_SELF * wt                 # on one line: the bar's own GMD
+    wm = 0.5 * (si["w"] + sj["w"])
+    if dz == 0 and c >= wm:
+        r = c / wm
+        return c * math.exp(-(1 / (12 * r**2) + 1 / (60 * r**4) + 1 / (168 * r**6)
+                              + 1 / (360 * r**8)))
+    return c
+
+
+def mutual(si, sj):
+    """Mutual partial inductance of two parallel segments (Grover's filaments at their GMD)."""
+    if si["axis"] != sj["axis"]:
+        return 0.0
+    g = gmd(si, sj)
+
+    def F(x):
+        return x * math.asinh(x / g) - math.hypot(x, g)
+    r1, r2, q1, q2 = si["lo"], si["hi"], sj["lo"], sj["hi"]
+    m = MU0 / (4 * math.pi) * (F(q2 - r1) - F(q2 - r2) - F(q1 - r1) + F(q1 - r2))
+    return si["sign"] * sj["sign"] * m
+
+
+def greenhouse(segs):
+    """Each segment's share of the loop inductance, L_i + sum_j s_ij M_ij (their sum is L_GH)."""
+    share = []
+    for i, si in enumerate(segs):
+        acc = bar_l(si["length"], si["w"], si["t"])
+        for j, sj in enumerate(segs):
+            if j != i:
+                acc += mutual(si, sj)
+        share.append(acc)
+    return share
+
+
+# ---- the design ---------------------------------------------------------------------------
+
 def design(geom, stk, rho_sub_ohm_cm=RHO_SUB_OHM_CM):
     """Numbers of one spiral that do not depend on corner or temperature (SI units)."""
-    n = float(geom["n"])
-    d, w, s = (geom[k] * 1e-6 for k in ("d", "w", "s"))
-    if n < 1 or w <= 0 or s <= 0 or d <= 0:
-        raise ValueError("n >= 1 and positive d, w, s are needed")
-    lb, wb = (x * 1e-6 for x in geom.get("lead_b", [0.0, geom["w"]]))
-    la, wa = (x * 1e-6 for x in geom.get("lead_a", [0.0, geom["w"]]))
-    rho = rho_sub_ohm_cm * 1e-2
-    din = inner_diameter(n, d, w, s)
-    length = trace_length(n, d, w, s)
+    g = check_geometry(geom)
+    rho_sub = real(rho_sub_ohm_cm, "rho_sub (ohm cm)", 0.0, 1e4) * 1e-2
+    n, d, w, s = g["n"], g["d"] * 1e-6, g["w"] * 1e-6, g["s"] * 1e-6
+    segs = segments(g, stk)
+    share = greenhouse(segs)
+    turns = [i for i, sg in enumerate(segs) if sg["part"] == "turns"]
+    length = sum(segs[i]["length"] for i in turns)
+    # the middle node m sits at half the turns' length: the segment holding it is shared in proportion
+    half, acc, side_a_l = length / 2, 0.0, 0.0
+    for i in turns:
+        seg_l = segs[i]["length"]
+        frac = min(max((half - acc) / seg_l, 0.0), 1.0)
+        side_a_l += frac * share[i]
+        acc += seg_l
+    l_lead_a = sum(share[i] for i, sg in enumerate(segs) if sg["part"] == "lead_a")
+    l_turns = sum(share[i] for i in turns)
+    l_rest = sum(share[i] for i, sg in enumerate(segs) if sg["part"] in ("under", "lead_b"))
+    la, wa = (v * 1e-6 for v in g["lead_a"])
+    lb, wb = (v * 1e-6 for v in g["lead_b"])
+    lu = next(sg["length"] for sg in segs if sg["part"] == "under")
     cox_pa = EPS0 * stk["er_tm2"] / stk["h_tm2"]          # F/m^2, TopMetal2 to silicon
-    # underpass: from the inner end out across the turns, with a turn's width of margin
-    lu = 0.5 * (d - din) + w if n > 1 else 0.0
     out = {
-        "n": n, "d": d, "w": w, "s": s, "d_in": din, "length": length,
-        "L_spiral": wheeler_l(n, d, w, s),
-        "sq_spiral": length / w,
-        "sq_under": lu / w, "l_under": lu, "r_vias": 2 * vias(w) if n > 1 else 0.0,
+        "g": g, "n": n, "d": d, "w": w, "s": s, "d_in": inner_diameter(n, d, w, s),
+        "length": length, "segments": segs,
+        "L_gh": sum(share), "L_turns": l_turns, "L_lead_a": l_lead_a, "L_rest": l_rest,
+        "L_side_a": l_lead_a + side_a_l, "L_side_b": l_turns - side_a_l + l_rest,
+        "L_wheeler": wheeler_l(n, d, w, s),
+        "sq_a": half / w + (la / wa if la > 0 else 0.0),            # TopMetal2 squares, side a
+        "sq_b": half / w + (lb / wb if lb > 0 else 0.0),            # TopMetal2 squares, side b
+        "sq_under": lu / w, "l_under": lu, "r_vias": 2 * vias(w),
+        "lead_a": (la, wa), "lead_b": (lb, wb),
         "cox_end": length * w * cox_pa / 2,
-        "cp": n * w * w * EPS0 * stk["er_gap"] / stk["h_gap"] if n > 1 else 0.0,
+        "cox_lead_a": la * wa * cox_pa, "cox_lead_b": lb * wb * cox_pa,
+        "cp": n * w * w * EPS0 * stk["er_gap"] / stk["h_gap"],
         "cox_under": lu * w * EPS0 * stk["er_tm1"] / stk["h_tm1"],
-        "t": stk["t_tm2"], "rho_sub": rho,
+        "t2": stk["t_tm2"], "t1": stk["t_tm1"], "rho_sub": rho_sub,
         "area": d * d,
     }
-    # each end carries half the footprint (outer end) and half (inner end plus the middle)
-    # in the 2-pi: a quarter at each end and a half at the middle node
-    out["rsub_end"], out["csi_end"] = substrate(out["area"] / 4, rho)
-    out["rsub_mid"], out["csi_mid"] = substrate(out["area"] / 2, rho)
-    for tag, ll, wl in (("b", lb, wb), ("a", la, wa)):
-        out[f"lead_{tag}"] = (ll, wl)
-        out[f"L_lead_{tag}"] = bar_l(ll, wl, stk["t_tm2"])
-        out[f"sq_lead_{tag}"] = ll / wl if ll > 0 else 0.0
-        out[f"cox_lead_{tag}"] = ll * wl * cox_pa
-    out["L_total"] = out["L_spiral"] + out["L_lead_a"] + out["L_lead_b"]
+    out["rsub_end"], out["csi_end"] = substrate(out["area"] / 4, rho_sub)
+    out["rsub_mid"], out["csi_mid"] = substrate(out["area"] / 2, rho_sub)
+    out["fit_tm2"] = skin_tc(stk["t_tm2"], RSH_TM2, TC_TM2)
+    out["fit_tm1"] = skin_tc(stk["t_tm1"], RSH_TM1, TC_TM1)
+    # the main inductors must stay positive at the largest sheet resistance
+    for side in ("a", "b"):
+        ls_max = skin_section(RSH_TM2[-1], stk["t_tm2"], out[f"sq_{side}"])[1]
+        if side == "b":
+            ls_max += skin_section(RSH_TM1[-1], stk["t_tm1"], out["sq_under"])[1]
+        if out[f"L_side_{side}"] - ls_max <= 0:
+            raise GeometryError(f"side {side}: its inductance ({out[f'L_side_{side}']*1e9:.3f} nH) "
+                                "does not hold its skin section: leads too long for the turns")
     return out
 
 
+def skin_section(rsh, t, sq, f0=F0):
+    """R_s and L_s (27 C) of the skin section of sq squares at sheet resistance rsh: real part at f0
+    R_AC - R_DC, X/R = X0."""
+    dr = rsh * sq * (skin_ratio(rsh, t, f0) - 1)
+    return dr * (1 + X0**2) / X0**2, dr * (1 + X0**2) / (X0 * 2 * math.pi * f0)
+
+
+def section_real(rs, ls, w):
+    return rs * (w * ls) ** 2 / (rs**2 + (w * ls) ** 2)
+
+
+def skin_tc(t, rshs, tc_metal, temps=None):
+    """tc1, tc2 of a skin section's resistor, fitted by least squares so that R_DC (with the metal's
+    tc1) plus the section's real part follows R_AC at f0 over T_FIT at each sheet resistance in rshs.
+    Returns (tc1, tc2, worst relative error of R_AC). Per temperature the exact R_s is the larger root
+    of R_s X^2/(R_s^2 + X^2) = dR(T), and (R_s(T)/R_s(27) - 1) = tc1 dT + tc2 dT^2 is fitted."""
+    temps = temps or [T_FIT[0] + k * (T_FIT[1] - T_FIT[0]) / 25 for k in range(26)]
+    rows, rhs = [], []
+    for rsh in rshs:
+        rs0, ls0 = skin_section(rsh, t, 1.0)
+        x2 = (W0 * ls0) ** 2
+        for temp in temps:
+            r_t = rsh * (1 + tc_metal * (temp - 27))
+            dr = r_t * (skin_ratio(r_t, t, F0) - 1)
+            disc = x2 * x2 - 4 * dr * dr * x2
+            if disc < 0:
+                raise ValueError("skin section cannot reach R_AC at this temperature: raise X0")
+            rs_t = (x2 + math.sqrt(disc)) / (2 * dr)
+            dt = temp - 27
+            rows.append((dt, dt * dt))
+            rhs.append(rs_t / rs0 - 1)
+    s11 = sum(a * a for a, _ in rows)
+    s12 = sum(a * b for a, b in rows)
+    s22 = sum(b * b for _, b in rows)
+    y1 = sum(a * y for (a, _), y in zip(rows, rhs))
+    y2 = sum(b * y for (_, b), y in zip(rows, rhs))
+    det = s11 * s22 - s12 * s12
+    tc1, tc2 = (y1 * s22 - y2 * s12) / det, (s11 * y2 - s12 * y1) / det
+    worst = 0.0
+    for rsh in rshs:
+        rs0, ls0 = skin_section(rsh, t, 1.0)
+        for temp in temps:
+            dt = temp - 27
+            r_t = rsh * (1 + tc_metal * dt)
+            model = r_t + section_real(rs0 * (1 + tc1 * dt + tc2 * dt * dt), ls0, W0)
+            worst = max(worst, abs(model / (r_t * skin_ratio(r_t, t, F0)) - 1))
+    return tc1, tc2, worst
+
+
 def values(dsg, tm2_rsh, tm1_rsh, temp):
-    """Element values at one corner and temperature, exactly as the netlist's expressions
-    evaluate them (used by the tests and for design)."""
-    r2 = tm2_rsh * (1 + TC_TM2 * (temp - 27))
-    r1 = tm1_rsh * (1 + TC_TM1 * (temp - 27))
-    k = skin_ratio(r2, dsg["t"], F0)
-    k27 = skin_ratio(tm2_rsh, dsg["t"], F0)
-    w0 = 2 * math.pi * F0
-    v = {"rsh2": r2, "rsh1": r1, "k": k}
-    for part, sq, lind in (("sp", dsg["sq_spiral"] / 2, dsg["L_spiral"] / 2),
-                           ("la", dsg["sq_lead_a"], dsg["L_lead_a"]),
-                           ("lb", dsg["sq_lead_b"], dsg["L_lead_b"])):
-        rdc = r2 * sq
-        dr = rdc * (k - 1)                  # R_AC - R_DC at f0 and temp
-        dr27 = tm2_rsh * sq * (k27 - 1)     # the same at 27 C, which sets the inductances
-        v[f"rdc_{part}"] = rdc
-        v[f"rsk_{part}"] = SKIN_X * dr      # R||L section: real part dr at f0 where X = 4 R
-        v[f"lsk_{part}"] = 4 * SKIN_X * dr27 / w0
-        v[f"l_{part}"] = lind - dr27 / (4 * w0)   # the section adds R X^2/(R^2+X^2)/4 = dr/4 at f0
-    v["r_under"] = r1 * dsg["sq_under"] + dsg["r_vias"]
+    """Element values at one corner and temperature, as the netlist's expressions and the
+    resistors' tc1/tc2 give them (used by the tests and for design)."""
+    dt = temp - 27
+    tc2a, tc2b, _ = dsg["fit_tm2"]
+    tc1a, tc1b, _ = dsg["fit_tm1"]
+    f2 = 1 + TC_TM2 * dt
+    f1 = 1 + TC_TM1 * dt
+    v = {}
+    lsum = {"a": 0.0, "b": 0.0}
+    for side in ("a", "b"):
+        rs, ls = skin_section(tm2_rsh, dsg["t2"], dsg[f"sq_{side}"])
+        v[f"rdc_{side}"] = tm2_rsh * dsg[f"sq_{side}"] * f2
+        v[f"rsk_{side}"] = rs * (1 + tc2a * dt + tc2b * dt * dt)
+        v[f"lsk_{side}"] = ls
+        lsum[side] += ls
+    rs, ls = skin_section(tm1_rsh, dsg["t1"], dsg["sq_under"])
+    v["rdc_u"] = (tm1_rsh * dsg["sq_under"] + dsg["r_vias"]) * f1
+    v["rsk_u"] = rs * (1 + tc1a * dt + tc1b * dt * dt)
+    v["lsk_u"] = ls
+    lsum["b"] += ls
+    v["l_a"] = dsg["L_side_a"] - lsum["a"]
+    v["l_b"] = dsg["L_side_b"] - lsum["b"]
     return v
 
 
-def netlist(name, geom, dsg, stk):
-    g = geom
-    um = lambda x: f"{x*1e6:.4g}u"
+def series_z(v, f):
+    """The model's series impedance (shunts left out) at f from values()."""
+    w = 2 * math.pi * f
+    z = 1j * w * (v["l_a"] + v["l_b"])
+    for part in ("a", "b", "u"):
+        zs = v[f"rsk_{part}"] * 1j * w * v[f"lsk_{part}"] / (v[f"rsk_{part}"] + 1j * w * v[f"lsk_{part}"])
+        z += v[f"rdc_{part}"] + zs
+    return z
+
+
+def netlist(name, dsg, stk):
+    g = dsg["g"]
     fF = lambda x: f"{x*1e15:.5g}f"
     nH = lambda x: f"{x*1e9:.5g}n"
-    lb, wb = dsg["lead_b"]
     la, wa = dsg["lead_a"]
+    lb, wb = dsg["lead_b"]
+    tc2a, tc2b, res2 = dsg["fit_tm2"]
+    tc1a, tc1b, res1 = dsg["fit_tm1"]
+    k2 = math.pi * F0 * MU0 * dsg["t2"]        # (t/delta)^2 = k/rsh
+    k1 = math.pi * F0 * MU0 * dsg["t1"]
+    cr = (1 + X0**2) / X0**2
+    cl = (1 + X0**2) / (X0 * W0)
     lines = [
         f"* spiral_{name}: generated by tools/spiral.py from tools/geometry.toml; do not edit.",
-        f"* square spiral in TopMetal2, n={g['n']:g} d={g['d']:g}u w={g['w']:g}u s={g['s']:g}u "
-        f"(d_in={dsg['d_in']*1e6:.1f}u, trace {dsg['length']*1e6:.0f}u),",
-        f"* TopMetal1 underpass {dsg['l_under']*1e6:.0f}u; leads: b {lb*1e6:g}u x {wb*1e6:g}u, "
-        f"a {la*1e6:g}u x {wa*1e6:g}u (TopMetal2).",
+        f"* square spiral in TopMetal2, n={g['n']} d={g['d']:g}u w={g['w']:g}u s={g['s']:g}u "
+        f"(d_in={dsg['d_in']*1e6:.1f}u, turns {dsg['length']*1e6:.0f}u of centre line),",
+        f"* TopMetal1 underpass {dsg['l_under']*1e6:.1f}u; leads (TopMetal2, towards the core): "
+        f"a {la*1e6:g}u x {wa*1e6:g}u, b {lb*1e6:g}u x {wb*1e6:g}u.",
         f"* stack: {stk['source']}: h(TM2)={stk['h_tm2']*1e6:.3f}u er={stk['er_tm2']:.3f}, "
         f"h(TM2-TM1)={stk['h_gap']*1e6:.3f}u er={stk['er_gap']:.3f}, "
         f"h(TM1)={stk['h_tm1']*1e6:.3f}u, t(TM2)={stk['t_tm2']*1e6:.3g}u; "
         f"rho_sub={dsg['rho_sub']*100:g} ohm cm.",
         "* a: outer end (pad or supply side), b: core end, sub: substrate ground.",
-        "* L: modified Wheeler (Mohan, Hershenson, Boyd, Lee, IEEE JSSC 1999, II-A, Table I);",
-        f"* spiral {nH(dsg['L_spiral'])}H, leads {nH(dsg['L_lead_b'])}H (b) and "
-        f"{nH(dsg['L_lead_a'])}H (a) (Greenhouse 1974, straight bar); total {nH(dsg['L_total'])}H.",
-        "* Needs the global parameters tm2_rsh and tm1_rsh (ohm/sq at 27 C), set by the deck or",
-        "* the sign-off corner; resistances follow the simulation temperature (3800/3700 ppm/K).",
+        f"* L (Greenhouse 1974, segment summation, {len(dsg['segments'])} segments): "
+        f"{nH(dsg['L_gh'])}H at DC = turns {nH(dsg['L_turns'])}H + lead a {nH(dsg['L_lead_a'])}H",
+        f"* + underpass and lead b {nH(dsg['L_rest'])}H (shares with their mutuals); "
+        f"modified Wheeler for the turns alone: {nH(dsg['L_wheeler'])}H.",
+        "* Series path per side: main L, R_DC, and a skin section R_s || L_s per metal whose real part",
+        "* at 2.44 GHz is R_AC - R_DC (R_AC from the skin depth) with X/R = 1/2; its L_s comes off the",
+        "* main L, so L(DC) = L_GH. Temperature through tc1/tc2 only (no temper in any value):",
+        f"* R_DC {TC_TM2*1e6:g} ppm/K (TopMetal2), {TC_TM1*1e6:g} ppm/K (TopMetal1, TopVia2); skin resistors "
+        f"fitted: TM2 tc1={tc2a:.5g} tc2={tc2b:.4g},",
+        f"* TM1 tc1={tc1a:.5g} tc2={tc1b:.4g}; R_AC at 2.44 GHz within {res2*100:.2f} % (TM2) and "
+        f"{res1*100:.2f} % (TM1) of the formula over -40 to 85 C.",
+        "* Needs the global parameters tm2_rsh and tm1_rsh (ohm/sq at 27 C), set by the deck or the corner.",
         f".subckt spiral_{name} a b sub",
-        f".param sq_sp={dsg['sq_spiral']/2:.6g} l_sp={dsg['L_spiral']/2:.6g}"
-        "   ; per half: squares and inductance",
-        f".param sq_la={dsg['sq_lead_a']:.6g} l_la={dsg['L_lead_a']:.6g}"
-        f" sq_lb={dsg['sq_lead_b']:.6g} l_lb={dsg['L_lead_b']:.6g}",
-        f".param sq_un={dsg['sq_under']:.6g} r_via={dsg['r_vias']:.6g}"
-        "   ; underpass squares (TopMetal1), TopVia2 arrays at both ends",
-        f".param tm={dsg['t']:.6g} f0={F0:g} w0={2*math.pi*F0:.8g} mu0={MU0:.8g}",
-        "* TopMetal2 sheet resistance at the simulation temperature, and the skin ratio at f0",
-        f".func rs2() {{tm2_rsh*(1+{TC_TM2:g}*(temper-27))}}",
-        f".func rs1() {{tm1_rsh*(1+{TC_TM1:g}*(temper-27))}}",
-        ".func skx() {tm/sqrt(rs2()*tm/(pi*f0*mu0))}",
-        ".func skk() {skx()/(1-exp(-skx()))}",
-        "* the skin ratio at 27 C, for the inductances (no temper in an inductor's value)",
-        ".param skx27={tm/sqrt(tm2_rsh*tm/(3.14159265358979*f0*mu0))}",
-        ".param skk27={skx27/(1-exp(-skx27))}",
-        "* a conductor of sq squares: R_DC = rs2 sq; section R||L with X = 4 R at f0 and 27 C,",
-        "* R = (17/16) R_DC (k - 1), real part R_DC (k - 1) at f0; the section's inductance at",
-        "* f0, R_DC (k - 1)/(4 w0), comes off the main L",
-        ".func rdc(sq) {rs2()*sq}",
-        f".func rsk(sq) {{{SKIN_X:.6g}*rs2()*sq*(skk()-1)}}",
-        f".func lsk(sq) {{{4*SKIN_X:.6g}*tm2_rsh*sq*(skk27-1)/w0}}",
-        ".func lmain(l, sq) {l-tm2_rsh*sq*(skk27-1)/(4*w0)}",
-    ]
-    body = []
-    # outer-end lead (a side), only where that end returns to the core
-    if la > 0:
-        body += [
-            "* lead at a: back to the core (its oxide capacitance sits with Cox1)",
-            "Lla a la1 l={lmain(l_la, sq_la)}",
-            "Rla la1 la2 r={rdc(sq_la)}",
-            "Rsla la2 n1 r={rsk(sq_la)}",
-            "Lsla la2 n1 l={lsk(sq_la)}",
-        ]
-        na = "n1"
-    else:
-        na = "a"
-    nb = "n2" if lb > 0 else "b"
-    body += [
-        "* outer half of the spiral",
-        f"L1 {na} h1 l={{lmain(l_sp, sq_sp)}}",
-        "R1 h1 h2 r={rdc(sq_sp)}",
-        "Rs1 h2 m r={rsk(sq_sp)}     ; skin-effect section",
-        "Ls1 h2 m l={lsk(sq_sp)}",
-        "* inner half",
-        "L2 m h3 l={lmain(l_sp, sq_sp)}",
-        "R2 h3 h4 r={rdc(sq_sp)}",
-        "Rs2 h4 ni r={rsk(sq_sp)}",
-        "Ls2 h4 ni l={lsk(sq_sp)}",
-        "* underpass from the inner end (TopMetal1 and two TopVia2 arrays)",
-        f"Ru ni {nb} r={{rs1()*sq_un+r_via}}",
-        f"Cp {na} {nb} {fF(dsg['cp'])}     ; n w^2 eps/h(TM2-TM1): underpass under the turns",
-        "* oxide and substrate: a quarter of the trace at each end, a half at the middle",
-        f"Cox1 {na} s1 {fF(dsg['cox_end']/2 + dsg['cox_lead_a'])}   ; with the a lead",
+        f".param sqa={dsg['sq_a']:.6g} sqb={dsg['sq_b']:.6g} squ={dsg['sq_under']:.6g}"
+        f" rvia={dsg['r_vias']:.6g}   ; TopMetal2 squares per side, TopMetal1 squares, TopVia2 arrays",
+        f".param lsa={dsg['L_side_a']:.6g} lsb={dsg['L_side_b']:.6g}   ; L_GH shares of side a and b",
+        "* skin term per square at 2.44 GHz and 27 C: (R_AC - R_DC)/sq = rsh (x/(1 - exp(-x)) - 1),",
+        "* x = t/delta = sqrt(pi f0 mu0 t/rsh)",
+        f".param x2={{sqrt({k2:.8g}/tm2_rsh)}} dr2={{tm2_rsh*(x2/(1-exp(-x2))-1)}}",
+        f".param x1={{sqrt({k1:.8g}/tm1_rsh)}} dr1={{tm1_rsh*(x1/(1-exp(-x1))-1)}}",
+        f".param cr={cr:.6g} cl={cl:.8g}   ; R_s = cr dR, L_s = cl dR: (1 + x0^2)/x0^2 and (1 + x0^2)/(x0 w0)",
+        "* side a: lead a and the outer half of the turns",
+        "L1 a n1 l={lsa-cl*dr2*sqa}",
+        f"R1 n1 n2 r={{tm2_rsh*sqa}} tc1={TC_TM2:g}",
+        f"Rs1 n2 m r={{cr*dr2*sqa}} tc1={tc2a:.6g} tc2={tc2b:.6g}",
+        "Ls1 n2 m l={cl*dr2*sqa}",
+        "* side b: the inner half, the underpass (TopMetal1, TopVia2 at both ends) and lead b",
+        "L2 m n3 l={lsb-cl*dr2*sqb-cl*dr1*squ}",
+        f"R2 n3 n4 r={{tm2_rsh*sqb}} tc1={TC_TM2:g}",
+        f"Rs2 n4 n5 r={{cr*dr2*sqb}} tc1={tc2a:.6g} tc2={tc2b:.6g}",
+        "Ls2 n4 n5 l={cl*dr2*sqb}",
+        f"Ru n5 n6 r={{tm1_rsh*squ+rvia}} tc1={TC_TM1:g}",
+        f"Rsu n6 b r={{cr*dr1*squ}} tc1={tc1a:.6g} tc2={tc1b:.6g}",
+        "Lsu n6 b l={cl*dr1*squ}",
+        f"Cp a b {fF(dsg['cp'])}     ; n w^2 eps/h(TM2-TM1): underpass under the turns",
+        "* oxide and substrate: a quarter of the turns at each end, a half at the middle",
+        f"Cox1 a s1 {fF(dsg['cox_end']/2 + dsg['cox_lead_a'])}   ; with lead a",
         f"Rsub1 s1 sub {dsg['rsub_end']:.5g}",
         f"Csi1 s1 sub {fF(dsg['csi_end'])}",
         f"Coxm m sm {fF(dsg['cox_end'])}",
         f"Rsubm sm sub {dsg['rsub_mid']:.5g}",
         f"Csim sm sub {fF(dsg['csi_mid'])}",
-        f"Cox2 {nb} s2 {fF(dsg['cox_end']/2 + dsg['cox_under'] + dsg['cox_lead_b'])}"
-        "   ; with the underpass (TM1) and the b lead",
+        f"Cox2 b s2 {fF(dsg['cox_end']/2 + dsg['cox_under'] + dsg['cox_lead_b'])}"
+        "   ; with the underpass (TM1) and lead b",
         f"Rsub2 s2 sub {dsg['rsub_end']:.5g}",
         f"Csi2 s2 sub {fF(dsg['csi_end'])}",
+        f".ends spiral_{name}",
+        "",
     ]
-    if lb > 0:
-        body += [
-            "* lead at b: to the core pin (its oxide capacitance sits with Cox2)",
-            "Llb n2 lb1 l={lmain(l_lb, sq_lb)}",
-            "Rlb lb1 lb2 r={rdc(sq_lb)}",
-            "Rslb lb2 b r={rsk(sq_lb)}",
-            "Lslb lb2 b l={lsk(sq_lb)}",
-        ]
-    return "\n".join(lines + body + [f".ends spiral_{name}", ""])
+    return "\n".join(lines)
 
 
-def load_table(path):
+def load_table(path, tool="spiral.py"):
+    """The geometry table; SystemExit with a clear message on a missing, unreadable or bad file."""
     try:
-        with open(path, "rb") as fh:
-            return tomllib.load(fh)
-    except FileNotFoundError:
-        raise SystemExit(f"spiral.py: geometry table not found: {path}")
+        text = read_text(path, "geometry table")
+        return tomllib.loads(text)
+    except StackError as exc:
+        raise SystemExit(f"{tool}: {exc}")
     except tomllib.TOMLDecodeError as exc:
-        raise SystemExit(f"spiral.py: cannot parse {path}: {exc}")
+        raise SystemExit(f"{tool}: cannot parse {path}: {exc}")
 
 
 def main(argv=None):
@@ -362,30 +599,35 @@ def main(argv=None):
     ap.add_argument("name", help="spiral name in the table (lg, ls, ld)")
     ap.add_argument("-t", "--table", default=os.path.join(os.path.dirname(__file__), "geometry.toml"))
     ap.add_argument("--itf", default=DEFAULT_ITF)
-    ap.add_argument("--rho-sub", type=float, default=RHO_SUB_OHM_CM, help="ohm cm")
+    ap.add_argument("--rho-sub", default=str(RHO_SUB_OHM_CM), help="ohm cm")
     ap.add_argument("-o", "--out", required=True)
     ap.add_argument("--report", action="store_true", help="print the design numbers")
     a = ap.parse_args(argv)
     table = load_table(a.table)
     try:
         geom = table["spiral"][a.name]
-    except KeyError:
+    except (KeyError, TypeError):
         raise SystemExit(f"spiral.py: no [spiral.{a.name}] in {a.table}")
     try:
+        rho = float(a.rho_sub)
+    except ValueError:
+        raise SystemExit(f"spiral.py: --rho-sub {a.rho_sub!r}: a number is needed")
+    try:
         stk = stack(a.itf)
-        dsg = design(geom, stk, a.rho_sub)
-    except (StackError, ValueError, KeyError) as exc:
-        raise SystemExit(f"spiral.py: {exc}")
-    text = netlist(a.name, geom, dsg, stk)
+        dsg = design(geom, stk, rho)
+    except (StackError, ValueError) as exc:
+        raise SystemExit(f"spiral.py: {a.table}: {exc}" if isinstance(exc, GeometryError)
+                         else f"spiral.py: {exc}")
+    text = netlist(a.name, dsg, stk)
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, "w") as fh:
         fh.write(text)
     if a.report:
-        v = values(dsg, 0.011, 0.018, 27)
-        print(f"{a.name}: L_spiral={dsg['L_spiral']*1e9:.3f} nH L_total={dsg['L_total']*1e9:.3f} nH "
-              f"R_DC(tt)={2*v['rdc_sp']+v['rdc_la']+v['rdc_lb']+v['r_under']:.3f} ohm "
-              f"skin k={v['k']:.3f} cox_end={dsg['cox_end']*1e15:.1f} fF cp={dsg['cp']*1e15:.2f} fF "
-              f"rsub_end={dsg['rsub_end']:.0f} csi_end={dsg['csi_end']*1e15:.1f} fF")
+        v = values(dsg, RSH_TM2[1], RSH_TM1[1], 27)
+        z = series_z(v, F0)
+        print(f"{a.name}: L_GH={dsg['L_gh']*1e9:.4f} nH (turns {dsg['L_turns']*1e9:.4f}, Wheeler "
+              f"{dsg['L_wheeler']*1e9:.4f}) series at f0: L={z.imag/W0*1e9:.4f} nH R_AC={z.real:.4f} ohm "
+              f"Q={z.imag/z.real:.3f}; R_DC={v['rdc_a']+v['rdc_b']+v['rdc_u']:.4f} ohm")
     return 0
 
 

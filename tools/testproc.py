@@ -1,47 +1,73 @@
 #!/usr/bin/env python3
-"""Dawlet production test procedure (design review R10): gain from the test-mode detector readings.
+"""Dawlet production test procedure (design review R10, R22): gain from the test-mode detector readings.
 
 The tester sets test mode (en=1, tm=1), and for each tap (tap=0 input tap on rfin, tap=1 output tap on
-rfout) reads vdet - vdetref three times: source off, lower level, upper level 6 dB higher. A step is a
-reading at a level less the reading with the source off. The follower detects v^2, so on each tap the upper
-step over the lower step is 4 (6 dB in power, 10 log10 4 = 6.02 dB) while the detector is in its square-law
-region and nothing ahead of it compresses. The gain is 10 log10(output tap's upper step / input tap's upper
-step): the taps and the detector are common, so this is the power ratio of rfout to rfin, S21 - 20 log|1+S11|
-(architecture, "Test-mode error").
+rfout) reads vdet - vdetref four times, at equal intervals: source off, lower level, upper level 6 dB
+higher, source off again. A step is a reading at a level less the detector's baseline at that time: the
+baseline is the off reading, corrected for a linear drift between the two off readings (off + (off2 -
+off)/3 at the lower level, off + 2 (off2 - off)/3 at the upper). The follower detects v^2, so on each tap
+the upper step over the lower step is 4 (6 dB in power, 10 log10 4 = 6.02 dB) while the detector is in its
+square-law region and nothing ahead of it compresses. The gain is 10 log10(output tap's upper step / input
+tap's upper step): the taps and the detector are common, so this is the power ratio of rfout to rfin,
+S21 - 20 log|1+S11| (architecture, "Test-mode error").
 
 Rules (every one is an error with its reason on stderr, a non-zero exit and no figures):
-  - every reading present, once, and a finite number;
+  - every reading present, once, a plain finite number (no unit, no 'nan'), and within +-1.5 V (vdet and
+    vdetref sit between the rails, 1.32 V at most: anything else is not a reading in volts);
+  - S21 finite with 0 < |S21| <= 100 (40 dB); S11, when given, finite with |S11| < 1;
+  - drift: |off2 - off| at most 1 % of that tap's upper step. The correction is exact for a linear drift;
+    for a drift of unknown shape the upper step's baseline can be off by up to 2/3 of it, so 1 % keeps the
+    gain's error from drift under 10 log10(1 + 0.0067) = 0.03 dB, inside the 0.05 dB numerics share of the
+    error budget (architecture). A larger drift is refused, not corrected;
   - every step positive and at or above its floor: 100 uV at the upper level (R3: the input tap's upper
-    step), 25 uV at the lower level (the upper floor over 4, as the law puts it); the same floors on both
-    taps;
+    step), 25 uV at the lower level (the upper floor over 4, as the law puts it); a step at its floor is
+    accepted (a relative margin of 1e-9 absorbs the subtraction's rounding);
+  - every step within the detector's range: at most 16 mV. The follower is square-law up to about 80 mV of
+    gate swing. The testmode bench's own runs (tt, ss_hot, ss_cold, ff_cold, with the follower's gate
+    probed in a copy of the deck) put the detector's law at 1.77 to 2.50 V per V^2 (step over the squared
+    peak of the gate's 2.44 GHz swing): the output tap's upper step is 4.5 to 8.4 mV at 50 to 63 mV of
+    swing, the input tap's 173 to 321 uV at 8.3 to 11.9 mV. So 80 mV is 11.3 to 16.0 mV of step, and the
+    bound is the largest: a tap read in mV (steps of tens of mV or volts) is refused. The lower end of
+    the range is the floors above (100 and 25 uV are 6.3 to 7.5 and 3.2 to 3.8 mV of swing), not 10 mV:
+    the input tap's lower level swings only 4.4 to 5.6 mV at the gate, and its law still reads within
+    0.03 dB of 6.02 dB there;
   - the law, 10 log10(upper step / lower step), within 0.10 dB of 6.02 dB on the output tap (its upper
     level carries the largest swing: 0.10 dB here is about 0.13 dB of departure at the upper level, inside
     the 0.15 dB share of the error budget) and within 0.50 dB on the input tap (its lower step is about
     30 uV, where 1 uV of meter error alone is 0.15 dB).
 
 Input, in one folder (the testmode bench writes both; lines "name = number", as ngspice's print writes;
-blank lines and lines starting with '*' or '#' are skipped):
-  testmode_readings.txt  in_off in_lo in_up out_off out_lo out_up (volts, vdet - vdetref)
+blank lines and lines starting with '*' or '#' are skipped; UTF-8 or ASCII text only):
+  testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2 (volts, vdet - vdetref)
   testmode_sp.txt        s21_re s21_im (S21 at 2.44 GHz, amplifier mode; s11_re s11_im optional)
 The folder is --dir, else $SIGNOFF_DIR (as the bench's post script).
 
 Output, "name = number": testmode_gain_db, s21_db, gain_error_db = |testmode_gain_db - s21_db|, the four
-steps in uV, smallest_step_uv, law_in_db, law_out_db, and match_term_db = 20 log10|1 + S11| when S11 is given.
+steps in uV (drift-corrected), smallest_step_uv, drift_in_uv, drift_out_uv (off2 - off), law_in_db,
+law_out_db, and match_term_db = 20 log10|1 + S11| when S11 is given.
 Exit status: 0 pass; 1 a reading outside the rules; 2 an input that cannot be read.
 """
 import argparse
 import math
 import os
+import re
 import sys
 
-READINGS = ("in_off", "in_lo", "in_up", "out_off", "out_lo", "out_up")
+READINGS = ("in_off", "in_lo", "in_up", "in_off2", "out_off", "out_lo", "out_up", "out_off2")
 SPARAMS = ("s21_re", "s21_im")
 SPARAMS_OPTIONAL = ("s11_re", "s11_im")
 LAW_DB = 10 * math.log10(4)                    # 6.0206 dB: the upper level is 6 dB above the lower
 LAW_TOL_DB = {"in": 0.50, "out": 0.10}         # looser on the input tap, tight on the output tap
 FLOOR_V = {"lo": 25e-6, "up": 100e-6}          # R3: 100 uV at the upper level; the lower is a quarter
+FLOOR_MARGIN = 1e-9                            # relative: a step at its floor passes
+STEP_MAX_V = 16e-3                             # the detector's range: 80 mV of gate swing (docstring)
+READING_MAX_V = 1.5                            # a reading in volts lies between the rails
+DRIFT_MAX = 0.01                               # |off2 - off| over the tap's upper step
+S21_MAX = 100.0
+BASELINE = {"lo": 1 / 3, "up": 2 / 3}          # where each level's window sits between the off windows
 TAP_NAME = {"in": "input tap", "out": "output tap"}
 LEVEL_NAME = {"lo": "lower level", "up": "upper level"}
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
 class Unreadable(Exception):
@@ -50,14 +76,21 @@ class Unreadable(Exception):
 
 def read_values(path):
     """Read 'name = number' lines; blank lines and comments ('*' or '#' first) are skipped, anything
-    else is an error."""
+    else is an error. The file must be UTF-8 (or ASCII) text: UTF-16 and cp1252 are refused by name."""
     try:
-        with open(path, encoding="utf-8") as f:
-            lines = f.read().splitlines()
+        with open(path, "rb") as f:
+            raw = f.read()
     except OSError as e:
         raise Unreadable(f"cannot read {path}: {e.strerror}") from e
+    if raw.startswith((b"\xff\xfe", b"\xfe\xff")) or b"\x00" in raw:
+        raise Unreadable(f"{path}: UTF-16 (or another wide encoding): the readings must be UTF-8 text")
+    try:
+        text = raw.decode("utf-8").removeprefix("\ufeff")
+    except UnicodeDecodeError as e:
+        raise Unreadable(f"{path}: not UTF-8 text (byte 0x{raw[e.start]:02x} at offset {e.start}; "
+                         "cp1252?): the readings must be UTF-8 text") from e
     values = {}
-    for n, line in enumerate(lines, 1):
+    for n, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith(("*", "#")):
             continue
         name, sep, rest = line.partition("=")
@@ -70,18 +103,25 @@ def read_values(path):
     return values
 
 
-def number(values, name, where, errors):
-    """The named value as a finite float, or None with the reason appended to errors."""
+def number(values, name, where, errors, limit=None):
+    """The named value as a finite float (plain decimal notation), or None with the reason appended to
+    errors; with limit, |value| must not exceed it."""
     if name not in values:
         errors.append(f"missing reading: {name} is not in {where}")
         return None
-    try:
-        x = float(values[name])
-    except ValueError:
-        errors.append(f"unreadable reading: {name} = {values[name]!r} in {where} is not a number")
+    text = values[name]
+    if not NUMBER.match(text):
+        what = "is not a finite number" if text.lower().lstrip("+-") in ("nan", "inf", "infinity") \
+            else "is not a number"
+        errors.append(f"unreadable reading: {name} = {text!r} in {where} {what}")
         return None
+    x = float(text)
     if not math.isfinite(x):
-        errors.append(f"unreadable reading: {name} = {values[name]} in {where} is not a finite number")
+        errors.append(f"unreadable reading: {name} = {text} in {where} is not a finite number")
+        return None
+    if limit is not None and abs(x) > limit:
+        errors.append(f"out of range: {name} = {text} in {where}: beyond +-{limit:g} "
+                      "(not a reading in volts?)")
         return None
     return x
 
@@ -90,26 +130,43 @@ def judge(readings, sparams, rfile="readings", sfile="sp"):
     """Apply the rules. Returns (figures, errors): figures is an ordered list of (name, value), empty
     when errors holds any reason."""
     errors = []
-    r = {k: number(readings, k, rfile, errors) for k in READINGS}
+    r = {k: number(readings, k, rfile, errors, READING_MAX_V) for k in READINGS}
     s = {k: number(sparams, k, sfile, errors) for k in SPARAMS}
     s11 = None
     if any(k in sparams for k in SPARAMS_OPTIONAL):
         s11 = {k: number(sparams, k, sfile, errors) for k in SPARAMS_OPTIONAL}
     if errors:
         return [], errors
+    s21_mag = math.hypot(s["s21_re"], s["s21_im"])
+    if not 0 < s21_mag <= S21_MAX:
+        errors.append(f"out of range: |S21| = {s21_mag:g} in {sfile}: wanted above 0 and at most {S21_MAX:g}")
+    if s11 is not None and not math.hypot(s11["s11_re"], s11["s11_im"]) < 1:
+        errors.append(f"out of range: |S11| = {math.hypot(s11['s11_re'], s11['s11_im']):g} in {sfile}: "
+                      "wanted under 1")
 
-    steps = {}
+    steps, drift = {}, {}
     for tap in ("in", "out"):
+        off = r[f"{tap}_off"]
+        drift[tap] = r[f"{tap}_off2"] - off
         for level in ("lo", "up"):
-            step = r[f"{tap}_{level}"] - r[f"{tap}_off"]
-            steps[tap, level] = step
+            steps[tap, level] = r[f"{tap}_{level}"] - (off + BASELINE[level] * drift[tap])
+        up = steps[tap, "up"]
+        if abs(drift[tap]) > DRIFT_MAX * abs(up):
+            errors.append(f"drift: {TAP_NAME[tap]}: the off reading moved {drift[tap] * 1e6:.3f} uV "
+                          f"({tap}_off2 - {tap}_off), over {DRIFT_MAX * 100:g} % of the upper step "
+                          f"({abs(up) * 1e6:.3f} uV): not corrected")
+        for level in ("lo", "up"):
+            step = steps[tap, level]
             what = f"{TAP_NAME[tap]}, {LEVEL_NAME[level]}"
             if step <= 0:
-                errors.append(f"negative step: {what}: {tap}_{level} - {tap}_off = {step * 1e6:.3f} uV "
-                              f"(the detector's output must rise with the level)")
-            elif step < FLOOR_V[level]:
+                errors.append(f"negative step: {what}: {tap}_{level} less the off baseline = "
+                              f"{step * 1e6:.3f} uV (the detector's output must rise with the level)")
+            elif step < FLOOR_V[level] * (1 - FLOOR_MARGIN):
                 errors.append(f"step under its floor: {what}: {step * 1e6:.3f} uV, "
                               f"floor {FLOOR_V[level] * 1e6:.0f} uV")
+            elif step > STEP_MAX_V:
+                errors.append(f"step beyond the detector's range: {what}: {step * 1e3:.4g} mV, at most "
+                              f"{STEP_MAX_V * 1e3:g} mV (80 mV of gate swing; a tap read in mV?)")
     law = {}
     for tap in ("in", "out"):
         lo, up = steps[tap, "lo"], steps[tap, "up"]
@@ -120,9 +177,6 @@ def judge(readings, sparams, rfile="readings", sfile="sp"):
             errors.append(f"outside the square law: {TAP_NAME[tap]}: upper step over lower step is "
                           f"{up / lo:.4f} ({law[tap]:.3f} dB), wanted 4 ({LAW_DB:.3f} dB) "
                           f"within {LAW_TOL_DB[tap]:.2f} dB")
-    s21_mag = math.hypot(s["s21_re"], s["s21_im"])
-    if s21_mag <= 0:
-        errors.append("unreadable reading: S21 is zero")
     if errors:
         return [], errors
 
@@ -137,6 +191,8 @@ def judge(readings, sparams, rfile="readings", sfile="sp"):
         ("step_out_lo_uv", steps["out", "lo"] * 1e6),
         ("step_out_up_uv", steps["out", "up"] * 1e6),
         ("smallest_step_uv", min(steps.values()) * 1e6),
+        ("drift_in_uv", drift["in"] * 1e6),
+        ("drift_out_uv", drift["out"] * 1e6),
         ("law_in_db", law["in"]),
         ("law_out_db", law["out"]),
     ]

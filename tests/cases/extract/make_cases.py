@@ -13,6 +13,9 @@ Files:
   pi_ma_ghz.s2p    as pi.s2p in GHz, MA (magnitude, angle in degrees)
   pi_to5g.s2p      as pi.s2p, swept only to 5 GHz (below the self-resonance)
   pi_from3g.s2p    as pi.s2p, swept from 3 GHz (no point from 0.5 to 1 GHz, 2.44 GHz not covered)
+  pi_lossless.s2p  as pi.s2p with R = 0: a lossless inductor (Q unbounded)
+  pi_y.s2p         the pi's Y-parameters ("# Hz Y RI R 50"): a Y file, to be refused
+  pi_z.s2p         the pi's Z-parameters ("# Hz Z RI R 50"): a Z file, to be refused
 Frequencies: 0.1 to 0.4 GHz, 0.5 to 1.0 GHz in 50 MHz steps (the points L is averaged over),
 2.44 GHz itself, and 10 MHz steps from 6.9 to 7.3 GHz around the port-1 resonance (7.116 GHz).
 
@@ -36,21 +39,22 @@ def grid():
     return np.round(np.array(g), 6) * 1e9
 
 
-def s_params(f, c_p1, c_p2):
+def y_params(f, c_p1, c_p2, r=R):
     w = 2 * np.pi * f
-    ys = 1 / (R + 1j * w * L)
-    out = []
-    for k in range(f.size):
-        y = np.array([[ys[k] + 1j * w[k] * c_p1, -ys[k]], [-ys[k], ys[k] + 1j * w[k] * c_p2]])
-        eye = np.eye(2)
-        out.append((eye - Z0 * y) @ np.linalg.inv(eye + Z0 * y))
-    return out
+    ys = 1 / (r + 1j * w * L)
+    return [np.array([[ys[k] + 1j * w[k] * c_p1, -ys[k]], [-ys[k], ys[k] + 1j * w[k] * c_p2]])
+            for k in range(f.size)]
 
 
-def write(path, f, s, unit="Hz", fmt="RI", title=""):
+def s_params(f, c_p1, c_p2, r=R):
+    eye = np.eye(2)
+    return [(eye - Z0 * y) @ np.linalg.inv(eye + Z0 * y) for y in y_params(f, c_p1, c_p2, r)]
+
+
+def write(path, f, s, unit="Hz", fmt="RI", title="", param="S"):
     scale = {"Hz": 1.0, "GHz": 1e-9}[unit]
     lines = [f"! {title}", "! written by tests/cases/extract/make_cases.py",
-             f"# {unit} S {fmt} R 50"]
+             f"# {unit} {param} {fmt} R 50"]
     for fk, sk in zip(f, s):
         vals = []
         for i, j in ((0, 0), (1, 0), (0, 1), (1, 1)):     # 2-port order: S11 S21 S12 S22
@@ -80,6 +84,12 @@ def main(argv=None):
     hi = f >= 3e9
     write(os.path.join(folder, "pi_from3g.s2p"), f[hi], [x for x, k in zip(s, hi) if k],
           title=desc + "; from 3 GHz")
+    write(os.path.join(folder, "pi_lossless.s2p"), f, s_params(f, C1, C2, r=0.0),
+          title=desc.replace("5 ohm + ", "") + "; lossless (R = 0)")
+    y = y_params(f, C1, C2)
+    write(os.path.join(folder, "pi_y.s2p"), f, y, title=desc + "; Y-parameters in siemens", param="Y")
+    write(os.path.join(folder, "pi_z.s2p"), f, [np.linalg.inv(m) for m in y],
+          title=desc + "; Z-parameters in ohm", param="Z")
     return 0
 
 

@@ -1,0 +1,3 @@
+# bad input for tools/pad.py (tests/test_pad.py): side = inf
+[pad.rf]
+side = inf

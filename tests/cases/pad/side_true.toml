@@ -1,0 +1,3 @@
+# bad input for tools/pad.py (tests/test_pad.py): side = true: a TOML boolean
+[pad.rf]
+side = true

@@ -1,7 +1,8 @@
 # Cases for tools/testproc.py (written by hand for tests/test_testproc.py)
 
-Each folder holds the two files that the testmode bench writes: `testmode_readings.txt` (the six tester
-readings, vdet - vdetref in volts) and `testmode_sp.txt` (S21 and S11 at 2.44 GHz). Each file's comment
+Each folder holds the two files that the testmode bench writes: `testmode_readings.txt` (the eight tester
+readings, vdet - vdetref in volts: off, lower, upper, off again, per tap) and `testmode_sp.txt` (S21 and S11
+at 2.44 GHz). Each file's comment
 lines give the case's steps and the figures worked out by hand; the test checks them.
 
 | case | what | expected |
@@ -13,3 +14,15 @@ lines give the case's steps and the figures worked out by hand; the test checks 
 | small | input tap's steps 20 and 80 uV, under their floors (25, 100 uV) | "step under its floor" twice, exit 1 |
 | missing | out_up absent | "missing reading: out_up", exit 2 |
 | garbled | a reading with a unit after its number | "not a 'name = number' line", exit 2 |
+| drift_linear | off readings drift 1.5 uV (input tap) and 30 uV (output tap) across the run, inside the 1 % bound | corrected: gain 13.9794 dB as clean, drift_in_uv 1.5, exit 0 |
+| drift_large | input tap's off reading moves 20 uV, 10 % of its upper step | "drift: input tap", exit 1 |
+| floor_exact | input tap's steps exactly 25 and 100 uV (the review found them refused) | accepted: gain 13.9794 dB, exit 0 |
+| range_mv | input tap read in mV (the testmode bench's tt readings) | "step beyond the detector's range" twice, exit 1 |
+| utf16 | the clean case saved as UTF-16 | "UTF-16", exit 2 |
+| cp1252 | the clean case saved as cp1252 | "not UTF-8", exit 2 |
+| nan_reading | in_up = nan | "is not a finite number", exit 2 |
+| inf_reading | out_lo = -inf | "is not a finite number", exit 2 |
+| bool_reading | in_lo = true | "is not a number", exit 2 |
+| big_reading | out_up = 6.9 (beyond the rails) | "out of range: out_up", exit 1 |
+| six_readings | the earlier bench's six readings, no off-again readings | "missing reading: in_off2" and "out_off2", exit 2 |
+| s21_nan | s21_re = nan | "s21_re", "is not a finite number", exit 2 |
