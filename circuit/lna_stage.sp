@@ -30,9 +30,11 @@ XRcas vcg vcas vss rppd w=0.5u l=9.5u
 XCcas vcas vss cap_cmim w=52u l=52u
 * DC block from the gate spiral into M1's gate: 4 pF, large against Ct so the match barely moves.
 XCblk g lg cap_cmim w=52u l=52u
-* Drain load de-Q'd (R9): Rd about 1 kOhm in parallel with Ld's own Rp (about 700 Ohm at Q 10)
-* sets the tank near 400 Ohm, so the gain does not follow Ld's Q alone; 4 um wide for the RF current.
-XRd drn vdd vss rppd w=4u l=16u
+* Drain load de-Q'd (R9): Rd about 1.5 kOhm in parallel with Ld's own Rp (about 570 Ohm at its Q of
+* 7.8) sets the tank near 410 Ohm, so the gain does not follow Ld's Q alone; 4 um wide for the RF
+* current. 1 kOhm gave 0.4 dB less S21 on the extracted stage, 2 kOhm 0.2 dB more with S11 at ff_cold
+* 0.069 (runs of 2026-12-25).
+XRd drn vdd vss rppd w=4u l=24u
 * Output match: series Cout (about 0.6 pF, 110 Ohm) lifts 50 Ohm to about 300 Ohm at the tank;
 * Ld (about 4.8 nH) resonates the drain, Cout and the pad at 2.44 GHz.
 XCout drn rfout cap_cmim w=20u l=20u

@@ -132,3 +132,23 @@ models), at tt unless a corner is named, from the runs named with them.
   1.043 or more (signoff sim package, four corners, 48 points). Damping all six decoupling caps
   (6 x 5.4 pF each through about 26 ohm) instead left mu 0.83 at 4.2 GHz (tt, 2 nH supply, 0.5 nH
   ground) and cost 0.7 dB of S21 with the ideal ground, so the decoupling stays as it was.
+
+## Extracted lna_stage: S11 -11 to -18 dB at 2.44 GHz (R26)
+- Seen: sparam with lna_stage extracted from its first drawn layout (the other blocks schematic, spirals
+  from the Greenhouse generator), runs of 2026-12-25: S11 at 2.44 GHz -18.0 dB at tt (Zin 49 + j13
+  Ohm), -14.8 dB at ff_cold; S21 12.8 dB at tt against 13.6 dB on the schematic.
+- Cause: the drawn gate and source wiring (gate to M1's drain 22 fF, gate to source 9 fF, the gate
+  bus and Cblk's plate to vss about 50 fF) and the kit's model taking each extracted finger as a
+  device of its own (pre_layout=0); the schematic's ng=120 device differs from 120 fingers.
+- Fix: Lg's outer diameter 330 -> 315 um (7.13 -> 6.57 nH at tt), Ls's 144.5 -> 160 um (0.95 -> 1.11 nH),
+  Rd 1 -> 1.5 kOhm for 0.4 dB of the gain back: abs(S11) at 2.44 GHz 0.008 (tt), 0.048 (ss_hot), 0.037
+  (ss_cold), 0.061 (ff_cold) on the extracted stage; S21 12.8 dB at tt, 11.6 dB at ss_hot.
+
+## Reduced extraction: one device of ng fingers is not the fingers' sum
+- Seen: a first tools/pex_reduce.py wrote M1's 120 extracted fingers as one device with ng=120 and the
+  summed diffusions: S21 14.6 dB and Zin 48 - j23 Ohm at tt against 12.8 dB and 49 + j13 Ohm with the
+  fingers as extracted. A lone 396 um device at 0.55 V: gate current at 2.44 GHz 4.85 mA/V as one
+  device of 120 fingers, 7.25 mA/V as 120 one-finger devices (hand deck of 2026-12-25).
+- Cause: the kit divides the outer fringe capacitance by ng (cfrw = 2e-16/ng, sg13g2_moslv_parm.lib).
+- Fix: each group of parallel fingers becomes one one-finger device with m = n and the fingers' mean
+  diffusion; the reduced netlist then gives the figures of the full one (12.828 dB both, tt).
