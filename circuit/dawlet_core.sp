@@ -9,11 +9,11 @@
 .include lna_detector.sp
 
 .subckt dawlet_core rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd vss
-Xstage lg g src drn rfout vdd vdd vss lna_stage
-Xbias  iref g nbias vdd vss lna_bias
-Xpdsw  en iref nbias g vdd vss lna_pdsw
-Xinj   tin rfin tm vdd vss lna_inject
-Xdet   rfin rfout vdet vdetref tm tap nbias vdd vss lna_detector
+Xstage lg g src drn rfout vcg vdd vss lna_stage
+Xbias  iref vcg g nbias vdd vss lna_bias
+Xpdsw  en iref nbias g vcg vdd vss lna_pdsw
+Xinj   tin rfin en tm vdd vss lna_inject
+Xdet   rfin rfout vdet vdetref en tm tap nbias vdd vss lna_detector
 * Estimated wiring between the blocks (the blocks carry their own): rfin runs from the pad exit to the
 * coupler and the input tap, about 100 um of Metal5 at about 0.05 fF/um; rfout likewise to the output tap
 * and the pad exit; nbias about 80 um to the detector's sink.

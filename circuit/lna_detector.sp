@@ -3,42 +3,53 @@
 * source is RF-grounded by a cmim (R3), so that its source rises by about v^2/(4 Veff) for v of RF at its
 * gate (Veff about 0.13 V here); an rppd-cmim low-pass takes that to vdet. A matched follower with no RF
 * sets vdetref, and the tester reads vdet - vdetref (R3). Both followers' sinks are mirrored from nbias and
-* switched by tm (R11).
-* Modes: tm=0 amplifier: both taps isolated (series switches open, middle node shunted to the quiet supply
-* vdl), followers, sinks and the gate-bias divider off, no current. tm=1 tap=0: input tap chosen; tm=1
-* tap=1: output tap. Test mode draws about 0.39 mA (two followers at 0.18 mA and the divider; tt).
+* switched by en and tm (R11, R18).
+* Modes: en=0 (power-down) or tm=0 (amplifier): both taps isolated (series switches open, middle node shunted
+* to the quiet supply vdl), followers, sinks and the gate-bias divider off, no current: every test-mode leg is
+* gated by en as well as tm (design review R18). en=1 tm=1 tap=0: input tap chosen; en=1 tm=1 tap=1: output
+* tap. Floating tm and tap are held low by weak pulls here (R19): amplifier mode and the input tap.
+* Test mode draws about 0.39 mA (two followers at 0.18 mA and the divider; tt).
 * Measured in this session (testmode bench and hand runs at tt): 73 dB from rfout to the follower's gate
 * with the input tap chosen (R2), the taps' transfers to the gate 0.676 and 0.679, time constant 10.7 ns.
 * Only the tap switches differ between the two taps, so the follower, the coupling capacitor and the filter
 * are common to both readings and drop out of their ratio: only taps and tap switches need matching, and
 * they are separate instances (m= copies share one mismatch draw).
 * rfin, rfout: the amplifier's input pad node and its 50 ohm output; vdet, vdetref: to the tester's meter
-* (10 Mohm with 20 pF); tm, tap: CMOS mode pins; nbias: the bias mirror node (M1 replica's gate at 100 uA).
+* (10 Mohm with 20 pF); en, tm, tap: CMOS mode pins; nbias: the bias mirror node (M1 replica's gate at 100 uA).
 * Junction areas from fingers, the kit's formulas (sg13g2_moslv_mod.lib), z1 = 0.34 um, z2 = 0.38 um:
 *   ng odd:  as = ad = wf*(z1 + (ng-1)/2*z2),  ps = pd = 2*(wf*((ng-1)/2+1) + z1 + (ng-1)/2*z2)
 *   ng even: as = wf*(2*z1 + (ng-2)/2*z2), ad = wf*z2/2*ng, ps = 2*(wf*(2+(ng-2)/2) + 2*z1 + (ng-2)/2*z2),
 *            pd = (wf + z2)*ng.
-.subckt lna_detector rfin rfout vdet vdetref tm tap nbias vdd vss
+.subckt lna_detector rfin rfout vdet vdetref en tm tap nbias vdd vss
 
-* ---- Mode decode, minimum static CMOS (the pins are static): tmb = !tm, tapb = !tap,
-* seli = NOR(tmb, tap) = tm & !tap, selo = NOR(tmb, tapb) = tm & tap. NOR pull-ups: two PMOS in series,
-* each 2 um. The gates run from vdl, a quiet copy of vdd: a select line held high through a PMOS from the
-* core's vdd carried -10 dB of rfin onto the switches' gates and from them into the chosen tap's channel
-* (seen in this session). The gates draw no static current, so Rdl (about 20 kOhm) into Cdl (26 x 26 um,
-* 1 pF, 65 ohm at 2.44 GHz) costs no voltage and takes 50 dB off the ripple.
+* ---- Weak pulls on tm and tap (R19): 0.15 um by 60 um with the gate at vdd, 0.23 to 0.69 uA from a driver
+* holding the pin high (ss, 85 C, 1.08 V to ff, -40 C, 1.32 V; dc runs of this session); floating, the pin
+* sits at vss: amplifier mode, input tap. One pull per pin, here, where tm and tap are decoded.
+XMwtm  tm  vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMwtap tap vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- Mode decode, minimum static CMOS (the pins are static): tonb = NAND(en, tm), ton = !tonb,
+* tapb = !tap, seli = NOR(tonb, tap) = en & tm & !tap, selo = NOR(tonb, tapb) = en & tm & tap. NOR
+* pull-ups: two PMOS in series, each 2 um. The gates run from vdl, a quiet copy of vdd: a select line held
+* high through a PMOS from the core's vdd carried -10 dB of rfin onto the switches' gates and from them into
+* the chosen tap's channel (seen in this session). The gates draw no static current, so Rdl (about
+* 20 kOhm) into Cdl (26 x 26 um, 1 pF, 65 ohm at 2.44 GHz) costs no voltage and takes 50 dB off the ripple.
 XRdl  vdd  vdl vss rppd w=0.5u l=38u
 XCdl  vdl  vss cap_cmim w=26u l=26u
-XMi1n tmb   tm    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMi1p tmb   tm    vdl vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe1n tonb  en    nx    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMe2n nx    tm    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMe1p tonb  en    vdl   vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe2p tonb  tm    vdl   vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMi1n ton   tonb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMi1p ton   tonb  vdl   vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi2n tapb  tap   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi2p tapb  tap   vdl vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMa1n seli  tmb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMa1n seli  tonb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMa2n seli  tap   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMa1p nai   tmb   vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa1p nai   tonb  vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMa2p seli  tap   nai vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb1n selo  tmb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb1n selo  tonb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb2n selo  tapb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb1p nao   tmb   vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1p nao   tonb  vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2p selo  tapb  nao vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Select-line decoupling: each switch gate sees its channel through a few fF, and a gate's kOhms alone would
 * let a select line carry RF from one switch of a tap to the next, past the shunt. 8 x 8 um cmim (97 fF,
@@ -110,23 +121,26 @@ XCfr  vdetref vss cap_cmim w=36u l=36u
 * ---- Gate bias vb, about 0.8 vdd: keeps the sink's drain (the follower's source) about 0.28 V above vss at
 * ss_cold 1.08 V, above the sink's 0.16 V of saturation voltage (at 0.73 vdd it sat at 0.19 V, too close),
 * and the follower's own Vds above 0.5 V at every corner. The divider (about 40 kOhm, 30 uA) is switched at
-* its top by tm, so that in amplifier mode vb, both gates and both followers sit at vss.
-XMpb  vbt  tmb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* its top by ton (en and tm), so that in amplifier mode and in power-down vb, both gates and both followers
+* sit at vss.
+XMpb  vbt  tonb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRb1  vbt  vb  vss rppd w=0.5u l=14u
 XRb2  vb   vss vss rppd w=0.5u l=62u
 XCvb  vb   vss cap_cmim w=26u l=26u
 
-* ---- Sink enable: nbs follows nbias through a transmission gate when tm=1 and is pulled to vss when tm=0;
-* 200 fF keeps the sources' ripple off nbias.
-XMtn  nbias tm  nbs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtp  nbias tmb nbs vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpd  nbs   tmb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- Sink enable: nbs follows nbias through a transmission gate when en=1 and tm=1 (ton high), and is
+* pulled to vss otherwise; 200 fF keeps the sources' ripple off nbias.
+XMtn  nbias ton  nbs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtp  nbias tonb nbs vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd  nbs   tonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCnbs nbs   vss cap_cmim w=12u l=12u
 
 * ---- Estimated wire loads (about 0.05 fF/um of lower metal plus the via stacks; cmim bottom plates to the
 * substrate, about 0.0065 fF/um^2, are in these figures).
 * Decode gates, each about 20 um local wiring:
-XCw_tmb   tmb   vss cparasitic c=1f
+XCw_tonb  tonb  vss cparasitic c=1.5f
+XCw_ton   ton   vss cparasitic c=1f
+XCw_nx    nx    vss cparasitic c=0.3f
 XCw_vdl   vdl   vss cparasitic c=2f
 XCw_tapb  tapb  vss cparasitic c=1f
 XCw_nai   nai   vss cparasitic c=0.3f
