@@ -6,7 +6,7 @@ Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
 * The tone: -30 dBm available from 50 ohm is 10 mV peak into a match, 20 mV peak of EMF. It starts at
 * 2 us, once the bias has settled (R21): turn_on_ns, below, is 1.3 us or less at every corner, and at 2 us the
-* supply current is within 0.03 % of its final value (runs of this session), so that the steps before the
+* supply current is within 0.03 % of its final value (runs of 2026-12-25), so that the steps before the
 * tone may be long.
 Vrf vs 0 dc 0 sin(0 20m 2.44G 2u)
 Rs vs rfin 50

@@ -69,10 +69,11 @@ Rtap tap_s tap 1k
 .csparam w3a={(t3c-nwin)/f0} w3m={(t3c-nwin/2)/f0} w3b={t3c/f0}
 .csparam w4a={(t4c-nwin)/f0} w4m={(t4c-nwin/2)/f0} w4b={t4c/f0}
 .csparam t2s={t2c/f0} tsetns={1e9*nset/f0}
-* Tolerances: reltol 1e-6 (R3). trap with a 10 ps largest step (41 points a cycle); trtol=100 leaves the step
+* Tolerances: reltol 1e-6 (R3). trap with a 20 ps largest step (20 points a cycle); trtol=100 leaves the step
 * to that limit and to Newton rather than to the truncation estimate, which at reltol 1e-6 halves the step:
-* against trtol 7 (and against a 5 ps limit) the readings move by under 0.5 % and the gain by 0.01 dB at tt,
-* in half the time (hand runs, this session).
+* against trtol 7 (and against a 5 ps limit) a 10 ps limit moved the readings by under 0.5 % and the gain by
+* 0.01 dB at tt, in half the time; 20 ps against 10 ps on the extracted core at tt moves the readings by 0.02
+* to 0.2 % and the gain by 0.013 dB, in 15 % less time (R28, CI time; hand runs of 2026-12-25).
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap trtol=100
 
 .control
@@ -92,7 +93,7 @@ print s11_db
 alter vtm dc = $&vddc
 alter vtap dc = 0
 save v(vdet) v(vdetref) v(rfin) v(rfout)
-tran 2p $&tstop 0 10p
+tran 2p $&tstop 0 20p
 let vd = v(vdet) - v(vdetref)
 let fs = v(rfin)*sin(2*pi*fc0*time)
 let fc = v(rfin)*cos(2*pi*fc0*time)
@@ -129,7 +130,7 @@ print in_off in_lo in_up in_off2 > testmode_readings.txt
 print rfin_lo rfin_up injection_compression_db
 * ---- Test mode, output tap (tm=1, tap=1).
 alter vtap dc = $&vddc
-tran 2p $&tstop 0 10p
+tran 2p $&tstop 0 20p
 let vd = v(vdet) - v(vdetref)
 let gs = v(rfout)*sin(2*pi*fc0*time)
 let gc = v(rfout)*cos(2*pi*fc0*time)

@@ -2,6 +2,8 @@
 * rfin: RF input pad node (Lg's outer end, injection coupler, input tap); lg: Lg's core end, into the DC block;
 * g: M1's gate (bias feed enters here); src: M1's source, to Ls; drn: cascode drain, to Ld; rfout: 50 ohm output.
 * tin: test injection input; vdet, vdetref: detector outputs; en, tm, tap: CMOS mode pins; iref: bench bias.
+* No estimated wire loads here or in the blocks (design review R25): the core is drawn (layout/core.py), and
+* the macro's rows run on its extraction (make extracted).
 .include lna_stage.sp
 .include lna_bias.sp
 .include lna_pdsw.sp
@@ -14,10 +16,4 @@ Xbias  iref vcg g nbias vdd vss lna_bias
 Xpdsw  en iref nbias g vcg vdd vss lna_pdsw
 Xinj   tin rfin en tm vdd vss lna_inject
 Xdet   rfin rfout vdet vdetref en tm tap nbias vdd vss lna_detector
-* Estimated wiring between the blocks (the blocks carry their own): rfin runs from the pad exit to the
-* coupler and the input tap, about 100 um of Metal5 at about 0.05 fF/um; rfout likewise to the output tap
-* and the pad exit; nbias about 80 um to the detector's sink.
-XCw_rfin  rfin  vss cparasitic c=5f
-XCw_rfout rfout vss cparasitic c=5f
-XCw_nbias nbias vss cparasitic c=4f
 .ends dawlet_core

@@ -18,7 +18,7 @@
 * 1 fingers M1's current spread 8.8 % (one sigma, 16 samples at tt), with 4 and 2 fingers 6.8 %, where the
 * first cut's diode spread 5.6 % (power bench). y is the one high-impedance node, Cy on it the dominant pole: 32 to 35 dB of loop gain,
 * unity at 6.4 to 12.6 MHz with 113 to 116 degrees of phase margin over the four corners (ac, a voltage
-* source between d and MPb's gate, gain taken on A1's differential input; this session); the bias bench's
+* source between d and MPb's gate, gain taken on A1's differential input; schematic, 2026-12-25); the bias bench's
 * 10 % step of iref shows no overshoot (bias_loop).
 * Loop sense: d up (replica current too low) -> MPb more off -> MNm, MNo less -> y up -> replica current up.
 * The current: d - e is A1's systematic offset, -0.2 to 1.7 mV over the corners, -2.3 to +0.3 % of the
@@ -121,16 +121,4 @@ XCnb nbias vss cap_cmim w=37u l=37u
 * RF feed into M1's gate: 20 kOhm rppd (noise 4kT/R into the gate, counted in .noise).
 XRfeed nbias g vss rppd w=0.5u l=38u
 
-* Estimated wire loads.
-XCw_x    iref  vss cparasitic c=10f ; iref pin route to MN0 and the mirrors' gates
-XCw_y    y     vss cparasitic c=5f  ; MB1's gate, A1's output, Cy, Rf
-XCw_d    d     vss cparasitic c=4f  ; MB1-MB2 junction and MPb's gate
-XCw_e    e     vss cparasitic c=3f  ; MB3's source, MNr, MPa's gate
-XCw_s    s     vss cparasitic c=2f  ; the pair's common source
-XCw_m    m     vss cparasitic c=1f  ; load mirror's gates
-XCw_pt   pt    vss cparasitic c=2f  ; tail mirror's gates
-XCw_vc   vc    vss cparasitic c=2f  ; cascode gates
-XCw_f    f0    vss cparasitic c=1f  ; MN0-MNc0 junction
-XCw_ff   f     vss cparasitic c=1f  ; MNr-MNc junction
-XCw_nb   nbias vss cparasitic c=20f ; nbias route to Rfeed, pdsw and the detector's sink
 .ends lna_bias

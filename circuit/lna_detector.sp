@@ -9,7 +9,7 @@
 * gated by en as well as tm (design review R18). en=1 tm=1 tap=0: input tap chosen; en=1 tm=1 tap=1: output
 * tap. Floating tm and tap are held low by weak pulls here (R19): amplifier mode and the input tap.
 * Test mode draws about 0.39 mA (two followers at 0.18 mA and the divider; tt).
-* Measured in this session (testmode bench and hand runs at tt): 73 dB from rfout to the follower's gate
+* Measured on 2026-12-25 (testmode bench and hand runs at tt): 73 dB from rfout to the follower's gate
 * with the input tap chosen (R2), the taps' transfers to the gate 0.676 and 0.679, time constant 10.7 ns.
 * Only the tap switches differ between the two taps, so the follower, the coupling capacitor and the filter
 * are common to both readings and drop out of their ratio: only taps and tap switches need matching, and
@@ -23,7 +23,7 @@
 .subckt lna_detector rfin rfout vdet vdetref en tm tap nbias vdd vss
 
 * ---- Weak pulls on tm and tap (R19): 0.15 um by 60 um with the gate at vdd, 0.23 to 0.69 uA from a driver
-* holding the pin high (ss, 85 C, 1.08 V to ff, -40 C, 1.32 V; dc runs of this session); floating, the pin
+* holding the pin high (ss, 85 C, 1.08 V to ff, -40 C, 1.32 V; dc runs of 2026-12-25); floating, the pin
 * sits at vss: amplifier mode, input tap. One pull per pin, here, where tm and tap are decoded.
 XMwtm  tm  vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMwtap tap vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -31,7 +31,7 @@ XMwtap tap vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.
 * tapb = !tap, seli = NOR(tonb, tap) = en & tm & !tap, selo = NOR(tonb, tapb) = en & tm & tap. NOR
 * pull-ups: two PMOS in series, each 2 um. The gates run from vdl, a quiet copy of vdd: a select line held
 * high through a PMOS from the core's vdd carried -10 dB of rfin onto the switches' gates and from them into
-* the chosen tap's channel (seen in this session). The gates draw no static current, so Rdl (about
+* the chosen tap's channel (seen on 2026-12-25). The gates draw no static current, so Rdl (about
 * 20 kOhm) into Cdl (26 x 26 um, 1 pF, 65 ohm at 2.44 GHz) costs no voltage and takes 50 dB off the ripple.
 XRdl  vdd  vdl vss rppd w=0.5u l=38u
 XCdl  vdl  vss cap_cmim w=26u l=26u
@@ -85,13 +85,13 @@ XRts  tsum vss vss rppd w=0.5u l=19u
 XCc   tsum fg cap_cmim w=14u l=14u
 XRb   vb   fg vss rppd w=0.5u l=38u
 * Follower: 24 um in 4 fingers at L 0.13 um, about 180 uA: moderate inversion, where the detected shift per
-* v^2 (about 1.9 /V) stays within 2 % from 10 to 80 mV of gate swing (lone follower, transient sweep, this
-* session); gm about 2.4 mS keeps the time constant into the meter short (R7); minimum L halves the gate's
+* v^2 (about 1.9 /V) stays within 2 % from 10 to 80 mV of gate swing (lone follower, transient sweep,
+* 2026-12-25); gm about 2.4 mS keeps the time constant into the meter short (R7); minimum L halves the gate's
 * load against the taps (L 0.26 um gave the same law with twice the gate capacitance).
 XMf   vdf  fg  sf  vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * Drain supply vdf, shared by both followers: the core's vdd carries about as much 2.44 GHz as rfin (the
 * load's tank current through the decoupling), and the follower's 8 fF of Cgd put a tenth of rfin onto its
-* gate whichever tap was chosen (seen in this session: -20 dB from rfin with the output tap chosen). Rdf
+* gate whichever tap was chosen (seen on 2026-12-25: -20 dB from rfin with the output tap chosen). Rdf
 * (about 0.6 kOhm, 0.2 V at 0.35 mA; at ss_cold the followers keep 0.6 V of Vds) into Cdf (40 x 40 um,
 * 2.4 pF, 27 ohm) takes that down by 27 dB, and the gate's leak from vdd to -50 dB of rfin.
 XRdf  vdd  vdf vss rppd w=4u l=8.6u
@@ -135,35 +135,4 @@ XMtp  nbias tonb nbs vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMpd  nbs   tonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCnbs nbs   vss cap_cmim w=12u l=12u
 
-* ---- Estimated wire loads (about 0.05 fF/um of lower metal plus the via stacks; cmim bottom plates to the
-* substrate, about 0.0065 fF/um^2, are in these figures).
-* Decode gates, each about 20 um local wiring:
-XCw_tonb  tonb  vss cparasitic c=1.5f
-XCw_ton   ton   vss cparasitic c=1f
-XCw_nx    nx    vss cparasitic c=0.3f
-XCw_vdl   vdl   vss cparasitic c=2f
-XCw_tapb  tapb  vss cparasitic c=1f
-XCw_nai   nai   vss cparasitic c=0.3f
-XCw_nao   nao   vss cparasitic c=0.3f
-* the select lines run to both ends of their tap's switch pair, about 40 um each:
-XCw_seli  seli  vss cparasitic c=2f
-XCw_selo  selo  vss cparasitic c=2f
-* tap inner nodes: kept short (a few um between cmim and switches):
-XCw_ti1   ti1   vss cparasitic c=0.5f
-XCw_ti2   ti2   vss cparasitic c=0.5f
-XCw_to1   to1   vss cparasitic c=0.5f
-XCw_to2   to2   vss cparasitic c=0.5f
-* tsum: the two taps' outputs, about 40 um apart, joined on the follower's axis:
-XCw_tsum  tsum  vss cparasitic c=2f
-XCw_fg    fg    vss cparasitic c=1f
-XCw_fgr   fgr   vss cparasitic c=1f
-XCw_sf    sf    vss cparasitic c=2f
-XCw_sfr   sfr   vss cparasitic c=2f
-XCw_vdf   vdf   vss cparasitic c=2f
-XCw_vb    vb    vss cparasitic c=3f
-XCw_vbt   vbt   vss cparasitic c=0.5f
-XCw_nbs   nbs   vss cparasitic c=2f
-* vdet and vdetref to their pins, about 100 um each:
-XCw_vdet  vdet    vss cparasitic c=5f
-XCw_vref  vdetref vss cparasitic c=5f
 .ends lna_detector

@@ -3,7 +3,7 @@
 * (design review R8, R23), then the cmim coupler Cinj puts it onto rfin.
 * The channel's DC level: with both gates at the rails, the pair (40 um NMOS with 80 um PMOS) has a dead zone at
 * 0.45 to 0.65 V of channel voltage at ss_cold, 1.08 V (1.8 kOhm at 0.55 V against 21 ohm at 0.05 V; dc sweep
-* of this session), so a channel centred between the rails would sit in it. At a quarter of vdd (0.26 to 0.32 V)
+* of 2026-12-25), so a channel centred between the rails would sit in it. At a quarter of vdd (0.26 to 0.32 V)
 * the upper test level (about 0.43 V peak on na) swings the channel from about -0.15 to +0.7 V: the NMOS, its
 * gate bootstrapped (Rg, below) so that its vgs holds about vdd - vch over the cycle, conducts throughout, and
 * the PMOS, its gate held at vss (tonb, decoupled by Cgp), takes over part of the conduction near the positive
@@ -74,17 +74,4 @@ XMsh  ci  tonb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u
 * (the amplifier's input match is tuned with it, so it was not enlarged for more coupling).
 XCinj rfin ci cap_cmim w=8u l=8u
 
-* ---- Estimated wire loads (about 0.05 fF/um of lower metal plus via stacks; cmim bottom plates to the
-* substrate are about 0.0065 fF/um^2, under 0.5 fF here, and are in these figures).
-XCw_tonb tonb vss cparasitic c=2f
-XCw_ton  ton  vss cparasitic c=1f
-XCw_nx   nx   vss cparasitic c=0.3f
-XCw_g    g    vss cparasitic c=1f
-XCw_vdl  vdl  vss cparasitic c=2f
-* na: from the tin pad's exit to the switches, about 60 um of upper metal:
-XCw_na   na   vss cparasitic c=3f
-* ci: switches to coupler and shunt, a few um:
-XCw_ci   ci   vss cparasitic c=1f
-XCw_vch  vch  vss cparasitic c=1f
-XCw_vct  vct  vss cparasitic c=0.5f
 .ends lna_inject

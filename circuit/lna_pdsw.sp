@@ -13,7 +13,7 @@
 .subckt lna_pdsw en iref nbias g vcg vdd vss
 .param z1=0.34u
 * Weak pull-down on the pin: 0.15 um by 60 um with its gate at vdd, 0.23 uA (ss, 85 C, 1.08 V) to
-* 0.69 uA (ff, -40 C, 1.32 V) from a driver holding en high (dc runs of this session), against
+* 0.69 uA (ff, -40 C, 1.32 V) from a driver holding en high (dc runs of 2026-12-25), against
 * pA of gate leakage on the pin when it floats.
 XMNl en vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1
 + as={0.15u*z1} ad={0.15u*z1} ps={2*(0.15u+z1)} pd={2*(0.15u+z1)}
@@ -39,8 +39,4 @@ XMSg g enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * copies in lna_bias are off.
 XMSi iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 + as={4u*z1} ad={4u*z1} ps={2*(4u+z1)} pd={2*(4u+z1)}
-* Estimated wire loads.
-XCw_en  en  vss cparasitic c=5f ; en pin route
-XCw_enb enb vss cparasitic c=5f ; inverter output to the five gates
-XCw_vcg vcg vss cparasitic c=3f ; vcg route to lna_stage's Rcas
 .ends lna_pdsw

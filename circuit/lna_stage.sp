@@ -56,13 +56,4 @@ XCd5 vdd dmp5 cap_cmim w=60u l=60u
 XRd5 dmp5 vss vss rppd w=10u l=1u
 XCd6 vdd dmp6 cap_cmim w=60u l=60u
 XRd6 dmp6 vss vss rppd w=10u l=1u
-* Estimated wire loads.
-XCw_lg   lg   vss cparasitic c=30f  ; Cblk's bottom plate (about 24 fF) and the lg exit
-XCw_g    g    vss cparasitic c=20f  ; gate bus over 120 fingers
-XCw_src  src  vss cparasitic c=20f  ; source bus and the src exit
-XCw_mid  mid  vss cparasitic c=10f  ; M1 drain to M2 source, short
-XCw_drn  drn  vss cparasitic c=25f  ; drain bus, Rd, Cout plate and the drn exit
-XCw_rfo  rfout vss cparasitic c=10f ; Cout's other plate and Ro to the rfout pad
-XCw_vcas vcas vss cparasitic c=5f   ; cascode gate bus
-XCw_vdd  vdd  vss cparasitic c=50f  ; supply straps (negligible beside the decoupling)
 .ends lna_stage

@@ -1,23 +1,32 @@
 #!/usr/bin/env python3
 """Write the README's table of results from the last `signoff run signoff/dawlet.toml`.
 
-Reads build/signoff/dawlet/spec/table.md (the rows as signoff judged them, worst corner first) and
-build/signoff/dawlet/report.json (the verdict), and replaces the text between the markers
-<!-- results: begin --> and <!-- results: end --> in README.md. The block it writes says which run
-made it and that every figure comes from the schematic (the five blocks as transistors with their
-estimated wire loads; spirals and pads as 2-pi models), as signoff's own status column does.
+Reads build/signoff/dawlet/spec/table.md (the rows as signoff judged them, worst corner first),
+its values.csv (which netlist each figure ran on), build/signoff/dawlet/report.json (the verdict) and
+the configuration with its locked limits (which bench each row reads), and replaces the text between
+the markers <!-- results: begin --> and <!-- results: end --> in README.md. The block it writes says
+which run made it; a column Source says what each row's figures ran on: "extracted" for the drawn
+core's reduced extraction (signoff's netlist "configured", the configuration's `extracted` key),
+"extracted (full)" for signoff's own extraction ("layout"), "schematic", or "spiral models" for the
+rows of the inductors bench, whose decks hold no core.
 
-  python3 tools/results.py [--run build/signoff/dawlet] [--readme README.md] [--date YYYY-MM-DD]
+  python3 tools/results.py [--run build/signoff/dawlet] [--readme README.md] [--config signoff/dawlet.toml]
+                           [--date YYYY-MM-DD]
 
-Exits 1 with a message when the run's files are missing or a row's status is not one it knows.
+Exits 1 with a message when the run's files are missing, a row's status is not one it knows, or a
+row's source cannot be told.
 """
 import argparse
+import csv
 import datetime
 import json
 import os
 import sys
+import tomllib
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+NETLISTS = {"configured": "extracted", "layout": "extracted (full)", "schematic": "schematic"}
+CORELESS_BENCHES = {"inductors": "spiral models"}
 
 
 def fail(message):
@@ -38,13 +47,76 @@ def read_table(path):
     return rows
 
 
+def read_rows(config):
+    """The spec rows of a configuration and of the file it includes: about text -> (name, bench)."""
+    if not os.path.isfile(config):
+        fail(f"{config} is missing")
+    with open(config, "rb") as fh:
+        top = tomllib.load(fh)
+    specs = []
+    if "include" in top:
+        inc = top["include"]
+        if not os.path.isfile(inc):
+            fail(f"{inc} (included by {config}) is missing")
+        with open(inc, "rb") as fh:
+            specs += tomllib.load(fh).get("spec", [])
+    specs += top.get("spec", [])
+    rows = {}
+    for spec in specs:
+        about, figure = spec.get("about"), spec.get("figure", "")
+        if not about or "." not in figure:
+            fail(f"{config}: row {spec.get('name')!r} has no about text or no BENCH.NAME figure")
+        rows[about.strip()] = (spec["name"], figure.split(".", 1)[0])
+    return rows
+
+
+def read_netlists(path):
+    """Row name -> the set of netlists its figures ran on (values.csv)."""
+    if not os.path.isfile(path):
+        fail(f"{path} is missing: run `signoff run signoff/dawlet.toml` first")
+    out = {}
+    with open(path, newline="") as fh:
+        for rec in csv.DictReader(fh):
+            if "row" not in rec or "netlist" not in rec:
+                fail(f"{path} has no row or netlist column")
+            out.setdefault(rec["row"], set()).add(rec["netlist"])
+    return out
+
+
+def source(about, rows, netlists):
+    if about not in rows:
+        fail(f"table row {about!r} is in no [[spec]] of the configuration")
+    name, bench = rows[about]
+    kinds = netlists.get(name)
+    if not kinds:
+        return "not run"
+    if bench in CORELESS_BENCHES:
+        return CORELESS_BENCHES[bench]
+    unknown = kinds - set(NETLISTS)
+    if unknown:
+        fail(f"row {name}: netlist {sorted(unknown)} is not one this script knows")
+    return ", ".join(sorted(NETLISTS[k] for k in kinds))
+
+
+def with_source(rows_md, rows, netlists):
+    head = rows_md[0].rstrip("|") + "| Source |"
+    rule = rows_md[1].rstrip("|") + "|---|"
+    out = [head, rule]
+    for row in rows_md[2:]:
+        about = row.strip("|").split("|")[0].strip()
+        out.append(row.rstrip("|") + f"| {source(about, rows, netlists)} |")
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default="build/signoff/dawlet")
     ap.add_argument("--readme", default="README.md")
+    ap.add_argument("--config", default="signoff/dawlet.toml")
     ap.add_argument("--date", default=datetime.date.today().isoformat())
     a = ap.parse_args(argv)
-    rows = read_table(os.path.join(a.run, "spec", "table.md"))
+    rows = with_source(read_table(os.path.join(a.run, "spec", "table.md")), read_rows(a.config),
+                       read_netlists(os.path.join(a.run, "spec", "values.csv")))
     report = os.path.join(a.run, "report.json")
     if not os.path.isfile(report):
         fail(f"{report} is missing")
@@ -54,10 +126,12 @@ def main(argv=None):
     block = [
         BEGIN,
         f"Generated by tools/results.py (`make results`) from `signoff run signoff/dawlet.toml` of "
-        f"{a.date}, whose verdict was SIGNOFF {verdict}. Every figure is from the schematic: the five "
-        "blocks as transistors with estimated wire loads, the spirals and pads as 2-pi models; none is "
-        "from an extracted layout or the model. Worst is the worst corner's figure; Least and Greatest "
-        "span the corners the row runs at. Open items: signoff/pending.",
+        f"{a.date}, whose verdict was SIGNOFF {verdict}. Source says what each row ran on: "
+        "\"extracted\" is the drawn core's extracted netlist (capacitance; the project's reduced copy, "
+        "tools/pex_reduce.py) with the spirals and pads as 2-pi models; \"spiral models\" are the "
+        "inductors bench's rows on the models alone; no figure is from the Verilog-A model, which is not "
+        "built yet. Worst is the worst corner's figure; Least and Greatest span the corners the row "
+        "runs at. Open items: signoff/pending.",
         "",
         *rows,
         END,

@@ -60,7 +60,7 @@ models), at tt unless a corner is named, from the runs named with them.
 - Fix: the bench sweeps 0.1 to 100 GHz in 10 MHz steps; `extract.py --bench` fails, naming the
   file, when a resonance is missed; the deck's .include lines are relative to benches/.
 
-## Spiral models read more inductance below the band (a property, kept)
+## Spiral models read more inductance below the band (replaced under R14)
 - Seen: inductors bench at tt: Lg 7.45 nH by Im(-1/Y12)/omega over 0.5 to 1 GHz, 7.13 nH at 2.44 GHz
   (8.0 nH at DC); Ls and Ld read 12 % and 9 % high at 0.5 to 1 GHz.
 - Cause: the skin section R||L with X = 4R at 2.44 GHz (chosen so that its real part follows the
@@ -68,6 +68,10 @@ models), at tt unless a corner is named, from the runs named with them.
   of inductance towards DC; the models are exact at 2.44 GHz, where the match was tuned.
 - Not changed in this issue: a smaller X/R shrinks the excess but makes the hot and cold Q wrong.
   The datasheet states L at 2.44 GHz (lg_l judges lg_l_f0_nh); the extraction band's L is printed too.
+- Replaced (design review R14, R15): tools/spiral.py now takes L from Greenhouse's segment summation of
+  the drawn geometry with its leads and underpass, and its skin ladder changes the inductance by no
+  more than the trace's internal inductance; tests/test_spiral.py reads each generated model's L over
+  0.5 to 1 GHz within 2 % of the generator's L and checks Q at 2.44 GHz from R_AC.
 
 ## Package run: negative input resistance near 1 GHz
 - Seen: package bench (vss through 0.3 nH) at tt: |S11| 1.12 and mu -1.0 at 1.0 GHz; with the ideal
@@ -152,3 +156,84 @@ models), at tt unless a corner is named, from the runs named with them.
 - Cause: the kit divides the outer fringe capacitance by ng (cfrw = 2e-16/ng, sg13g2_moslv_parm.lib).
 - Fix: each group of parallel fingers becomes one one-finger device with m = n and the fingers' mean
   diffusion; the reduced netlist then gives the figures of the full one (12.828 dB both, tt).
+
+## Noise figure flattered by 0.6 dB: spiral resistors named `temper` (R13)
+- Seen: the design review ran the noise bench with the spirals' resistors made plain: NF at 2.44 GHz
+  1.65 dB at tt and 2.26 dB at ss_hot, against the bench's 1.03 and 1.30 dB (schematic).
+- Cause: a resistor whose value names `temper` becomes a behavioural source in ngspice 45, and such a
+  source has no noise; every series resistance of Lg, Ls and Ld was written that way.
+- Fix: plain resistors with tc1/tc2 fitted to the sheet resistance's law (tools/spiral.py); the
+  inductors bench prints each model's one-port noise temperature against the circuit's, with a row at
+  every corner (ratio 1.000). Retuned with the noisy models, NF 1.68 dB at tt (noise bench, schematic,
+  before the core was drawn).
+
+## Bias: the reference pin stood at 1.42 V with vdd at 1.08 V (R20, R27)
+- Seen: ss_cold, 1.08 V, schematic: the first cut's iref pin at 1.42 V; a bench source that cannot rise
+  above the supply delivered 0.46 uA and the amplifier stayed off.
+- Cause: the replica's diode was closed through an NMOS follower, so the pin sat at Vgs(MB1) + Vgs(MF);
+  no shift of one Vgs gives both the pin's headroom and MB2's saturation at M1's drain voltage (R27).
+- Fix: iref into an NMOS diode MN0 (40 um at L 4 um), copied into a reference of M2's source voltage
+  (MB3); a PMOS-pair amplifier drives the replica's gate until the replica's drain equals it
+  (circuit/lna_bias.sp). The pin sits at 0.40 to 0.48 V, 0.60 to 0.92 V under vdd (bias bench, four
+  corners, schematic); loop gain 32 to 35 dB, phase margin 113 to 116 degrees (ac runs with the loop
+  broken at MPb's gate, schematic); bias_loop overshoot 0 to 0.017 %.
+
+## Bias: the reference copy read 2.6 to 5.7 % high
+- Seen: M1's current at tt and ff_cold with the new bias, against its copy of iref (power bench).
+- Cause: MN0 sits at Vds = Vgs while its copy MNr sat at e, 0.40 to 0.71 V over the corners; channel
+  length modulation made the difference. L of 4 to 8 um alone did not remove it.
+- Fix: cascodes MNc0 and MNc at a common gate vc (a narrow diode at 10 uA), so that MN0 and MNr both
+  see about 0.2 V; 0.17 V or more across each at every corner (operating points).
+
+## Function bench: the gain was read before the bias settled (R21)
+- Seen: the design review: at ss_cold the supply current was 4.8 % low at the tone's start.
+- Cause: the mirror node's filter, 50 kOhm into Cnb with M1's gate and Cblk behind Rfeed, made a
+  0.33 us time constant, and A1's slew on the bias network's 7.5 pF added to it.
+- Fix: Rf 5 kOhm (still 16 MHz with Cnb) and A1's tail at 40 uA; the function bench prints the turn-on
+  time to 1 % of the supply current (806 to 1232 ns over the corners, schematic; own row
+  function_settled, at most 1800 ns) and reads the gain after it.
+
+## Power-down drew 1.15 uA at ff, 1.32 V, 85 C (R18)
+- Seen: pins bench at ff, 1.32 V, 85 C with every test-mode leg gated by en (schematic): 1.15 uA from
+  vdd, against the specification's 1 uA; a 16 um tail copy (MNt) leaked 0.2 uA of it.
+- Cause: the wide mirrors (the replica, its references, M1) leak at Vgs of zero at that corner.
+- Fix: vcg to vss in power-down turns M2, MB2 and MB3 off, which stacks off M1's, MB1's and MNr's
+  leakage; MPoff holds A1's tail mirror off; MNt narrowed to 4 um. 0.47 to 0.56 uA over the tm and
+  tap states at that corner (pins bench, schematic; the recorded run is in docs/review.md, R18).
+
+## Injection switch: a dead zone in the transmission gate (R23)
+- Seen: dc sweep of the on-resistance at ss_cold, 1.08 V, gates at the rails (40 um NMOS with 80 um
+  PMOS): 1.8 kOhm at 0.55 V of channel voltage against 21 ohm at 0.05 V.
+- Cause: at 1.08 V neither device is on at mid-rail.
+- Fix: the channel at a quarter of vdd, the NMOS's gate bootstrapped through Rg so that its vgs holds
+  over the cycle, the PMOS 20 um (40 and 80 um compressed the injection more through their well
+  junctions: 0.031 and 0.037 dB against 0.020 dB, input-tap transient). The PMOS carries 7 to 9 % of
+  the conductance at the upper level's peaks (schematic run with device probes, four corners).
+
+## Drawn core: the benches' probes found no net (R24)
+- Seen: the first extraction of the drawn core named the detector's inner nodes by the extractor's
+  own numbers; the testmode bench's probes on the follower's gate and the tap nodes named nets that
+  the extracted netlist did not hold.
+- Cause: a probe path is rewritten only for nets that the layout labels in its top cell; the labels
+  were in the detector's subcell.
+- Fix: layout/core.py draws a short copy of each probed node's metal in the top cell with its label
+  (xdet/fg, xdet/vb, xdet/seli, xdet/selo, xbias/y); LVS matches, and the extracted netlist names them.
+
+## Extracted sign-off: 27 minutes on 8 cores (R28)
+- Seen: the first whole `signoff run signoff/dawlet.toml` on the reduced extraction (2026-12-25):
+  spec 1324 s, faults 296 s; one testmode run alone at tt took 143 s (ngspice statistics: 140 s of
+  173 s in device loading, 111,882 time points), against about 72 s before the repairs.
+- Cause: the test path gained devices in the repairs (weak pulls, en gating, the transmission gate and
+  its gates, the bias amplifier): 71 PSP devices in the core against 46, each evaluated at every
+  Newton step of two 1070-cycle transients; 68 testmode runs (4 corners, 16 samples at tt for the
+  locked row, 48 for testmode_mismatch_corners). The reduced extraction is not the cause: it holds as
+  many devices as the schematic (71 against 69). The full extraction, 366 fingers, is slower still.
+  KLU in place of Sparse 1.3 took 345 s for the same run; a higher Newton limit (itl4) changed no count.
+- Fix: the testmode bench's largest step 10 -> 20 ps (20 points a cycle): 122 s for the run alone,
+  readings 0.02 to 0.2 % and the gain 0.013 dB from the 10 ps figures at tt (hand runs on the
+  extracted core); with eight runs at once the spec phase hardly moved (1315 s), so this helps a
+  machine with fewer cores most. The row testmode_isolation reads a short bench of its own
+  (benches/isolation.sp, the testmode bench's closing AC run alone, the same figures at every
+  corner), so the layout fault aimed at it reruns four AC runs: the fault phase fell from 282 s to
+  13 s, the whole run from 26 min 10 s to 22 min 9 s (170 min of CPU). The number of samples and
+  the settling time are unchanged.
