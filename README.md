@@ -134,11 +134,12 @@ open items, signoff/pending, with its reason; CI prints that list. Two configura
 - signoff/dawlet_core.toml (includes signoff/dawlet_core.limits.toml): the drawn core's DRC with the
   kit's deck, LVS, Magic's capacitance extraction and the row core_s21 at every corner.
 
-CI time (design review R28): the whole `signoff run signoff/dawlet.toml` of 2026-12-25 took 22 min
-9 s on this machine's 8 cores, 170 min of CPU time (user), 68 of its runs being the testmode bench's
-two-tap transients at 2 min or more each; the drawn core's own run takes about 10 s, and building,
-extracting and pytest about a minute. A 2-core machine would need about 170 / 2 = 85 min for the
-sign-off and about 90 min for the whole of .ci/run, within its 120 min.
+CI time (design review R28): .ci/run on a clean clone of 2026-12-25 took 21 min 24 s on this
+machine's 8 cores and 164 min of CPU time (user and system); the whole `signoff run
+signoff/dawlet.toml` is nearly all of it (its rows 1238 s, 68 of those runs being the testmode
+bench's two-tap transients at 2 min or more each; its faults 12 s), the drawn core's run under 20 s,
+and building, extracting and pytest about a minute. On a 2-core machine the same CPU time comes to about 164 / 2 = 82 min,
+within CI's 120 min (an estimate: no 2-core machine was run).
 
 ## Commands
 
@@ -161,9 +162,9 @@ picture), Magic and Netgen, python3 with pip, make and patch.
 
 | folder | what |
 |---|---|
-| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet.sp (the macro with spirals and pads) |
+| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet_offcore.sp (the spirals and pads around it), dawlet.sp (the macro: both) |
 | benches/ | plain ngspice decks: sparam, package, noise, testmode, isolation, power, function, inductors, bias, pins (common.inc: supply through a bond wire, the bias reference through a source with a real compliance) |
-| layout/ | the drawn core: core.py (the top cell), one script per group of blocks (stage.py, blocks.py, columns.py, detector.py), kit.py (the kit's PCells), plot.py (docs/layout.png) |
+| layout/ | the drawn core: core.py (the top cell), stage.py, detector.py and blocks.py (lna_bias, lna_pdsw, lna_inject), columns.py (columns of small MOS), kit.py (the kit's PCells, wires, labels, netlist reading), paths.py, plot.py (docs/layout.png) |
 | tools/ | spiral.py and pad.py (2-pi generators; geometry in geometry.toml), extract.py (L and Q from Touchstone), reduce.py (S-parameter figures), testproc.py (the production test procedure), pex_reduce.py (the reduced extraction), results.py |
 | signoff/ | dawlet.toml (the macro's rows), dawlet_core.toml (the drawn core: DRC, LVS, core_s21), their locked limits dawlet.limits.toml and dawlet_core.limits.toml (copies of the lock), pending (open items) |
 | tests/ | pytest; cases/ (the project's own inputs), faults/ (planted bugs that signoff applies to a copy) |

@@ -44,4 +44,4 @@ yet.
 | R24 | probes of inner nets break on the extracted core | every bench instantiates dawlet_core (Xcore) at its top level beside dawlet_offcore (Xoff); the probed nets (xdet/fg, xdet/vb, xdet/seli, xdet/selo, xbias/y) are labelled on metal in the core's top cell (layout/core.py); every testmode run of the signoff run gave its figures; two samples (ss_cold 2 and 13) found the output-tap transient's operating point only by ngspice's transient fallback, and their off readings agree with the input tap's within 0.1 uV | met |
 | R25 | the faults stop reaching what is simulated | every cparasitic removed from circuit/ with the switch to the extracted core; each fault rebuilds the GDS and the extraction (`make -B gds extracted`); the signoff run's faults: pdsw_enable_inverted fails s21_typ (-26.1 dB), bias_replica_one_finger fails power (12.34 mW), rfout_over_input_tap (layout/core.py; DRC and LVS pass on it) fails testmode_isolation (53.0 to 55.3 dB) | met: three faults caught on the extracted core |
 | R26 | extraction moves the input match and the tap isolation | lna_stage drawn and retuned on its extraction (Lg 315 um, Ls 160 um, Rd 1.5 kOhm: docs/design-notes.md); tsum and the follower's gate shielded, rfout routed away from the follower's axis; R1's and R2's figures above on the extracted core; core run: DRC and LVS pass, core_s21 12.72 (tt), 11.50 (ss_hot), 13.42 (ss_cold), 13.87 (ff_cold) dB on the full extraction | met |
-| R28 | CI will not fit on extracted netlists | the macro's rows run on the reduced extraction (tools/pex_reduce.py: 366 fingers into 71 devices), checked against the full one at tt (signoff sim testmode, both netlists, 2026-12-25): gain error 0.07792 against 0.07792 dB, isolation 66.365 dB both, step 171.6 uV both, injection 0.0123 against 0.0109 dB, in about 2 min against 10 min; sparam S21 12.828 dB both; testmode_mismatch_corners leaves out tt; one testmode run 143 s alone at tt, 122 s with a 20 ps step (docs/design-notes.md); CI time in the README | see the README: CI time on 8 cores and the 2-core estimate |
+| R28 | CI will not fit on extracted netlists | the macro's rows run on the reduced extraction (tools/pex_reduce.py: 366 fingers into 71 devices), checked against the full one at tt (signoff sim testmode, both netlists, 2026-12-25): gain error 0.07792 against 0.07792 dB, isolation 66.365 dB both, step 171.6 uV both, injection 0.0123 against 0.0109 dB, in about 2 min against 10 min; sparam S21 12.828 dB both; testmode_mismatch_corners leaves out tt; one testmode run 143 s alone at tt, 122 s with a 20 ps step (docs/design-notes.md); CI time in the README | met: .ci/run on a clean clone in 21 min 24 s on 8 cores with 164 min of CPU time, about 82 min on 2 cores by that CPU time (README); a fault aimed at the testmode bench would rerun 4 transients, so the isolation row reads its own short bench |
