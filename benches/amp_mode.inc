@@ -3,10 +3,7 @@
 * (10 Mohm with 20 pF), tm and tap low through 1 kohm from static CMOS levels. Each bench drives
 * en itself, through its own 1 kohm (Ven en_s ..., Ren en_s en 1k).
 Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include meter.inc
 Vtm tm_s 0 dc 0
 Rtm tm_s tm 1k
 Vtap tap_s 0 dc 0

@@ -1,9 +1,9 @@
 * Dawlet tap isolation (design review R2): in test mode with the input tap chosen, rfout driven alone and
 * rfin shorted, 20 log of rfout over its leak onto the detector's follower gate (xdet/fg, labelled in the
-* core's top cell). The same AC run closes the testmode bench, which prints the same isolation_db; this
-* short deck lets the own row testmode_isolation and the layout fault that aims at it (rfout laid beside
-* the input tap, tests/faults/rfout_over_input_tap.patch) rerun in seconds rather than minutes (signoff's
-* notes: aim faults at short benches). The operating point is the test mode's with the tone off, the
+* core's top cell). A deck of its own, not a last run of the testmode bench (the architecture's table
+* lists isolation_db there): the own row testmode_isolation and the layout fault that aims at it (rfout
+* laid beside the input tap, tests/faults/rfout_over_input_tap.patch) then rerun in seconds rather than
+* minutes (signoff's notes: aim faults at short benches). The operating point is the test mode's with the tone off, the
 * state in which the input tap is read.
 .include common.inc
 
@@ -15,11 +15,7 @@ Rsh  rfin 0 1e-3
 Vp2  rfd  0 dc 0 ac 1
 Rp2  rfd  rfout 50
 Rtg  tin  0 50
-* The tester's meter on vdet and vdetref.
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include meter.inc
 * Control pins through 1 kohm: enabled, test mode, the input tap (tap low).
 Ven  en_s  0 dc {vdd}
 Ren  en_s  en 1k

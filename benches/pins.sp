@@ -22,10 +22,7 @@ Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 Rin rfin 0 50
 Rout rfout 0 50
 Rtin tin 0 50
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include meter.inc
 
 * Pin drivers: level (set per case), 1 kohm, switch (closed while its control is 1 V).
 .model sw_pin sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -1,4 +1,4 @@
-* Dawlet supply power, amplifier on (en=1, tm=0), then the power-down current (en=0), from transients
+* Dawlet supply power, amplifier on (en=1, tm=0), from a transient (the power-down current is the pins bench's)
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
@@ -31,12 +31,5 @@ let supply_ma = -isup*1e3
 let m1_ma = ils*1e3
 let iref_ua = -iref_a*1e6
 print power_mw supply_ma m1_ma iref_ua
-* Power-down: en low (tm and tap low); the supply pin's current alone (the bench's reference goes to vss
-* through lna_pdsw). The pins bench prints it for every tm and tap state.
-alter ven dc=0
-tran 1n 1u
-meas tran ipd avg i(vsup) from=500n to=1u
-let pd_current_ua = -ipd*1e6
-print pd_current_ua
 .endc
 .end

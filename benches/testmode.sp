@@ -1,4 +1,4 @@
-* Dawlet test mode: S21 and S11 at 2.44 GHz in amplifier mode, one test-mode transient per tap, tap isolation
+* Dawlet test mode: S21 and S11 at 2.44 GHz in amplifier mode, one test-mode transient per tap
 * Test condition (architecture, "Test condition"): rfin and rfout terminated in 50 ohm (the port sources are
 * 50 ohm in every analysis), tin driven by the tester through 50 ohm, vdet and vdetref into the tester's meter
 * (10 Mohm with 20 pF), control pins through 1 kohm. Each transient (en=1, tm=1; tap=0 input tap, tap=1 output
@@ -14,8 +14,7 @@
 *   testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2: the eight tester
 *                          readings, volts
 *   testmode_sp.txt        s21_re s21_im s11_re s11_im: S-parameters at 2.44 GHz, amplifier mode (tm=0)
-* and prints: s11_db, isolation_db (rfout driven alone, rfin shorted, input tap chosen: 20 log of rfout over
-* the leak onto the follower's gate, R2), injection_compression_db (tin-to-rfin transfer at the upper level
+* and prints: s11_db, injection_compression_db (tin-to-rfin transfer at the upper level
 * against the lower level's, R8; positive is compression), amp_compression_db (the same for rfout, the
 * amplifier's own), tau_ns (the detector's time constant, read from the output tap's upper step) and
 * settle_uv (largest change of any reading between the two halves of its window).
@@ -27,8 +26,6 @@ Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 * RF ports, 50 ohm (z0 is the sources' own resistance in op, ac and tran too).
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-* rfin's short to vss for the isolation run only (1 Tohm, open, otherwise).
-Rsh rfin 0 1e12
 
 * The tester's tone on tin, through 50 ohm: two equal 2.44 GHz tones in series, the second starting a whole
 * number of cycles after the first, so that they add in phase: off, then ainj, then 2 ainj (6 dB) of EMF;
@@ -45,11 +42,7 @@ Vtup tup tlo dc 0 sin(0 {ainj} {f0} {t2c/f0})
 Vtof tof tup dc 0 sin(0 {-2*ainj} {f0} {t3c/f0})
 Rtg  tof tin 50
 
-* The tester's meter on vdet and vdetref.
-Rmdet vdet 0 10meg
-Cmdet vdet 0 20p
-Rmref vdetref 0 10meg
-Cmref vdetref 0 20p
+.include meter.inc
 
 * Control pins through 1 kohm from static CMOS levels (they hold still through each analysis, so no edge
 * enters a run); tm and tap are set per run below.
@@ -168,14 +161,5 @@ let d123 = (d12 + d3 + abs(d12 - d3))/2
 let settle_uv = 1e6*(d123 + $settle_in + abs(d123 - $settle_in))/2
 print out_off out_lo out_up out_off2 >> testmode_readings.txt
 print rfout_lo rfout_up amp_compression_db tau_ns settle_taus settle_uv
-* ---- Isolation (R2): input tap chosen, rfin shorted, rfout driven alone through its port.
-alter vtap dc = 0
-alter rsh = 1e-3
-alter vp1 acmag = 0
-alter vp2 acmag = 1
-save v(rfout) v(xcore.xdet.fg)
-ac lin 1 2.44G 2.44G
-let isolation_db = -db(v(xcore.xdet.fg)/v(rfout))
-print isolation_db
 .endc
 .end

@@ -13,7 +13,7 @@ Floor plan (x right, y up; the stage's origin at M1's first active corner):
     bottom:      lna_pdsw under lna_bias in a column, two Metal4 lanes (nbias, vdd) | lna_stage
     pins:        lg, src, vss on the bottom edge; drn, vdd, rfout on the right; rfin, tin, iref, en
                  on the left; vdet, vdetref, tm, tap on the top edge; the benches' probes, each a short
-                 copy of its node's metal in the top cell: xdet/fg (testmode), xdet/vb, xdet/seli,
+                 copy of its node's metal in the top cell: xdet/fg (isolation), xdet/vb, xdet/seli,
                  xdet/selo (pins) and xbias/y (bias).
     vcg:         lna_pdsw's driver to lna_bias and, under the stage's bottom edge, to the stage's Rcas.
 Blocks: layout/stage.py, layout/detector.py, layout/blocks.py (bias, pdsw, inject); helpers:
@@ -294,15 +294,11 @@ def core(ly, kit, st, de, bi, pd, ij):
         b = S[n]
         c.box("TopMetal2", *b)
         c.label("TopMetal2", snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2), n)
-    # probe: the detector follower's gate (the testmode bench reads v(xcore.xdet.fg)), labelled in the
-    # top cell on a Metal2 piece over its bus
-    fg = mv(de.ports["fg"], dd)
-    c.box("Metal2", *fg)
-    c.label("Metal2", snap((fg[0] + fg[2]) / 2), snap((fg[1] + fg[3]) / 2), "xdet/fg")
-    # probes of the pins and bias benches: the detector's gate bias (Cvb's top plate) and select lines
-    # (their Metal3 connectors), the bias loop's node y (Cy's top plate), each a copy of the block's own
-    # shape in the top cell with its label
-    layers = dict(vb="TopMetal1", seli="Metal3", selo="Metal3", y="TopMetal1")
+    # the benches' probes, each a copy of the block's own shape in the top cell with its label: the
+    # detector follower's gate (isolation bench; a Metal2 piece over its bus), its gate bias (Cvb's top
+    # plate) and select lines (their Metal3 connectors, pins bench), the bias loop's node y (Cy's top
+    # plate, bias bench)
+    layers = dict(fg="Metal2", vb="TopMetal1", seli="Metal3", selo="Metal3", y="TopMetal1")
     for blk, d, off in (("xdet", de, dd), ("xbias", bi, db_)):
         for n, b in d.ports["probes"].items():
             b = mv(b, off)

@@ -159,8 +159,8 @@ def detector(ly, kit):
         c.box("TopMetal1", x1_, pt[1] + 1.0, x2_, pt[3] - 1.0)
         c.label("TopMetal1", snap((x1_ + x2_) / 2), snap((pt[1] + pt[3]) / 2), net)
     c.ports = dict(cf=side[-1]["cf"], cfr=side[1]["cf"], vdet=side[-1]["cf"]["top"], vdetref=side[1]["cf"]["top"],
-                   fg=fol["fg"], vdd_line=up["vdd_line"],
-                   probes=dict(vb=up["cvb"]["top"],
+                   vdd_line=up["vdd_line"],
+                   probes=dict(fg=fol["fg"], vb=up["cvb"]["top"],
                                **{n: (gt_["conn"][n][0] - 0.2, gt_["conn"][n][1] - 0.2, gt_["conn"][n][0] + 0.2,
                                       gt_["conn"][n][2] + 0.2) for n in ("seli", "selo")}))
     for s_, net in ((-1, "vdet"), (1, "vdetref")):

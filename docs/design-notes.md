@@ -233,7 +233,20 @@ models), at tt unless a corner is named, from the runs named with them.
   readings 0.02 to 0.2 % and the gain 0.013 dB from the 10 ps figures at tt (hand runs on the
   extracted core); with eight runs at once the spec phase hardly moved (1315 s), so this helps a
   machine with fewer cores most. The row testmode_isolation reads a short bench of its own
-  (benches/isolation.sp, the testmode bench's closing AC run alone, the same figures at every
-  corner), so the layout fault aimed at it reruns four AC runs: the fault phase fell from 282 s to
+  (benches/isolation.sp: the AC run that closed the testmode bench, moved to a deck of its own; the
+  same figures at every corner), so the layout fault aimed at it reruns four AC runs: the fault phase fell from 282 s to
   13 s, the whole run from 26 min 10 s to 22 min 9 s (170 min of CPU). The number of samples and
   the settling time are unchanged.
+
+## Spiral models: the skin ladder's inductance change to infinite frequency (R14), unmet
+- Seen: tests/test_spiral.py (xfail, a listed miss): the ladder's inductance falls from DC to infinite
+  frequency by 1.46 times the trace's internal inductance (mu0 t/3 a square, tt), where design review
+  R14 bounds it by 1 time. The change from DC to 2.44 GHz is within the bound, and L over 0.5 to 1 GHz
+  reads within 2 % of the generator's (both tests pass).
+- Cause: any passive R-L one-port obeys dR(omega0) <= omega0 (L(0) - L(inf)) / 2; with the R_AC formula
+  (2.02 R_DC at 2.44 GHz) that puts the least possible change at 1.16 times the internal inductance,
+  over the bound, whatever the ladder.
+- Attempts recorded: one, the ladder as built (1.46 times; within 1.3 times of the passive minimum, the
+  test ladder_change_to_infinity_is_near_the_passive_minimum). No further ladder was tried: the bound
+  cannot be met with the formula, only approached to 1.16 times. It stands in signoff/pending
+  (spiral_ladder_l_inf) with that figure; meeting it needs a different R_AC law, not a different ladder.

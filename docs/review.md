@@ -17,7 +17,7 @@ yet.
 | id | finding (short) | test or run that shows it | state |
 |---|---|---|---|
 | R1 | test mode reads S21/(1+S11): abs(S11) under 0.07 (-23.1 dB) at 2.44 GHz at every corner | sparam prints s11_db at 2.44 GHz (signoff run, extracted): tt -39.4 dB, ss_hot -26.9, ss_cold -31.0, ff_cold -23.8 dB; the testmode row, gain error 0.048 (ss_hot) to 0.144 (ff_cold) dB | met at every corner on the extracted core, ff_cold with 0.7 dB to spare |
-| R2 | tap isolation 60 dB or more from rfout to the follower's gate | the isolation bench (rfout driven alone, input tap chosen, rfin shorted: the testmode bench's closing AC run alone, whose isolation_db testmode still prints) and the own row testmode_isolation (min 60 dB): 64.1 (ss_hot) to 69.5 (ff_cold) dB (signoff run, extracted; 68.4 to 76.1 dB on the schematic); the layout fault rfout_over_input_tap (rfout's route beside the input tap's inner node) reads 53.0 to 55.3 dB (signoff run's faults) | met at every corner on the extracted core; the amplifier's own reverse transmission is left out of this figure (rfin shorted) |
+| R2 | tap isolation 60 dB or more from rfout to the follower's gate | the isolation bench (rfout driven alone, input tap chosen, rfin shorted: an AC run moved out of the testmode bench into a deck of its own) and the own row testmode_isolation (min 60 dB): 64.1 (ss_hot) to 69.5 (ff_cold) dB (signoff run, extracted; 68.4 to 76.1 dB on the schematic); the layout fault rfout_over_input_tap (rfout's route beside the input tap's inner node) reads 53.0 to 55.3 dB (signoff run's faults) | met at every corner on the extracted core; the amplifier's own reverse transmission is left out of this figure (rfin shorted) |
 | R3 | the follower must detect, the input-tap step must clear the simulator's tolerance | own row testmode_step on the input tap's upper step (min 100 uV): 137 (ff_cold) to 255 (ss_cold) uV (signoff run, extracted); reltol 1e-6 in the testmode bench; tools/testproc.py refuses a step under its floor (tests/test_testproc.py) | met at every corner |
 | R4 | spiral models must follow the corner's sheet resistance and temperature | inductors bench at every corner (signoff run, the spiral models alone; stretch rows lg_q, ld_q, ls_q): Lg Q 7.83 (ss_hot) to 13.8 (ff_cold), Ld Q 5.56 (ss_hot) to 11.9 (ff_cold), Ls Q 3.9 (ss_hot) to 8.76 (ff_cold); tests/test_spiral.py checks R_DC at 27, 85 and -40 C and R_AC at 2.44 GHz | handled; the Q stretch rows are missed at ss_hot (Lg, Ls) and below tt (Ld), as the README's table shows |
 | R5 | an ideal supply hides the cascode-gate loop | every bench feeds vdd through 1 nH with 0.5 Ohm (benches/common.inc); sparam mu_min 1.043 (ss_hot) to 1.052 (ff_cold) over the four corners, function gain 11.5 (ss_hot) to 13.9 (ff_cold) dB (signoff run, extracted) | met on the extracted core |
