@@ -41,8 +41,12 @@ $(MODELS)/%.sp: tools/spiral.py $(GEOM)
 # schematic and Magic's capacitance. signoff/dawlet_core.toml runs the full extraction.
 LAYOUT_SRC := $(wildcard layout/*.py) $(wildcard circuit/*.sp)
 gds: build/gds/dawlet_core.gds
+# The kit's PCell library writes each pre-processed module to the temporary folder under a fixed name
+# (bondpad_code_pre.py, ...) and removes it after loading: two KLayout runs at once (signoff builds its
+# faults in parallel copies) remove each other's files. Each run gets a temporary folder of its own.
 build/gds/dawlet_core.gds: $(LAYOUT_SRC)
-	klayout -zz -t -r layout/core.py
+	@mkdir -p build/gds/tmp
+	TMPDIR=$(abspath build/gds/tmp) klayout -zz -t -r layout/core.py
 
 extracted: $(EXTRACTED)/dawlet_core_reduced.spice
 $(EXTRACTED)/dawlet_core_reduced.spice: build/gds/dawlet_core.gds tools/pex_reduce.py
@@ -50,7 +54,8 @@ $(EXTRACTED)/dawlet_core_reduced.spice: build/gds/dawlet_core.gds tools/pex_redu
 	$(PYTHON) tools/pex_reduce.py $(EXTRACTED)/dawlet_core.spice -o $@
 
 layout-png: build/gds/dawlet_core.gds
-	$(PYTHON_EXE) layout/plot.py
+	@mkdir -p build/gds/tmp
+	TMPDIR=$(abspath build/gds/tmp) $(PYTHON_EXE) layout/plot.py
 
 # ---- typical characterisation: each bench once at tt; the figures go to build/char/BENCH.txt
 # (signoff sim prints what the bench prints, and the rows it meets or misses; it is not a sign-off).

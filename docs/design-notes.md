@@ -250,3 +250,14 @@ models), at tt unless a corner is named, from the runs named with them.
   test ladder_change_to_infinity_is_near_the_passive_minimum). No further ladder was tried: the bound
   cannot be met with the formula, only approached to 1.16 times. It stands in signoff/pending
   (spiral_ladder_l_inf) with that figure; meeting it needs a different R_AC law, not a different ladder.
+
+## CI: a fault's build failed in the kit's PCell library (FileNotFoundError on /tmp/bondpad_code_pre.py)
+- Seen: the CI run of 74bfb58 (exit 2, 1237 s): the fault rfout_over_input_tap's build, `make -B gds
+  extracted` in signoff's copy, stopped in KLayout while loading the kit's PCell library, so the fault
+  was no catch and the run failed. Reproduced here: four copies running `make -B gds` at once, five
+  rounds, one build failed the same way.
+- Cause: the kit's library (sg13g2_pycell_lib) writes each pre-processed module to the temporary folder
+  under a fixed name and removes it after loading; signoff builds the three faults in parallel copies,
+  and one KLayout removed the file another was loading.
+- Fix: the Makefile gives each KLayout run a temporary folder of its own under build/gds/ (TMPDIR).
+  The same test, four copies at once for eight rounds (32 builds), failed none.
