@@ -5,6 +5,11 @@
 #   make gds    the drawn core (layout/core.py, KLayout with the kit's PCells) into build/gds/, never committed
 #   make extracted  Magic's extraction of the drawn core (signoff extract) and its reduced copy for sign-off
 #   make layout-png  docs/layout.png from build/gds/dawlet_core.gds (layout/plot.py)
+#   make lef    the core's LEF abstract into build/lef/ (layout/lef.py), judged by signoff/dawlet_core.toml
+#   make model  model/dawlet.va compiled by OpenVAF into build/model/ (the model bench compiles its own)
+#   make touchstone   the macro's S-parameters at each corner into build/touchstone/, never committed
+#   make compression  the transistor-level compression record at tt on the schematic, into build/char/
+#   make datasheet    docs/datasheet.md and its plots from the last runs (tools/datasheet.py)
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -21,7 +26,7 @@ EXTRACTED := build/extracted
 # Every sign-off configuration in signoff/ (the locked limits file is included by them, not run alone).
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models gds extracted layout-png characterise substrate results test pytest signoff clean
+.PHONY: all models model gds extracted layout-png lef characterise substrate results test pytest signoff datasheet clean compression touchstone
 all: models characterise
 
 # ---- spiral and pad models (tools/spiral.py, tools/pad.py; geometry in tools/geometry.toml)
@@ -39,7 +44,8 @@ $(MODELS)/%.sp: tools/spiral.py $(GEOM)
 # macro's rows run on (signoff/dawlet.toml, extracted): tools/pex_reduce.py joins the fingers of each
 # extracted multi-finger device into one instance with m copies (R28); signoff checks it against the
 # schematic and Magic's capacitance. signoff/dawlet_core.toml runs the full extraction.
-LAYOUT_SRC := $(wildcard layout/*.py) $(wildcard circuit/*.sp)
+# The drawing's sources: layout/lef.py and layout/plot.py read the GDS and do not draw it.
+LAYOUT_SRC := $(filter-out layout/lef.py layout/plot.py,$(wildcard layout/*.py)) $(wildcard circuit/*.sp)
 gds: build/gds/dawlet_core.gds
 # The kit's PCell library writes each pre-processed module to the temporary folder under a fixed name
 # (bondpad_code_pre.py, ...) and removes it after loading: two KLayout runs at once (signoff builds its
@@ -56,6 +62,64 @@ $(EXTRACTED)/dawlet_core_reduced.spice: build/gds/dawlet_core.gds tools/pex_redu
 layout-png: build/gds/dawlet_core.gds
 	@mkdir -p build/gds/tmp
 	TMPDIR=$(abspath build/gds/tmp) $(PYTHON_EXE) layout/plot.py
+
+# ---- the Verilog-A model (model/dawlet.va, OpenVAF) for users; the model bench (model/fit.py, run by
+# signoff at each corner) compiles its own copy and writes the fitted parameters, model_card.inc, in its
+# run's folder
+model: build/model/dawlet.osdi
+build/model/dawlet.osdi: model/dawlet.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ---- views for an integrator: the LEF abstract of the drawn core (layout/lef.py)
+lef: build/lef/dawlet_core.lef
+build/lef/dawlet_core.lef: build/gds/dawlet_core.gds layout/lef.py layout/kit.py circuit/dawlet_core.sp
+	@mkdir -p build/lef build/gds/tmp
+	TMPDIR=$(abspath build/gds/tmp) $(PYTHON_EXE) layout/lef.py $< $@
+
+# ---- records too long for CI: the transistor-level compression record at tt (schematic), and the
+# macro's Touchstone files at each corner
+# compression: benches/compression.sp (input power stepped from -30 to -5 dBm at 2.44 GHz, 300 ns a level;
+# about 16 min) at tt on the schematic core. Its [[bench]] is added here to a copy of $(CONFIG) under
+# build/char/, never to signoff/ (CI would run it at every corner), with 60 minutes for the run (signoff's
+# default is 30); tools/compression.py, its post script, writes build/char/compression.csv and prints
+# p1db_in_dbm; signoff's output, under a line with the run's date, is build/char/compression.txt. The
+# schematic route needs the spiral and pad models only, not the drawn core.
+COMPRESSION_CFG := build/char/compression.toml
+compression: models
+	@mkdir -p build/char
+	@rm -rf build/char/compression_run build/char/compression.csv build/char/compression.txt
+	@{ cat $(CONFIG); printf '\n# Added by make compression (a record, not a sign-off row).\n[[bench]]\nname = "compression"\ndeck = "benches/compression.sp"\npost = "python3 tools/compression.py --csv build/char/compression.csv"\nminutes = 60\n'; } > $(COMPRESSION_CFG)
+	@echo "== compression (tt, schematic core)"
+	@{ echo "compression record: tt, schematic core, run of $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    signoff sim $(COMPRESSION_CFG) compression --corner tt --schematic --out build/char/compression_run; \
+	    } > build/char/compression.txt 2>&1; status=$$?; cat build/char/compression.txt; \
+	    test $$status -eq 0 -a -s build/char/compression.csv || { echo "compression: failed (build/char/compression_run)"; exit 1; }
+
+# touchstone: the sparam bench on the extracted core as signed off, at each of the locked corners; each run
+# in build/touchstone/run_CORNER (its output in run_CORNER.txt), its Touchstone file copied to
+# build/touchstone/dawlet_CORNER.s2p. Never committed. signoff sim exits 1 for a row missed as well as
+# for a failed run (s21_typ, a tt row, is judged at every corner it is run at), so a run counts as good
+# when it wrote dawlet.s2p and its output names no error.
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+touchstone: models extracted
+	@mkdir -p build/touchstone
+	@for c in $(TOUCHSTONE_CORNERS); do \
+	    echo "== sparam ($$c, extracted core)"; \
+	    run=build/touchstone/run_$$c; rm -rf $$run $$run.txt build/touchstone/dawlet_$$c.s2p; \
+	    signoff sim $(CONFIG) sparam --corner $$c --out $$run > $$run.txt 2>&1; \
+	    head -1 $$run.txt; \
+	    if grep -qi error $$run.txt || ! test -s $$run/spec/sparam/$$c/dawlet.s2p; then \
+	        cat $$run.txt; echo "touchstone: the sparam run failed at $$c ($$run)"; exit 1; fi; \
+	    cp $$run/spec/sparam/$$c/dawlet.s2p build/touchstone/dawlet_$$c.s2p || exit 1; \
+	done
+
+# ---- the datasheet (docs/datasheet.md and its plots, from the last runs)
+# tools/datasheet.py reads the last `signoff run signoff/dawlet.toml` (rows, bench figures, Touchstone and
+# NF curves, the model bench), the drawn core's run (area, DRC, LVS), tools/geometry.toml and the compression
+# record in build/char; it fails, naming the input, when one is missing. It runs nothing itself.
+datasheet:
+	$(PYTHON) tools/datasheet.py --run build/signoff/dawlet --core-run build/signoff/dawlet_core --char build/char
 
 # ---- typical characterisation: each bench once at tt; the figures go to build/char/BENCH.txt
 # (signoff sim prints what the bench prints, and the rows it meets or misses; it is not a sign-off).
@@ -91,7 +155,7 @@ test: models extracted pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: models extracted
+signoff: models extracted lef
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:

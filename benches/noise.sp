@@ -24,6 +24,7 @@ option sparse
 noise v(rfout) Vs lin 9 2.40G 2.48G
 setplot noise1
 let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+wrdata nf_db.txt nf_db
 let nf_band_db = vecmax(nf_db)
 let nf_typ_db = nf_db[4]
 print nf_band_db nf_typ_db

@@ -85,7 +85,7 @@ print s11_db
 * ---- Test mode, input tap (tm=1, tap=0).
 alter vtm dc = $&vddc
 alter vtap dc = 0
-save v(vdet) v(vdetref) v(rfin) v(rfout)
+save v(vdet) v(vdetref) v(rfin) v(rfout) i(vsup)
 tran 2p $&tstop 0 20p
 let vd = v(vdet) - v(vdetref)
 let fs = v(rfin)*sin(2*pi*fc0*time)
@@ -102,6 +102,10 @@ meas tran in_up1 avg vd from=$&w3a to=$&w3m
 meas tran in_up2 avg vd from=$&w3m to=$&w3b
 meas tran in_of1 avg vd from=$&w4a to=$&w4m
 meas tran in_of2 avg vd from=$&w4m to=$&w4b
+* The supply's current in test mode, input tap, over the first off window (for the datasheet's modes).
+meas tran isup_in avg i(vsup) from=$&w1a to=$&w1b
+let isup_tm_in_ma = -isup_in*1e3
+print isup_tm_in_ma
 meas tran ri_slo avg fs from=$&w2a to=$&w2b
 meas tran ri_clo avg fc from=$&w2a to=$&w2b
 meas tran ri_sup avg fs from=$&w3a to=$&w3b
@@ -139,6 +143,9 @@ meas tran out_up1 avg vd from=$&w3a to=$&w3m
 meas tran out_up2 avg vd from=$&w3m to=$&w3b
 meas tran out_of1 avg vd from=$&w4a to=$&w4m
 meas tran out_of2 avg vd from=$&w4m to=$&w4b
+meas tran isup_out avg i(vsup) from=$&w1a to=$&w1b
+let isup_tm_out_ma = -isup_out*1e3
+print isup_tm_out_ma
 meas tran ro_slo avg gs from=$&w2a to=$&w2b
 meas tran ro_clo avg gc from=$&w2a to=$&w2b
 meas tran ro_sup avg gs from=$&w3a to=$&w3b

@@ -261,3 +261,43 @@ models), at tt unless a corner is named, from the runs named with them.
   and one KLayout removed the file another was loading.
 - Fix: the Makefile gives each KLayout run a temporary folder of its own under build/gds/ (TMPDIR).
   The same test, four copies at once for eight rounds (32 builds), failed none.
+
+## Model bench: the blocks joined gave S21 0.30 dB above the macro's
+- Seen: the first run of model/fit.py at tt (signoff sim, 2026-12-25): the core's, spirals' and pads' Y
+  matrices joined gave S21 13.13 dB and S11 -51 dB, against the whole macro's 12.83 and -39 dB.
+- Cause: the core's block run held its RF ports at ideal DC levels (src at 0 V, drn and vdd at 1.2 V).
+  In the macro src sits 8.4 mV up on Ls's 1.55 ohm of DC resistance and vdd 2.9 mV down on the bond
+  wire, so M1 drew 6.05 mA in the block run against 5.77 mA in the macro.
+- Fix: a DC run of the core with the spirals' DC resistances (read from their own run at 1 kHz), the
+  ports' 50 ohm and the bond wire sets each port's level for the Y run; the blocks then join to
+  12.828011 dB against the macro's 12.828011 dB at tt.
+
+## Model: the model's transient stopped at a tone's start (timestep too small)
+- Seen: the model's compression run at tt: "Timestep too small ... trouble with node
+  ndut#implicit_equation_0" where the first level starts.
+- Cause: the transfer's quadrature part, ddt(V(rfin)), sat inside tanh(); OpenVAF made it an implicit
+  equation, and with an inductive input (b > 0, written then as an integrator of unit scale) the solver
+  could not follow the tone's slope step.
+- Fix: the quadrature part on a node of its own, V(quad) = (b21/w0) dV(rfin)/dt, a linear equation, and
+  each inductive branch's equation written in volts (L dI/dt = V).
+
+## Model: false compression from the trapezoidal rule
+- Seen: the model at -9 dBm read 11.52 dB of gain with a 5 ps step and 10.52 dB with 1 ps (hand runs of
+  2026-12-25); its tanh, fitted to compress by 1 dB at -10.30 dBm, gave its 1 dB point at -10.8 to
+  -11.2 dBm, with a ragged curve.
+- Cause: the trapezoidal rule rings, undamped, on a differentiated node (quad) after each level's
+  switch-on; the ringing entered tanh() with the signal and compressed it.
+- Fix: the model's runs use Gear's method: 11.97 and 11.52 dB at -11 and -9 dBm with either step, as
+  the tanh's describing function gives, and the model's 1 dB point at -10.27 dBm against the stage's
+  -10.30. The model's levels are held 200 cycles, since its inductive input port carries a DC share of
+  each switch-on that decays in about 7 ns.
+
+## Model bench: the stage's 1 dB point read 0.7 dB high with a 20 ps step
+- Seen: the model bench's stage sweep at tt (extracted core, hand runs of 2026-12-25) put the 1 dB point
+  at -10.31 dBm with a 20 ps largest step, -10.88 with 10 ps and -11.03 with 5 ps, and with 20 ps
+  showed a gain expansion of 0.06 dB at -16 dBm; the compression record (benches/compression.sp) had
+  found the same on the schematic, 2.5 ps agreeing with 5 ps within 0.005 dB.
+- Cause: Gear's method damps a 2.44 GHz tone in proportion to the step; at 20 points a cycle the damping
+  differs between the small-signal level and the compressed ones, whose harmonics are sampled coarsely.
+- Fix: the sweep's largest step is 5 ps (its run 192 s at tt against 157 s); the first whole sign-off
+  run with the model (20 ps) is superseded by the release run after this fix.

@@ -4,15 +4,16 @@ One row per finding of the design review (R1 to R12 from the review of the plan,
 review of the first landing, R24 to R28 from the plan review of the drawn-core work) and one per case
 of the second review. Each names the test or run of this project that shows how the finding stands.
 
-The runs: "signoff run" is the whole `signoff run signoff/dawlet.toml` of 2026-12-25 behind the
-README's table of results (verdict OPEN: the model row is pending); every one of its rows ran on the
-drawn core's extracted netlist (Magic's capacitance extraction, reduced by tools/pex_reduce.py) with
-the spirals and pads as 2-pi models, except the inductors bench's rows, which run the spiral models
-alone. "core run" is `signoff run signoff/dawlet_core.toml` of 2026-12-25 (DRC, LVS and core_s21 on
-the full extraction). "signoff sim" runs name their bench, corner and netlist. A figure marked
-"schematic" comes from a run before the core was drawn (the five blocks as transistors, the spirals
-and pads as 2-pi models), named with it. Nothing here comes from the Verilog-A model: it is not built
-yet.
+The runs: "signoff run" is the whole `signoff run --release signoff/dawlet.toml` of 2026-12-25 behind
+the README's table of results (verdict PASS); every one of its rows ran on the drawn core's extracted
+netlist (Magic's capacitance extraction, reduced by tools/pex_reduce.py) with the spirals and pads as
+2-pi models, except the inductors bench's rows, which run the spiral models alone, and the model
+bench's, which are the Verilog-A model's, fitted from block runs on that netlist. "core run" is
+`signoff run --release signoff/dawlet_core.toml` of 2026-12-25 (DRC, LVS, the LEF abstract and
+core_s21 on the full extraction; PASS). "signoff sim" runs name their bench, corner and netlist. A
+figure marked "schematic" comes from a run before the core was drawn (the five blocks as transistors,
+the spirals and pads as 2-pi models), or from the compression record (`make compression`), named
+with it.
 
 | id | finding (short) | test or run that shows it | state |
 |---|---|---|---|
@@ -24,7 +25,7 @@ yet.
 | R6 | the degeneration loop is longer than Ls | each spiral model carries its leads (tools/geometry.toml); Ls returns through its own pad vssls (R16); package bench over the grid of R16 (signoff run, extracted): package_mu 1.04 (ss_cold lsup=0.5n lvss=0.5n) to 1.052 (ff_cold lsup=0.3n lvss=0); stretch rows package_s21 8.94 (ss_hot lsup=2n lvss=0.5n) to 13.9 (ff_cold lsup=2n lvss=0) dB (missed: 8.94 (ss_hot lsup=2n lvss=0.5n) dB; 5 of 48 points under 10 dB, all with vss through 0.5 nH: the four supply wires at ss_hot and 2 nH at tt) and package_s11 -30.2 (tt lsup=0.5n lvss=0) to -13.7 (ff_cold lsup=2n lvss=0.5n) dB | mu met over the grid; S21 with the longest package wiring is a stretch miss |
 | R7 | test-mode transients would overrun CI | own rows testmode_tau (max 50 ns): 9.43 (ff_cold) to 10.7 (ss_hot) ns, and testmode_settle (min 10 time constants): 11.5 (ss_hot) to 13 (ff_cold) (signoff run, extracted); CI time: R28 | met |
 | R8 | the injection switch must sit at a defined DC level | own row testmode_injection (within 0.05 dB): 0.00973 (ss_hot) to 0.0171 (ff_cold) dB (signoff run, extracted); the switch is now the transmission gate with its channel at a quarter of vdd (R23) | met |
-| R9 | gain, compression and tap span must close | sparam s21_db 12.83 dB at tt, 11.5 (ss_hot) to 13.9 (ff_cold) dB across the band over the corners (signoff run, extracted), set by Rd 1.5 kOhm across Ld (circuit/lna_stage.sp); testmode prints amp_compression_db, the amplifier's own at the upper test level; p1db_in_dbm from the model | S21 met at every corner, under the architecture's 17 dB target; P1dB not measured: the model is not built (signoff/pending) |
+| R9 | gain, compression and tap span must close | sparam s21_db 12.83 dB at tt, 11.5 (ss_hot) to 13.9 (ff_cold) dB across the band over the corners (signoff run, extracted), set by Rd 1.5 kOhm across Ld (circuit/lna_stage.sp); testmode prints amp_compression_db, the amplifier's own at the upper test level; stretch row p1db from the model (model bench, fitted on the extracted core): -13.0 (ff_cold), -11.0 (tt), -10.9 (ss_cold), -9.5 (ss_hot) dBm (signoff run), the stage's own sweep within 0.1 dB of each; the compression record at tt on the schematic (`make compression`, run of 2026-12-25): -10.40 dBm | S21 met at every corner, under the architecture's 17 dB target; P1dB above the architecture's -16 dBm target at every corner |
 | R10 | one law check across a 256:1 span | gain from the upper level; the law judged per tap, within 0.10 dB of 6.02 dB on the output tap and 0.50 dB on the input tap (tools/testproc.py); tests/test_testproc.py with tests/cases/testproc/ (pytest) | handled; pytest passes |
 | R11 | ports that match the blocks' jobs | the netlists (circuit/); the ports added since are listed in the README (vcg; en on lna_inject and lna_detector; vssls); power bench with tm=0: 7.05 mW at tt (signoff run, extracted) | as planned, with the README's listed changes |
 | R12 | the replica's drain voltage differs from M1's | lna_bias: the amplifier A1 holds the replica MB1's drain at vdd - Vgs(M2) at M2's density (R27); the function bench's supply current after turn-on: tt 5.77, ss_hot 5.48, ss_cold 5.56, ff_cold 6.05 mA over the four corners (signoff run, extracted); s11 row at every corner | M1's current follows the replica; s11 met at every corner |
@@ -42,6 +43,6 @@ yet.
 | R22 | the measurement tools pass bad input as numbers | tests/test_testproc.py, test_extract.py, test_spiral.py and test_pad.py with tests/cases/ (drift, a reading in mV, UTF-16 and cp1252 files, non-finite and out-of-range values, non-S Touchstone, an unbounded Q): each refused with a message and a non-zero exit, or corrected within a stated bound (pytest, 127 passed, 1 listed miss) | met |
 | R23 | the injection switch is not the specified one | lna_inject: a transmission gate (NMOS with a bootstrapped gate, PMOS 20 um) with its channel at a quarter of vdd; testmode_injection 0.00973 (ss_hot) to 0.0171 (ff_cold) dB (signoff run, extracted); the PMOS's share of the on-conductance at the upper level's peaks, 7 to 9 % over the four corners (schematic run with device probes, by the helper on the mode repairs, 2026-12-25) | met |
 | R24 | probes of inner nets break on the extracted core | every bench instantiates dawlet_core (Xcore) at its top level beside dawlet_offcore (Xoff); the probed nets (xdet/fg, xdet/vb, xdet/seli, xdet/selo, xbias/y) are labelled on metal in the core's top cell (layout/core.py); every testmode run of the signoff run gave its figures; two samples (ss_cold 2 and 13) found the output-tap transient's operating point only by ngspice's transient fallback, and their off readings agree with the input tap's within 0.1 uV | met |
-| R25 | the faults stop reaching what is simulated | every cparasitic removed from circuit/ with the switch to the extracted core; each fault rebuilds the GDS and the extraction (`make -B gds extracted`); the signoff run's faults: pdsw_enable_inverted fails s21_typ (-26.1 dB), bias_replica_one_finger fails power (12.34 mW), rfout_over_input_tap (layout/core.py; DRC and LVS pass on it) fails testmode_isolation (53.0 to 55.3 dB) | met: three faults caught on the extracted core |
+| R25 | the faults stop reaching what is simulated | every cparasitic removed from circuit/ with the switch to the extracted core; each circuit or layout fault rebuilds the GDS and the extraction (`make -B gds extracted`); the model fault rebuilds the spiral models (`make -B models`); the signoff run's faults: pdsw_enable_inverted fails s21_typ (-26.1 dB), bias_replica_one_finger fails power (12.34 mW), rfout_over_input_tap (layout/core.py; DRC and LVS pass on it) fails testmode_isolation (53.0 to 55.3 dB), ld_diameter_mistyped (Ld's diameter in tools/geometry.toml) fails model_s21, the model's own S21 (4.2 to 5.7 dB against 10) | met: four faults caught on the extracted core |
 | R26 | extraction moves the input match and the tap isolation | lna_stage drawn and retuned on its extraction (Lg 315 um, Ls 160 um, Rd 1.5 kOhm: docs/design-notes.md); tsum and the follower's gate shielded, rfout routed away from the follower's axis; R1's and R2's figures above on the extracted core; core run: DRC and LVS pass, core_s21 12.72 (tt), 11.50 (ss_hot), 13.42 (ss_cold), 13.87 (ff_cold) dB on the full extraction | met |
-| R28 | CI will not fit on extracted netlists | the macro's rows run on the reduced extraction (tools/pex_reduce.py: 366 fingers into 71 devices), checked against the full one at tt (signoff sim testmode, both netlists, 2026-12-25): gain error 0.07792 against 0.07792 dB, isolation 66.365 dB both, step 171.6 uV both, injection 0.0123 against 0.0109 dB, in about 2 min against 10 min; sparam S21 12.828 dB both; testmode_mismatch_corners leaves out tt; one testmode run 143 s alone at tt, 122 s with a 20 ps step (docs/design-notes.md); CI time in the README | met: .ci/run on a clean clone in 21 min 24 s on 8 cores with 164 min of CPU time, about 82 min on 2 cores by that CPU time (README); a fault aimed at the testmode bench would rerun 4 transients, so the isolation row reads its own short bench |
+| R28 | CI will not fit on extracted netlists | the macro's rows run on the reduced extraction (tools/pex_reduce.py: 366 fingers into 71 devices), checked against the full one at tt (signoff sim testmode, both netlists, 2026-12-25): gain error 0.07792 against 0.07792 dB, isolation 66.365 dB both, step 171.6 uV both, injection 0.0123 against 0.0109 dB, in about 2 min against 10 min; sparam S21 12.828 dB both; testmode_mismatch_corners leaves out tt; one testmode run 143 s alone at tt, 122 s with a 20 ps step (docs/design-notes.md); CI time in the README | met: the release run of signoff/dawlet.toml in 1276 s of rows and 11 s of faults on 8 cores, about 23 min for .ci/run with building and pytest; CPU time estimated at about 182 min (the drawn-core landing's measured 162 min plus the model bench), about 91 min on 2 cores (README); a fault aimed at the testmode bench would rerun 4 transients, so the isolation row reads its own short bench, and the model fault reads the model bench's small-signal half (model_two_port) |
