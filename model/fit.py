@@ -53,7 +53,8 @@ MODEL_DBM = tuple(np.arange(-30.0, 3.01, 1.0))
 DET_V = (0.0, 0.015, 0.030, 0.060)
 # Cycles per level: a settling lead then a reading window, whole cycles of f0. The sweep's compression
 # read the same within 0.01 dB with leads of 60, 150 and 500 cycles (tt, extracted core, hand runs of
-# 2026-12-25: no slow shift of the gate's bias under the tone), so 60. The detector's lead is 10 of its
+# 2026-12-25), so 60: the gate's bias does shift under a large tone, with about 150 ns, but the
+# compression record (benches/compression.sp) found it worth 0.04 dB of gain at -5 dBm in all. The detector's lead is 10 of its
 # time constants (about 10 ns), as in the testmode bench.
 SWEEP_NSET, SWEEP_NWIN = 60, 20
 # The model's own sweep: an inductive port (b > 0) carries a DC share of each level's switch-on that
@@ -98,15 +99,19 @@ class Bench:
     def inc(self, rel):
         return os.path.join(self.root, rel)
 
-    def top(self, title):
-        """A deck's first lines: the corner's models, the core as signed off, the bench's surroundings."""
-        return "\n".join([
-            f"* Dawlet model bench: {title}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {self.inc('benches/supply.inc')}",
-            f".include {self.inc('benches/meter.inc')}",
-        ])
+    def top(self, title, amp_mode=True):
+        """A deck's first lines: the corner's models, the core as signed off, the benches' supply and bias
+        reference, and the meter; with amp_mode, the benches' amplifier-mode surroundings (amp_mode.inc:
+        tin terminated in 50 ohm, the meter, tm and tap low) and en high through 1 kohm."""
+        lines = [f"* Dawlet model bench: {title}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {self.inc('benches/supply.inc')}"]
+        if amp_mode:
+            lines += [f".include {self.inc('benches/amp_mode.inc')}", "Ven en_s 0 dc {vdd}", "Ren en_s en 1k"]
+        else:
+            lines.append(f".include {self.inc('benches/meter.inc')}")
+        return "\n".join(lines)
 
     def run(self, name, deck, want):
         """Write DIR/name.sp, run ngspice, and return the printed figures named in want."""
@@ -166,18 +171,13 @@ def y_names(n, tag="y"):
     return [f"{tag}{j}_{k}{p}" for j in range(n) for k in range(n) for p in "ri"]
 
 
-AMP_MODE = ["* Mode pins through 1 kohm: en high, tm and tap low (amplifier mode).",
-            "Ven en_s 0 dc {vdd}", "Ren en_s en 1k",
-            "Vtm tm_s 0 dc 0", "Rtm tm_s tm 1k", "Vtap tap_s 0 dc 0", "Rtap tap_s tap 1k"]
-
-
 def run_core_dc(b, rdc):
     """The core's DC levels at its RF ports as the macro sets them: the core with only the spirals' DC
     resistances (from their own run) and the ports' 50 ohm, the supply behind its bond wire."""
     lines = [b.top("block run, the drawn core's DC levels (amplifier mode)"),
              "Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core",
              f"Rlg rfin lg {rdc['lg']:.6g}", f"Rls src 0 {rdc['ls']:.6g}", f"Rld vdd drn {rdc['ld']:.6g}",
-             "Rp1 rfin 0 50", "Rp2 rfout 0 50", "Rtin tin 0 50"] + AMP_MODE + [
+             "Rp1 rfin 0 50", "Rp2 rfout 0 50",
              ".control", "option sparse", "op"]
     for p in PORTS:
         lines += [f"let dc_{p} = v({p})", f"print dc_{p}"]
@@ -190,11 +190,14 @@ def run_core(b, dc):
     """The drawn core alone at its RF ports: 7 x 7 Y at f0, amplifier mode, each port held at its DC
     level in the macro (run_core_dc)."""
     src = [f"vp_{p}" for p in PORTS]
-    lines = [b.top("block run, the drawn core alone at its RF ports (amplifier mode)"),
+    lines = [b.top("block run, the drawn core alone at its RF ports (amplifier mode)", amp_mode=False),
              "Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core"]
     for p, s in zip(PORTS, src):
         lines.append(f"{s} {p} 0 dc {dc[p]:.9g} ac 0")
-    lines += AMP_MODE + [".control", "option sparse"] + y_matrix_lines(src) + [".endc"]
+    # amp_mode.inc's mode pins without its tin termination: tin is a port here.
+    lines += ["Ven en_s 0 dc {vdd}", "Ren en_s en 1k",
+              "Vtm tm_s 0 dc 0", "Rtm tm_s tm 1k", "Vtap tap_s 0 dc 0", "Rtap tap_s tap 1k",
+              ".control", "option sparse"] + y_matrix_lines(src) + [".endc"]
     v = b.run("core", "\n".join(lines), y_names(len(PORTS)))
     return y_from(v, len(PORTS))
 
@@ -265,9 +268,7 @@ def run_sweep(b):
              f".include {b.inc('circuit/dawlet_offcore.sp')}",
              "Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core",
              "Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore"] + tone + [
-             "Rs vs rfin 50", "Rl rfout 0 50", "Rtin tin 0 50",
-             "Ven en_s 0 dc {vdd}", "Ren en_s en 1k",
-             "Vtm tm_s 0 dc 0", "Rtm tm_s tm 1k", "Vtap tap_s 0 dc 0", "Rtap tap_s tap 1k",
+             "Rs vs rfin 50", "Rl rfout 0 50",
              ".option method=gear",
              ".control", "option sparse", "save v(rfout)",
              f"tran 2p {tstop:.9g} 0 {SWEEP_STEP}"] + fundamental_lines("v(rfout)", "vo", windows) + [".endc"]
@@ -284,7 +285,7 @@ def run_detector(b, tap):
     tone, windows, tstop = stepped_tone("dt", "0", node, DET_V[1:], DET_NSET, DET_NWIN, DET_NSET + DET_NWIN)
     off = ((DET_NSET) / F0, (DET_NSET + DET_NWIN) / F0)
     windows = [off] + windows
-    lines = [b.top(f"block run, the detector alone, {tap}put tap (test mode)"),
+    lines = [b.top(f"block run, the detector alone, {tap}put tap (test mode)", amp_mode=False),
              "Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core"] + tone + [
              f"Vhold {other} 0 dc 0",
              "Vlg lg 0 dc 0", "Vsrc src 0 dc 0", "Vdrn drn 0 dc {vdd}", "Rtin tin 0 50",
@@ -317,8 +318,6 @@ def run_reference(b):
              "Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core",
              "Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore",
              "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "Vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50",
-             "Rtin tin 0 50", "Ven en_s 0 dc {vdd}", "Ren en_s en 1k",
-             "Vtm tm_s 0 dc 0", "Rtm tm_s tm 1k", "Vtap tap_s 0 dc 0", "Rtap tap_s tap 1k",
              ".control", "option sparse", f"sp lin 1 {F0:g} {F0:g}"]
     for s in ("1_1", "2_1", "1_2", "2_2"):
         lines += [f"let t{s}r = real(S_{s})", f"let t{s}i = imag(S_{s})", f"print t{s}r t{s}i"]
@@ -469,9 +468,8 @@ def run_model_sweep(b, p):
 def run_model_detector(b, p, tap):
     node = "rfin" if tap == "in" else "rfout"
     other = "rfout" if tap == "in" else "rfin"
-    nset, nwin = 250, 40
-    tone, windows, tstop = stepped_tone("dt", "0", node, DET_V[1:], nset, nwin, nset + nwin)
-    windows = [(nset / F0, (nset + nwin) / F0)] + windows
+    tone, windows, tstop = stepped_tone("dt", "0", node, DET_V[1:], DET_NSET, DET_NWIN, DET_NSET + DET_NWIN)
+    windows = [(DET_NSET / F0, (DET_NSET + DET_NWIN) / F0)] + windows
     lines = [model_top(b, f"the model's detector, {tap}put tap", p)] + tone + [
              f"Vhold {other} 0 dc 0", "Vtap tap 0 dc " + ("0" if tap == "in" else f"{b.vdd:g}")]
     lines += model_control(b) + [f"tran 1p {tstop:.9g} 0 2p", "let vd = v(vdet) - v(vdetref)"]

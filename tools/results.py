@@ -34,7 +34,7 @@ MODEL_BENCHES = ("model", "model_two_port")   # the model bench and its small-si
 
 def model_source(figure, kinds):
     """The model bench's figures: the model's own, or (s21_error_db) the model against the transistors."""
-    nets = ", ".join(sorted(NETLISTS[k] for k in kinds if k in NETLISTS))
+    nets = ", ".join(sorted(NETLISTS[k] for k in kinds))
     if figure == "s21_error_db":
         return f"model against {nets}"
     return f"model (fitted on {nets})"

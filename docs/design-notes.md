@@ -301,3 +301,10 @@ models), at tt unless a corner is named, from the runs named with them.
   differs between the small-signal level and the compressed ones, whose harmonics are sampled coarsely.
 - Fix: the sweep's largest step is 5 ps (its run 192 s at tt against 157 s); the first whole sign-off
   run with the model (20 ps) is superseded by the release run after this fix.
+
+## Model: the model's detector read 2 to 9 % low
+- Seen: the model's own detector runs at tt (hand runs of 2026-12-25) read the output tap's steps 9 %
+  under k v^2 and the input tap's 2 to 4 % under, with the fitted k from the same run.
+- Cause: the model's runs had ngspice's default tolerances (reltol 1e-3) and a 20 ps step; the filter
+  integrates 2 k v(t)^2, a 4.88 GHz wave, with about ten points a period.
+- Fix: the model's runs at reltol 1e-5 with a 2 ps step on the detector: both taps within 0.1 % of k v^2.
