@@ -4,12 +4,12 @@
 #               each configuration in signoff/
 #   make gds    the drawn core (layout/core.py, KLayout with the kit's PCells) into build/gds/, never committed
 #   make extracted  Magic's extraction of the drawn core (signoff extract) and its reduced copy for sign-off
-#   make layout-png  docs/layout.png from build/gds/dawlet_core.gds (layout/plot.py)
+#   make layout-png  doc/layout.png from build/gds/dawlet_core.gds (layout/plot.py)
 #   make lef    the core's LEF abstract into build/lef/ (layout/lef.py), judged by signoff/dawlet_core.toml
 #   make model  model/dawlet.va compiled by OpenVAF into build/model/ (the model bench compiles its own)
 #   make touchstone   the macro's S-parameters at each corner into build/touchstone/, never committed
 #   make compression  the transistor-level compression record at tt on the schematic, into build/char/
-#   make datasheet    docs/datasheet.md and its plots from the last runs (tools/datasheet.py)
+#   make datasheet    doc/datasheet.md and its plots from the last runs (tools/datasheet.py)
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -114,7 +114,7 @@ touchstone: models extracted
 	    cp $$run/spec/sparam/$$c/dawlet.s2p build/touchstone/dawlet_$$c.s2p || exit 1; \
 	done
 
-# ---- the datasheet (docs/datasheet.md and its plots, from the last runs)
+# ---- the datasheet (doc/datasheet.md and its plots, from the last runs)
 # tools/datasheet.py reads the last `signoff run signoff/dawlet.toml` (rows, bench figures, Touchstone and
 # NF curves, the model bench), the drawn core's run (area, DRC, LVS), tools/geometry.toml and the compression
 # record in build/char; it fails, naming the input, when one is missing. It runs nothing itself.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write Dawlet's datasheet, docs/datasheet.md, and its plots (docs/*.png) from the last runs.
+"""Write Dawlet's datasheet, doc/datasheet.md, and its plots (doc/*.png) from the last runs.
 
 Reads, and names in the datasheet, the run behind every figure:
   --run       the last `signoff run signoff/dawlet.toml` (build/signoff/dawlet): report.json (verdict),
@@ -16,9 +16,9 @@ Reads, and names in the datasheet, the run behind every figure:
               compression.csv (pin_dbm, pout_dbm, gain_db), compression.txt (signoff sim's summary) and
               compression_run/spec/compression/tt/post.log ("p1db_in_dbm = X", from tools/compression.py)
   --config, --geometry, benches/testmode.sp and benches/meter.inc (the production test's levels, timing and
-              meter), tools/testproc.py (its rules), docs/layout.png (`make layout-png`; linked, not made here)
+              meter), tools/testproc.py (its rules), doc/layout.png (`make layout-png`; linked, not made here)
 
-Writes --out (docs/datasheet.md) and, in --plots (docs/), sparam.png, nf.png, detector.png and
+Writes --out (doc/datasheet.md) and, in --plots (doc/), sparam.png, nf.png, detector.png and
 compression.png (small: 100 dpi, one colour a corner).
 
 Sources, as the README's table of results (tools/results.py) names them: "extracted" is the drawn core's
@@ -39,7 +39,7 @@ folders must then be absent): the datasheet then says so in its header and in th
   python3 tools/datasheet.py [--run build/signoff/dawlet] [--core-run build/signoff/dawlet_core]
         [--config signoff/dawlet.toml] [--geometry tools/geometry.toml] [--char build/char]
         [--model RUN/spec/model] [--nf-curves 'RUN/spec/noise/{corner}'] [--not-run model|compression]
-        [--out docs/datasheet.md] [--plots docs]
+        [--out doc/datasheet.md] [--plots doc]
 """
 import argparse
 import csv
@@ -1155,9 +1155,9 @@ def main(argv=None):
                     help="a folder pattern with {corner}; default RUN/spec/noise/{corner}")
     ap.add_argument("--not-run", action="append", default=[], choices=NOT_RUN_PARTS,
                     help="write this part as not run (its input must be absent)")
-    ap.add_argument("--layout-png", default="docs/layout.png")
-    ap.add_argument("--out", default="docs/datasheet.md")
-    ap.add_argument("--plots", default="docs")
+    ap.add_argument("--layout-png", default="doc/layout.png")
+    ap.add_argument("--out", default="doc/datasheet.md")
+    ap.add_argument("--plots", default="doc")
     a = ap.parse_args(argv)
     try:
         text, plots, stale = build(a)
