@@ -15,7 +15,6 @@ R^2 + X^2 = 5900.968 ohm^2.
      C1: 2e21 - 1e18 = 1.999e21, w = 4.471018e10, f = 7.115846 GHz
      C2: 4e21 - 1e18, f = 10.0646 GHz, beyond the 10 GHz sweep: no srf printed
 """
-import filecmp
 import math
 import os
 import shutil
@@ -64,7 +63,42 @@ def test_case_files_are_what_the_generator_writes(tmp_path):
     assert written == ["pi.s2p", "pi_from3g.s2p", "pi_lossless.s2p", "pi_ma_ghz.s2p",
                        "pi_swapped.s2p", "pi_to5g.s2p", "pi_y.s2p", "pi_z.s2p"]
     for name in written:
-        assert filecmp.cmp(tmp_path / name, case(name), shallow=False), name
+        assert_same_touchstone(tmp_path / name, case(name))
+
+
+# The generator's last printed digit follows the BLAS kernel that numpy picks on the machine, so the
+# numbers are compared to 1e-9 of their size (1e-15 absolute for a zero); text lines must be equal.
+REL_TOL = 1e-9
+ABS_TOL = 1e-15
+
+
+def assert_same_touchstone(got_path, want_path):
+    with open(got_path) as fh:
+        got = fh.read().splitlines()
+    with open(want_path) as fh:
+        want = fh.read().splitlines()
+    name = os.path.basename(want_path)
+    assert len(got) == len(want), name
+    for number, (a, b) in enumerate(zip(got, want), 1):
+        if b.startswith(("!", "#")) or not b.strip():
+            assert a == b, f"{name}, line {number}"
+            continue
+        x, y = a.split(), b.split()
+        assert len(x) == len(y), f"{name}, line {number}"
+        for u, v in zip(x, y):
+            assert float(u) == pytest.approx(float(v), rel=REL_TOL, abs=ABS_TOL), f"{name}, line {number}"
+
+
+def test_touchstone_comparison_catches_a_changed_number(tmp_path):
+    bad = tmp_path / "pi.s2p"
+    with open(case("pi.s2p")) as fh:
+        lines = fh.read().splitlines()
+    row = lines[3].split()
+    row[1] = repr(float(row[1]) * (1 + 1e-6))
+    lines[3] = " ".join(row)
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(AssertionError):
+        assert_same_touchstone(bad, case("pi.s2p"))
 
 
 def test_pi_network_returns_its_own_l_q_and_srf():
