@@ -1,25 +1,19 @@
-// Dawlet: behavioural model of the 2.44 GHz low-noise amplifier macro and its test-mode detector.
-// Compiled with OpenVAF (make model; the model bench compiles it itself). Continuous-time only.
-// Parameters come from runs of the blocks at one corner (model/fit.py, the model bench); the model is
-// valid at and near f0 = 2.44 GHz: each port's admittance and the transfer are exact at f0 and follow
-// the element they are built from elsewhere.
-//
-// Amplifier (unilateral two-port; Dawlet's S12 is under -30 dB and is left out, so S11 and S22 are each
-// port's own and S21 is exact into 50 ohm):
+// Dawlet: behavioural model of the 2.44 GHz low-noise amplifier and its test-mode detector
+
+// AMPLIFIER
+// Unilateral two-port, exact at f0. S12 (-27 to -29 dB on the transistors) is left out, so S11 and S22
+// are each port's own and S21 is exact into 50 ohm.
 //   I(rfin)  = Yin  V(rfin),                      Yin  = gin  + j (w cin  - bin/w)
 //   I(rfout) = Yout V(rfout) + isat tanh(x/isat), Yout = gout + j (w cout - bout/w)
-//   x        = g21 V(rfin) + (b21/w0) dV(rfin)/dt, the short-circuit output current, y21 = g21 + j b21
-// Each susceptance is a capacitance (c) or an inverse inductance (b = 1/L), whichever sign the fit finds;
-// the inductive branch's current is the internal node's voltage, V = L dI/dt written as one equation in
-// volts, with a leak of 1000 per second (a resistance of 1000 L ohm in series: nothing at f0).
-// Compression: the output current saturates as a hyperbolic tangent, isat at full drive; the fit takes
-// isat from the stage's amplitude sweep. Input P1dB, for a tanh, is where the fundamental of
-// isat tanh(A sin wt / isat) falls 1 dB below A.
-//
-// Detector (test mode): the follower's output rises by k v^2 for v peak at the chosen tap's node,
-//   vdet - vdetref = k_tap v^2,  k_tap = kin (tap low, the input tap on rfin) or kout (tap high, rfout)
-// with the filter's time constant tau (meter included). 2 k v(t)^2 has k v^2 as its mean for a sine of
-// peak v, and the filter takes the mean. vdetref sits at vref.
+//   x        = g21 V(rfin) + (b21/w0) dV(rfin)/dt, y21 = g21 + j b21
+// A susceptance is a capacitance (c) or an inverse inductance (b = 1/L), whichever sign the fit finds.
+// The inductive branch is written in volts, V = L dI/dt, with a leak of 1000 per second (1000 L ohm in
+// series) so that its DC current is defined.
+// Input P1dB of the tanh: where the fundamental of isat tanh(A sin wt / isat) falls 1 dB below A.
+
+// DETECTOR
+//   vdet - vdetref = k_tap v^2,  k_tap = kin (tap low, rfin) or kout (tap high, rfout), v peak
+// 2 k v(t)^2 has k v^2 as its mean for a sine, and the filter (tau, meter included) takes the mean.
 `include "constants.vams"
 `include "disciplines.vams"
 
