@@ -26,17 +26,26 @@ EXTRACTED := build/extracted
 # Every sign-off configuration in signoff/ (the locked limits file is included by them, not run alone).
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all models model gds extracted layout-png lef characterise substrate results test pytest signoff datasheet clean compression touchstone
+.PHONY: all models model gds extracted layout-png lef characterise substrate results test pytest rules signoff datasheet clean compression touchstone crossings
 all: models characterise
 
 # ---- spiral and pad models (tools/spiral.py, tools/pad.py; geometry in tools/geometry.toml)
-SPIRALS := lg ls ld
-models: $(SPIRALS:%=$(MODELS)/%.sp) $(MODELS)/pad.sp
+# ---- Python packages the project imports (requirements.txt), installed on first use
+PYDEPS := build/python-deps.stamp
+$(PYDEPS): requirements.txt
+	@mkdir -p build
+	@$(PYTHON) -c "import numpy, skrf, matplotlib, pytest" 2>/dev/null \
+	    || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import numpy, skrf, matplotlib, pytest"
+	@touch $@
 
-$(MODELS)/pad.sp: tools/pad.py tools/spiral.py $(GEOM)
+SPIRALS := lg ls ld
+models: $(SPIRALS:%=$(MODELS)/%.sp) $(MODELS)/pad.sp | $(PYDEPS)
+
+$(MODELS)/pad.sp: tools/pad.py tools/spiral.py $(GEOM) | $(PYDEPS)
 	$(PYTHON) tools/pad.py rf --table $(GEOM) --itf $(ITF) --rho-sub $(RHO_SUB) -o $@
 
-$(MODELS)/%.sp: tools/spiral.py $(GEOM)
+$(MODELS)/%.sp: tools/spiral.py $(GEOM) | $(PYDEPS)
 	$(PYTHON) tools/spiral.py $* --table $(GEOM) --itf $(ITF) --rho-sub $(RHO_SUB) -o $@
 
 # ---- the drawn core: every block and dawlet_core as GDS (layout/core.py reads the block netlists in
@@ -45,7 +54,7 @@ $(MODELS)/%.sp: tools/spiral.py $(GEOM)
 # extracted multi-finger device into one instance with m copies (R28); signoff checks it against the
 # schematic and Magic's capacitance. signoff/dawlet_core.toml runs the full extraction.
 # The drawing's sources: layout/lef.py and layout/plot.py read the GDS and do not draw it.
-LAYOUT_SRC := $(filter-out layout/lef.py layout/plot.py,$(wildcard layout/*.py)) $(wildcard circuit/*.sp)
+LAYOUT_SRC := $(filter-out layout/lef.py layout/plot.py layout/rules.py,$(wildcard layout/*.py)) $(wildcard circuit/*.sp)
 gds: build/gds/dawlet_core.gds
 # The kit's PCell library writes each pre-processed module to the temporary folder under a fixed name
 # (bondpad_code_pre.py, ...) and removes it after loading: two KLayout runs at once (signoff builds its
@@ -125,10 +134,13 @@ datasheet:
 # (signoff sim prints what the bench prints, and the rows it meets or misses; it is not a sign-off).
 characterise: models extracted
 	@mkdir -p build/char
-	@set -e; for b in $(BENCHES); do \
+	@status=0; for b in $(BENCHES); do \
 	    echo "== $$b (tt, extracted core)"; \
-	    signoff sim $(CONFIG) $$b --corner tt 2>&1 | tee build/char/$$b.txt; \
-	done
+	    signoff sim $(CONFIG) $$b --corner tt > build/char/$$b.txt 2>&1; \
+	    cat build/char/$$b.txt; \
+	    if ! grep -q "^$$b tt: [a-z0-9_]*=" build/char/$$b.txt || grep -qi "not measured\|gave no value" build/char/$$b.txt; then \
+	        echo "characterise: $$b gave no value at tt (build/char/$$b.txt)"; status=1; fi; \
+	done; exit $$status
 
 # ---- substrate run (design review R4): the spirals and pads at 37.5 and 62.5 ohm cm (the process
 # specification's spread of 50), sparam, noise and inductors at tt; figures in build/char/substrate_*.txt.
@@ -149,10 +161,45 @@ substrate:
 results:
 	$(PYTHON) tools/results.py --run build/signoff/dawlet --readme README.md
 
-# ---- tests: pytest on the tools, then the whole sign-off of each configuration
-test: models extracted pytest signoff
+# ---- the crossings record (outside CI): each block's shortest bench once at the seven crossings of process,
+# supply, temperature and passives that the specification's ranges allow beside the locked corners, on the
+# extracted core as signed off. tools/crossings.py config writes build/crossings/dawlet.toml, which includes
+# $(CONFIG) and adds the crossings as corners (never in signoff/, which `make test` runs whole), and prints
+# their names; each bench's output, under a line with the run's date, is build/crossings/BENCH.txt, its
+# runs in build/crossings/BENCH/. signoff sim exits 1 for a missed row as for a failed run, so every bench
+# runs; tools/crossings.py record then writes doc/crossings.md and fails if any run gave no value. The
+# mismatch rows are left out (--samples 0). About 10 minutes at -j 2, 8 of them the testmode bench.
+CROSSINGS_DIR := build/crossings
+CROSSINGS_BENCHES := sparam noise bias power pins isolation inductors testmode
+crossings: models extracted
+	@mkdir -p $(CROSSINGS_DIR)
+	@corners=$$($(PYTHON) tools/crossings.py config $(CROSSINGS_DIR)/dawlet.toml) && \
+	    signoff validate $(CROSSINGS_DIR)/dawlet.toml && \
+	    stamp=$$(date -u '+%Y-%m-%d %H:%M UTC') && \
+	    for b in $(CROSSINGS_BENCHES); do \
+	        echo "== $$b ($$corners, extracted core)"; \
+	        rm -rf $(CROSSINGS_DIR)/$$b $(CROSSINGS_DIR)/$$b.txt; \
+	        { echo "crossings $$b, run of $$stamp"; \
+	            signoff sim $(CROSSINGS_DIR)/dawlet.toml $$b --corner $$corners --samples 0 -j 2 \
+	                --out $(CROSSINGS_DIR)/$$b; } > $(CROSSINGS_DIR)/$$b.txt 2>&1; \
+	        grep '^row ' $(CROSSINGS_DIR)/$$b.txt || tail -3 $(CROSSINGS_DIR)/$$b.txt; \
+	    done
+	$(PYTHON) tools/crossings.py record --run $(CROSSINGS_DIR) --config $(CONFIG) -o doc/crossings.md
 
-pytest:
+# ---- tests: pytest on the tools, then the whole sign-off of each configuration
+test: models extracted pytest rules signoff
+
+# rules: LU.b and the space beside a wide line measured on the drawn core (layout/rules.py). It stands in
+# for the rows lu_b_violations and wide_space_violations of signoff/dawlet_core.toml, which signoff leaves
+# unmeasured (signoff/pending), and fails the make on any violation or on a run that prints no count.
+rules: build/gds/dawlet_core.gds
+	@mkdir -p build/rules
+	$(PYTHON) layout/rules.py $< > build/rules/rules.txt
+	@cat build/rules/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/rules/rules.txt && grep -qx 'wide_space_violations = 0' build/rules/rules.txt \
+	    || { echo "rules: a violation, or no count printed (build/rules/rules.txt)"; exit 1; }
+
+pytest: | $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: models extracted lef
