@@ -1,5 +1,5 @@
-"""Tests of tools/datasheet.py, the datasheet's generator: it refuses what it cannot read, and its pad-ring
-capacitance method finds the value worked out by hand. Cases in tests/cases/datasheet/ (see its README.md).
+"""Tests of tools/datasheet.py: it refuses what it cannot read, its summary holds every locked row, and its
+pad-ring capacitance method finds the value worked out by hand. Cases in tests/cases/datasheet/.
 """
 import math
 import os
@@ -48,3 +48,41 @@ def test_model_fit_without_a_key_is_refused():
     runs = datasheet.Runs("signoff/dawlet.toml")
     with pytest.raises(datasheet.Fail, match="fit.json has no p1db_in_dbm"):
         datasheet.read_model(os.path.join(CASES, "model_no_p1db"), ["tt"], runs)
+
+
+def read_summary_case():
+    _, specs = datasheet.read_config(os.path.join(ROOT, "signoff", "dawlet.toml"))
+    folder = os.path.join(CASES, "summary")
+    table = datasheet.read_table(os.path.join(folder, "table.md"))
+    values = datasheet.read_values(os.path.join(folder, "values.csv"))
+    return specs, table, values, os.path.join(folder, "table.md")
+
+
+def test_summary_has_each_locked_row_with_limit_typical_and_worst():
+    specs, table, values, path = read_summary_case()
+    lines = datasheet.summary_table(specs, table, values, path)
+    assert lines[0] == "| " + " | ".join(datasheet.SUMMARY_HEAD) + " |"
+    head = datasheet.SUMMARY_HEAD
+    rows = {}
+    for line in lines[2:]:
+        cells = dict(zip(head, (c.strip() for c in line.strip().strip("|").split("|"))))
+        rows[cells["row"]] = cells
+    locked = [s for s in specs if s["locked"]]
+    assert sorted(rows) == sorted(s["name"] for s in locked)
+    for spec in locked:
+        judged = table[spec["about"].strip()]
+        row = rows[spec["name"]]
+        assert row["limit"] == judged["Limit"]
+        assert row["worst"] == judged["Worst"] and row["worst at"] == judged["Where"]
+        assert row["typical"] not in ("", "not run", f"not run at {datasheet.TYPICAL}")
+        if spec.get("corners") == [datasheet.TYPICAL]:
+            assert row["typical"] == row["worst"], spec["name"]
+    assert rows["s21"]["typical"] == "12.9" and rows["s21"]["worst"] == "11.2"
+    assert rows["testmode_mismatch"]["typical"] == "0.4 (worst of 2 at tt)"
+
+
+def test_summary_refuses_a_locked_row_that_the_run_did_not_judge():
+    specs, table, values, path = read_summary_case()
+    del table["highest noise figure across 2.40 to 2.48 GHz, from .noise with a 290 K source"]
+    with pytest.raises(datasheet.Fail, match="row nf is not in .*summary/table.md"):
+        datasheet.summary_table(specs, table, values, path)

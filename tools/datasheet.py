@@ -1,45 +1,10 @@
 #!/usr/bin/env python3
-"""Write Dawlet's datasheet, doc/datasheet.md, and its plots (doc/*.png) from the last runs.
+"""Write Dawlet's datasheet, doc/datasheet.md, and its plots from the last runs.
 
-Reads, and names in the datasheet, the run behind every figure:
-  --run       the last `signoff run signoff/dawlet.toml` (build/signoff/dawlet): report.json (verdict),
-              spec/table.md (each row as signoff judged it), spec/values.csv (each figure and its netlist),
-              spec/BENCH/CORNER/run.log and post.log (each bench's printed "name = value" figures),
-              spec/sparam/CORNER/dawlet.s2p (Touchstone, 0.1 to 10 GHz), spec/testmode/*/testmode_readings.txt
-  --core-run  the last `signoff run signoff/dawlet_core.toml` (build/signoff/dawlet_core): area, DRC, LVS
-  --nf-curves the noise bench's NF against frequency, nf_db.txt (written by its wrdata line), one folder a
-              corner: a pattern with {corner} (default RUN/spec/noise/{corner}); its highest NF must be the
-              sign-off run's nf row at that corner, so that the curve is the one the row judged
-  --model     the model bench's folders, MODEL/CORNER/fit.json, detector.csv, compression.csv
-              (default RUN/spec/model)
-  --char      the transistor-level compression record at tt on the schematic (`make compression`):
-              compression.csv (pin_dbm, pout_dbm, gain_db), compression.txt (signoff sim's summary) and
-              compression_run/spec/compression/tt/post.log ("p1db_in_dbm = X", from tools/compression.py)
-  --config, --geometry, benches/testmode.sp and benches/meter.inc (the production test's levels, timing and
-              meter), tools/testproc.py (its rules), doc/layout.png (`make layout-png`; linked, not made here)
-
-Writes --out (doc/datasheet.md) and, in --plots (doc/), sparam.png, nf.png, detector.png and
-compression.png (small: 100 dpi, one colour a corner).
-
-Sources, as the README's table of results (tools/results.py) names them: "extracted" is the drawn core's
-extracted netlist (signoff's netlist "configured": the project's reduced extraction) with the spirals and
-pads as 2-pi models; "spiral models" the inductors bench's models alone; "schematic" the five blocks as
-transistors (no estimated wire loads since the core is drawn); "model" the Verilog-A model. The model bench's own transistor runs
-are on the extracted core.
-
-Pad-ring capacitance on rfin: each corner's Touchstone file with a shunt capacitance C added at port 1
-(scikit-rf: a shunt capacitor two-port cascaded ahead of the macro, 50 ohm ports), swept from 0 in steps
-of 1 fF; the largest C below which |S11| stays at or under -8 dB at every frequency of the file within
-2.40 to 2.48 GHz, at every corner, refined by bisection to 0.1 fF.
-
-Every input must be there: a missing file, column, key or figure is an error with its reason and exit 1,
-and nothing is written. --not-run model and --not-run compression write those parts as not run (their
-folders must then be absent): the datasheet then says so in its header and in the part.
-
-  python3 tools/datasheet.py [--run build/signoff/dawlet] [--core-run build/signoff/dawlet_core]
-        [--config signoff/dawlet.toml] [--geometry tools/geometry.toml] [--char build/char]
-        [--model RUN/spec/model] [--nf-curves 'RUN/spec/noise/{corner}'] [--not-run model|compression]
-        [--out doc/datasheet.md] [--plots doc]
+Reads the last `signoff run signoff/dawlet.toml` (build/signoff/dawlet), the drawn core's run
+(build/signoff/dawlet_core), the compression record (build/char), tools/geometry.toml, the testmode bench
+and its meter, and doc/layout.png. A missing or unreadable input is an error that names it, and then
+nothing is written.
 """
 import argparse
 import csv
@@ -69,7 +34,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                "f": 1e-15}
 NOT_RUN_PARTS = ("model", "compression")
-TESTMODE_S11 = 0.07     # the architecture's test-mode budget: |S11| under 0.07 at 2.44 GHz (design review R1)
+TESTMODE_S11 = 0.07     # test-mode budget, |S11| at 2.44 GHz
 STEP_NAME = {"step_in_lo_uv": "the input tap's lower level", "step_in_up_uv": "the input tap's upper level",
              "step_out_lo_uv": "the output tap's lower level", "step_out_up_uv": "the output tap's upper level"}
 
@@ -117,21 +82,37 @@ def date_of(path):
 
 # ---- runs: which command made a folder, and when
 
+class Run:
+    """One run behind the datasheet's figures: a short name for the captions, its command, date and verdict."""
+
+    def __init__(self, name, command, date, verdict):
+        self.name, self.command, self.date, self.verdict = name, command, date, verdict
+
+
 class Runs:
-    """Every run the datasheet reads, by the folder it left; each gets a label used in the captions."""
+    """Every run the datasheet reads, in order of first use."""
 
     def __init__(self, config):
         self.config = config
-        self.seen = {}          # label -> description, in order of first use
+        self.main = os.path.splitext(os.path.basename(config))[0]
+        self.seen = {}
+
+    def add(self, run):
+        return self.seen.setdefault((run.command, run.date), run)
+
+    def signoff_run(self, report):
+        """The whole sign-off run whose report.json is `report`."""
+        run = self.of(report)
+        if not run.verdict.startswith("SIGNOFF"):
+            raise Fail(f"{rel(report)} is not in a signoff output folder (no .signoff marker above it)")
+        return run
 
     def of(self, path):
         """The run that made `path`: the signoff output folder above it (its `.signoff` marker), or the
         folder itself for files that signoff did not write."""
         here = os.path.abspath(path if os.path.isdir(path) else os.path.dirname(path))
         top = here
-        while True:
-            if os.path.isfile(os.path.join(top, ".signoff")):
-                break
+        while not os.path.isfile(os.path.join(top, ".signoff")):
             parent = os.path.dirname(top)
             if parent == top or not parent.startswith(ROOT):
                 top = None
@@ -143,26 +124,25 @@ class Runs:
             name = rep.get("name")
             if not name:
                 raise Fail(f"{rel(report)} names no configuration")
+            if not rep.get("verdict"):
+                raise Fail(f"{rel(report)} holds no verdict")
             command = "signoff run --release" if rep.get("release") else "signoff run"
-            label = f"`{command} signoff/{name}.toml` of {date_of(report)}"
-            what = f"the whole sign-off run of signoff/{name}.toml, in {rel(top)}"
-        elif top is not None:
+            return self.add(Run("sign-off run" if name == self.main else f"{name} sign-off run",
+                                f"{command} signoff/{name}.toml", date_of(report), f"SIGNOFF {rep['verdict']}"))
+        if top is not None:
             parts = os.path.relpath(here, top).split(os.sep)
             if len(parts) < 3 or parts[0] != "spec":
                 raise Fail(f"{rel(here)}: not a bench's folder (spec/BENCH/CORNER) of the signoff sim in "
                            f"{rel(top)}")
             bench, corner = parts[1], parts[2]
-            label = (f"`signoff sim {self.config} {bench} --corner {corner} --out {rel(top)}` of "
-                     f"{date_of(os.path.join(top, '.signoff'))}")
-            what = "one bench at one corner, not a sign-off"
-        elif os.path.abspath(here) == os.path.join(ROOT, "build", "char"):
-            label = f"`make compression` of {date_of(path)}"
-            what = "the transistor-level record in build/char"
-        else:
-            label = f"the files in {rel(here)} of {date_of(path)}"
-            what = "not written by signoff nor by make: check where they come from"
-        self.seen.setdefault(label, what)
-        return label
+            return self.add(Run(f"{bench} run at {corner}",
+                                f"signoff sim {self.config} {bench} --corner {corner} --out {rel(top)}",
+                                date_of(os.path.join(top, ".signoff")), "not a sign-off"))
+        if here == os.path.join(ROOT, "build", "char"):
+            return self.add(Run("compression record", "make compression", date_of(path),
+                                "a record, judged by no row"))
+        return self.add(Run(f"files in {rel(here)}", f"unknown: neither signoff nor make wrote {rel(here)}",
+                            date_of(path), "none"))
 
 
 # ---- signoff's outputs
@@ -199,12 +179,9 @@ class SignoffRun:
     def __init__(self, folder, config, runs):
         self.folder = need_dir(folder, "the last `signoff run signoff/dawlet.toml`")
         self.report_path = need_file(os.path.join(folder, "report.json"), "the run's verdict")
-        report = json.load(open(self.report_path))
-        self.verdict = report.get("verdict")
-        if not self.verdict:
-            raise Fail(f"{rel(self.report_path)} holds no verdict")
-        self.label = runs.of(self.report_path)
-        self.corners, self.specs = read_config(config)
+        self.run = runs.signoff_run(self.report_path)
+        self.corner_info, self.specs = read_config(config)
+        self.corners = list(self.corner_info)
         self.table = read_table(os.path.join(folder, "spec", "table.md"))
         self.values = read_values(os.path.join(folder, "spec", "values.csv"))
         self._figs = {}
@@ -229,8 +206,8 @@ class SignoffRun:
 
 
 def read_config(config):
-    """Corners and [[spec]] rows of the configuration and its included locked limits, in order; each
-    row marked locked (from the included file) or the project's own."""
+    """Corners (name -> entry) and [[spec]] rows of the configuration and its included locked limits, in
+    order, each row marked locked (from the included file) or the project's own."""
     need_file(config, "the sign-off configuration")
     with open(config, "rb") as fh:
         top = tomllib.load(fh)
@@ -240,7 +217,7 @@ def read_config(config):
     need_file(os.path.join(ROOT, inc), f"the locked limits, included by {config}")
     with open(os.path.join(ROOT, inc), "rb") as fh:
         locked = tomllib.load(fh)
-    corners = [c["name"] for c in locked.get("corner", [])]
+    corners = {c["name"]: c for c in locked.get("corner", [])}
     if TYPICAL not in corners:
         raise Fail(f"{inc}: no corner named {TYPICAL}")
     specs = []
@@ -337,14 +314,12 @@ def g(x, digits=4):
 def read_core(folder, runs):
     report = need_file(os.path.join(folder, "report.json"), "the last `signoff run signoff/dawlet_core.toml`")
     data = json.load(open(report))
-    if not data.get("verdict"):
-        raise Fail(f"{rel(report)} holds no verdict")
     area = data.get("figures", {}).get("dawlet_core.area_um2")
     if area is None:
         raise Fail(f"{rel(report)}: no figure dawlet_core.area_um2 (the core's area)")
     checks = data.get("checks", {})
-    out = {"label": runs.of(report), "verdict": data["verdict"], "area_um2": finite(area, rel(report))}
-    for check in ("drc", "lvs", "pex"):
+    out = {"run": runs.signoff_run(report), "area_um2": finite(area, rel(report))}
+    for check in ("drc", "lvs"):
         if check not in checks:
             raise Fail(f"{rel(report)}: no {check} check")
         items = checks[check].get("items", [])
@@ -488,7 +463,7 @@ def read_model(folder, corners, runs):
             raise Fail(f"{rel(os.path.join(d, 'detector.csv'))}: taps {sorted(taps)}, wanted in and out")
         comp = read_csv(os.path.join(d, "compression.csv"), ("pin_dbm", "gain_transistor_db", "gain_model_db"),
                         f"the model bench's compression at {corner}")
-        out[corner] = {"fit": fit, "detector": det, "compression": comp, "label": runs.of(path)}
+        out[corner] = {"fit": fit, "detector": det, "compression": comp, "run": runs.of(path)}
     return out
 
 
@@ -507,7 +482,7 @@ def read_char(folder, runs):
             p1db = finite(m.group(2), f"{rel(txt)} p1db_in_dbm")
     if p1db is None:
         raise Fail(f"{rel(txt)} has no line \"p1db_in_dbm = X\"")
-    return {"rows": rows, "p1db": p1db, "label": runs.of(os.path.join(folder, "compression.csv"))}
+    return {"rows": rows, "p1db": p1db, "run": runs.of(os.path.join(folder, "compression.csv"))}
 
 
 # ---- the production test: levels, timing and meter from the testmode bench
@@ -573,7 +548,7 @@ def save(fig, path):
         raise Fail(f"{rel(path)} is {size} bytes: over the 100 kB a plot may take")
 
 
-def plot_sparam(nets, corners, path):
+def plot_sparam(nets, corners, path, s21_min, s11_max):
     import numpy as np
     plt = plot_setup()
     fig, (a21, a11) = plt.subplots(1, 2, figsize=(7.0, 2.8))
@@ -583,7 +558,7 @@ def plot_sparam(nets, corners, path):
         f = net.f[sel] / 1e9
         a21.plot(f, 20 * np.log10(np.abs(net.s[sel, 1, 0])), color=CORNER_STYLE.get(corner), label=corner)
         a11.plot(f, 20 * np.log10(np.abs(net.s[sel, 0, 0])), color=CORNER_STYLE.get(corner), label=corner)
-    for ax, lim, name in ((a21, 10, "S21 (dB)"), (a11, -8, "S11 (dB)")):
+    for ax, lim, name in ((a21, s21_min, "S21 (dB)"), (a11, s11_max, "S11 (dB)")):
         ax.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
         ax.axhline(lim, color="0.4", ls="--", lw=0.8)
         ax.set_xlabel("frequency (GHz)")
@@ -593,13 +568,13 @@ def plot_sparam(nets, corners, path):
     save(fig, path)
 
 
-def plot_nf(curves, corners, path):
+def plot_nf(curves, corners, path, nf_max):
     plt = plot_setup()
     fig, ax = plt.subplots(figsize=(4.2, 2.8))
     for corner in corners:
         f, nf = curves[corner]
         ax.plot(f / 1e9, nf, marker="o", ms=3, color=CORNER_STYLE.get(corner), label=corner)
-    ax.axhline(4.5, color="0.4", ls="--", lw=0.8)
+    ax.axhline(nf_max, color="0.4", ls="--", lw=0.8)
     ax.set_ylim(0, 5)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("NF (dB), 290 K source")
@@ -653,48 +628,89 @@ def plot_compression(model, char, path):
 
 # ---- the datasheet
 
+SUMMARY_HEAD = ["parameter", "row", "unit", "limit", "typical", "worst", "worst at", "status", "source"]
+PASSIVES = {"wcs": "worst-case passives", "bcs": "best-case passives"}
+TESTMODE_STEPS = ("step_in_lo_uv", "step_in_up_uv", "step_out_lo_uv", "step_out_up_uv")
+
+
 def md_table(head, rows):
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     out += ["| " + " | ".join(str(c) for c in row) + " |" for row in rows]
     return out
 
 
-def corner_span(values):
-    """'a (corner) to b (corner)' over {corner: value}."""
+def corner_span(values, unit=""):
+    """'a (corner) to b unit (corner)' over {corner: value}, lowest first."""
     lo = min(values, key=values.get)
     hi = max(values, key=values.get)
-    return f"{g(values[lo])} ({lo}) to {g(values[hi])} ({hi})"
+    return f"{g(values[lo])} ({lo}) to {g(values[hi])}{unit} ({hi})"
+
+
+def limit_of(specs, name, bound):
+    for spec in specs:
+        if spec["name"] == name and bound in spec:
+            return spec[bound]
+    raise Fail(f"the configuration has no row {name} with a {bound} limit")
+
+
+def summary_row(spec, table, values, table_path):
+    """A row as the summary prints it: its cells in the order of SUMMARY_HEAD."""
+    t = table.get(spec["about"].strip())
+    if t is None:
+        raise Fail(f"row {spec['name']} is not in {rel(table_path)}")
+    worst, where = (t["Worst"], t["Where"]) if t["Worst"] else ("not run", "-")
+    return (spec["about"].strip(), spec["name"], t["Unit"] or "-", t["Limit"], typical(spec, values), worst,
+            where, t["Status"], source_of(spec, values))
+
+
+def summary_table(specs, table, values, table_path, locked=True):
+    """The locked rows (or the project's own) as a table."""
+    return md_table(SUMMARY_HEAD, [summary_row(s, table, values, table_path) for s in specs
+                                   if s["locked"] == locked])
+
+
+def corner_text(name, corner):
+    passives = PASSIVES.get(corner.get("res"), "typical passives")
+    return f"{name} ({corner['process']}, {g(corner['vdd'])} V, {g(corner['temp'])} C, {passives})"
+
+
+def join_words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def build(a):
     runs = Runs(a.config)
     run = SignoffRun(a.run, a.config, runs)
-    corners = run.corners
+    corners, specs = run.corners, run.specs
     core = read_core(a.core_run, runs)
     geometry = read_geometry(a.geometry)
     cond = read_test_condition(os.path.join(ROOT, "benches", "testmode.sp"),
                                os.path.join(ROOT, "benches", "meter.inc"))
     layout = need_file(a.layout_png, "the layout's picture; `make layout-png` makes it")
+    s21_min = limit_of(specs, "s21", "min")
+    s11_max = limit_of(specs, "s11", "max")
+    nf_max = limit_of(specs, "nf", "max")
 
+    import numpy as np
     nets = {c: load_s2p(os.path.join(run.bench("sparam", c), "dawlet.s2p")) for c in corners}
     for c in corners:   # the file is the one the rows judged
-        import numpy as np
         k = int(np.argmin(np.abs(nets[c].f - F0)))
         s21 = 20 * np.log10(abs(nets[c].s[k, 1, 0]))
         printed = run.fig("sparam", c, "s21_db")
         if abs(s21 - printed) > 0.01:
             raise Fail(f"sparam at {c}: the Touchstone file's S21 at 2.44 GHz is {s21:.4f} dB, the bench "
                        f"printed {printed} dB")
-    sparam_label = runs.of(os.path.join(run.bench("sparam", TYPICAL), "dawlet.s2p"))
+    sparam_run = runs.of(os.path.join(run.bench("sparam", TYPICAL), "dawlet.s2p"))
 
     nf_pattern = a.nf_curves or os.path.join(a.run, "spec", "noise", "{corner}")
-    curves, nf_labels = {}, []
+    curves, nf_runs = {}, []
     for c in corners:
         folder = need_dir(nf_pattern.format(corner=c), f"the noise bench's folder at {c}")
         curves[c] = read_nf_curve(folder)
-        label = runs.of(folder)
-        if label not in nf_labels:
-            nf_labels.append(label)
+        made_by = runs.of(folder)
+        if made_by not in nf_runs:
+            nf_runs.append(made_by)
         row = [v for w, v, *_ in run.values.get("nf", []) if w == c]
         if not row:
             raise Fail(f"the sign-off run has no nf figure at {c}")
@@ -715,45 +731,42 @@ def build(a):
             raise Fail(f"--not-run compression, but {rel(a.char)}/compression.csv is there: drop --not-run")
     else:
         char = read_char(a.char, runs)
+    picture = runs.add(Run("layout picture", "make layout-png", layout_date(layout), "a picture, judged by no row"))
 
     # every figure the text states, read before anything is written
     F = {}
     for c in corners:
-        F["iso", c] = run.fig("isolation", c, "isolation_db")
-        for k in ("turn_on_ns",):
-            F[k, c] = run.fig("function", c, k)
-        for k in ("tm_open_isup_ma", "pd_ua_00", "pd_ua_01", "pd_ua_10", "pd_ua_11", "pd_max_ua",
-                  "en_open_isup_ua"):
+        F["turn_on_ns", c] = run.fig("function", c, "turn_on_ns")
+        for k in ("tm_open_isup_ma", "pd_max_ua"):
             F[k, c] = run.fig("pins", c, k)
-        for k in ("iref_v", "iref_headroom_v"):
-            F[k, c] = run.fig("bias", c, k)
+        F["iref_headroom_v", c] = run.fig("bias", c, "iref_headroom_v")
         for k in ("s21_db", "s11_db", "s21_band_db", "s11_band_db", "s22_band_db", "mu_min"):
             F[k, c] = run.fig("sparam", c, k)
-        for k in ("step_in_lo_uv", "step_in_up_uv", "step_out_lo_uv", "step_out_up_uv", "law_in_db",
-                  "law_out_db", "gain_error_db", "testmode_gain_db"):
-            F[k, c] = run.fig("testmode", c, k)
-        for k in ("tau_ns", "settle_taus", "isup_tm_in_ma", "isup_tm_out_ma"):
+        for k in TESTMODE_STEPS + ("law_in_db", "law_out_db", "gain_error_db", "testmode_gain_db", "tau_ns",
+                                   "settle_taus", "isup_tm_in_ma", "isup_tm_out_ma"):
             F[k, c] = run.fig("testmode", c, k)
         for s in geometry:
             for k in ("l_f0_nh", "l_nh", "q", "srf_ghz"):
                 F[f"{s}_{k}", c] = run.fig("inductors", c, f"{s}_{k}")
     for k in ("power_mw", "supply_ma", "iref_ua"):
         F[k] = run.fig("power", TYPICAL, k)
-    offsets, sample_steps = [], []
+    offsets, sample_steps, sample_corners = [], [], set()
     for d in run.samples("testmode"):
         r = read_readings(os.path.join(d, "testmode_readings.txt"))
         offsets += [r["in_off"], r["out_off"]]
         figs = read_figures(d, "a mismatch sample of the testmode bench")
-        sample_steps += [figure(figs, k, d) for k in ("step_in_lo_uv", "step_in_up_uv", "step_out_lo_uv",
-                                                       "step_out_up_uv")]
-    pads = {c: largest_pad_c(nets[c]) for c in corners}
+        sample_steps += [figure(figs, k, d) for k in TESTMODE_STEPS]
+        sample_corners.add(os.path.basename(d).rsplit("_sample_", 1)[0])
+    pads = {c: largest_pad_c(nets[c], 10 ** (s11_max / 20)) for c in corners}
     pads_tm = {c: largest_pad_c(nets[c], TESTMODE_S11, F0) for c in corners}
+    band_f = nets[TYPICAL].f[in_band(nets[TYPICAL].f)]
+    band_step = float(np.median(np.diff(band_f)))
 
     # plots
     os.makedirs(a.plots, exist_ok=True)
     plots = {name: os.path.join(a.plots, f"{name}.png") for name in ("sparam", "nf", "detector", "compression")}
-    plot_sparam(nets, corners, plots["sparam"])
-    plot_nf(curves, corners, plots["nf"])
+    plot_sparam(nets, corners, plots["sparam"], s21_min, s11_max)
+    plot_nf(curves, corners, plots["nf"], nf_max)
     if model is not None:
         plot_detector(model, plots["detector"])
     if model is not None or char is not None:
@@ -764,347 +777,351 @@ def build(a):
     def link(path):
         return os.path.relpath(os.path.abspath(path), out_dir)
 
-    R = run.label
+    info = run.corner_info
+    vdds = [info[c]["vdd"] for c in corners]
+    temps = [info[c]["temp"] for c in corners]
+    supply = f"{g(min(vdds))} to {g(max(vdds))} V ({g(info[TYPICAL]['vdd'])} V nominal)"
+    R = run.run.name
     L = []
     w = L.append
+
+    # DESIGN
     w("# Dawlet datasheet")
     w("")
-    used = list(runs.seen)
-    not_run = ", ".join(
-        {"model": "the model bench (P1dB from the model, the detector's law, the model's agreement)",
-         "compression": "the transistor-level compression record (`make compression`)"}[p] for p in a.not_run)
-    w("Generated by tools/datasheet.py (`make datasheet`) from " + "; ".join(used) +
-      (f". Not run, so not in this datasheet: {not_run}" if a.not_run else "") +
-      ". Do not edit by hand: rerun the generator.")
-    w("")
-    w("Each figure below names its run and its source: \"extracted\" is the drawn core's extracted netlist "
-      "(capacitance; the project's reduced copy) with the spirals and pads as 2-pi models; \"spiral models\" "
-      "the inductors bench on the 2-pi models alone; \"schematic\" the five blocks as transistors with "
-      "no estimated wire loads (the core is drawn), spirals and pads as models; \"model\" the Verilog-A model. Typical is tt "
-      "(1.2 V, 27 C); the corners are tt, ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C) and "
-      "ff_cold (ff, 1.32 V, -40 C), each with its passives' and top metals' corner.")
-    w("")
-    w("## Runs")
-    w("")
-    L += md_table(["run", "what"], [(k, v) for k, v in runs.seen.items()])
-    w("")
-    w(f"The sign-off run's verdict: SIGNOFF {run.verdict} (open items: the project's list of open items, "
-      "signoff/pending). The drawn core's run: SIGNOFF " + core["verdict"] + ".")
-    w("")
-
-    # what Dawlet is
-    w("## What Dawlet is")
-    w("")
     w("Dawlet is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a low-power "
-      "radio: an inductively degenerated cascode common-source stage, biased by a current mirror from the "
-      "bench's 100 uA reference, with a power-down switch and a production test mode that reads the "
-      "amplifier's gain as a DC voltage through a square-law detector. It runs from 1.08 to 1.32 V (1.2 V "
-      "nominal), -40 to 85 C. The core (every MOS, rppd and cap_cmim) is drawn and signed off on its extracted "
-      "netlist; the gate, source and load spirals and the RF pads sit outside the core as lumped 2-pi models "
-      "generated from their geometry and the kit's layer stack.")
+      "radio. An inductively degenerated cascode stage sets its gain and noise figure, and a current-mirror "
+      "bias fed by a 100 uA reference current from the bench sets the stage's current. A production test "
+      "mode lets a tester read the gain as a DC voltage through a square-law detector. The macro runs from "
+      f"{supply} and from {g(min(temps))} to {g(max(temps))} C.")
     w("")
-    w("- lna_stage: M1 common source, M2 cascode with an rppd-cmim fed gate, DC block into the gate, the drain "
-      "load de-Q'd by an rppd across Ld, output match to 50 Ohm, supply decoupling;")
-    w("- lna_bias: a diode-connected replica of M1 held at M1's drain voltage, a decoupled mirror node, an "
-      "rppd RF feed into the gate;")
-    w("- lna_pdsw: en low takes the mirror, the gate and the cascode gates to vss (power-down);")
-    w("- lna_inject: the test injection path, a transmission-gate switch into a cap_cmim coupler on rfin;")
-    w("- lna_detector: a source-follower square-law detector with an RC filter, reading rfin or rfout "
-      "through two matched cap_cmim taps chosen by the pin tap, and a matched follower with no RF into vdetref;")
-    w("- off the core: Lg (rfin to the gate), Ls (source to vssls), Ld (vdd to the drain), and the RF pads "
-      "on rfin, rfout and tin.")
+    w("The drawn core contains every MOS, rppd resistor and cap_cmim capacitor, and we sign it off on its "
+      "extracted netlist. The gate, source and load spirals (Lg, Ls and Ld) and the RF pads sit outside the "
+      "core as lumped 2-pi models, which we generate from their geometry and the kit's layer stack. The core "
+      "has five blocks.")
     w("")
-    w("There is no logic block: the few gates that decode en, tm and tap are transistors inside the blocks "
-      "that use them (lna_pdsw, lna_inject, lna_detector), so no logic bench, RTL or logic flow applies.")
+    w("- lna_stage is the amplifier. M1 is the common-source device with Ls in its source and Lg in its gate, "
+      "and M2 is its cascode. An rppd across Ld sets the drain load, so the gain does not follow Ld's Q, and a "
+      "cap_cmim matches the output to 50 Ohm.")
+    w("- lna_bias sets M1's current by comparison. A copy of iref in a scaled copy of M2 sets a reference "
+      "voltage, and a loop amplifier drives the gate of a 1:30 replica of M1 and M2 until the replica's drain "
+      "sits at that voltage. The replica's gate, filtered, is the mirror node that biases M1's gate through an "
+      "rppd.")
+    w("- lna_pdsw is the power-down switch. With en low it holds the mirror node, M1's gate, the iref pin and "
+      "the cascode gates at vss.")
+    w("- lna_inject is the test injection path. In test mode a transmission gate connects tin to a cap_cmim "
+      "coupler on rfin.")
+    w("- lna_detector is a source-follower square-law detector with an RC filter. It reads rfin or rfout "
+      "through two matched cap_cmim taps chosen by the pin tap, and a matched follower with no RF drives "
+      "vdetref.")
+    w("")
+    w("Every current derives from iref, so no block needs a start-up circuit. The few gates that decode en, "
+      "tm and tap are transistors inside the blocks that use them, so there is no logic block.")
     w("")
 
-    # pins and modes
+    # SUMMARY
+    table_path = os.path.join(a.run, "spec", "table.md")
+    tt_only = [s["name"] for s in specs if s["locked"] and s.get("corners") == [TYPICAL]]
+    sources = ["- \"extracted\" is the drawn core's extracted netlist (capacitance only, the project's "
+               "reduced extraction) with the spirals and pads as 2-pi models.",
+               "- \"schematic\" is the five blocks as transistors without estimated wire loads, with the "
+               "spirals and pads as models.",
+               "- \"spiral models\" is the inductors bench, which holds the 2-pi models alone.",
+               "- \"model\" is the Verilog-A model, with its parameters fitted from block runs on the netlist "
+               "named beside it."]
+    if any("extracted (full)" in source_of(s, run.values) for s in specs):
+        sources.insert(1, "- \"extracted (full)\" is signoff's own extraction of the drawn core, with the same "
+                          "models.")
+    w("## Summary")
+    w("")
+    L.extend(summary_table(specs, run.table, run.values, table_path))
+    w("")
+    w(f"Every figure comes from the {R} (`{run.run.command}` of {run.run.date}, {run.run.verdict}) unless "
+      f"its caption names another run. Typical is the figure at {TYPICAL}. Worst is signoff's worst figure "
+      "over the corners, with the corner where it fell and, where the row has them, the mismatch sample or "
+      f"package case. The rows judged at {TYPICAL} alone ({join_words(tt_only)}) give their {TYPICAL} "
+      "figure as both typical and worst. A stretch row is reported and gates nothing.")
+    w("")
+    w("The corners are " + join_words(corner_text(c, info[c]) for c in corners) + ". The top metals' sheet "
+      "resistance follows the passives. The sources are as follows.")
+    w("")
+    L.extend(sources)
+    w("")
+    w("### The project's own rows")
+    w("")
+    w(f"We hold the macro to these rows in the same run. They cover the pins, the bias, the spirals, the "
+      "package and the test mode's parts.")
+    w("")
+    L.extend(summary_table(specs, run.table, run.values, table_path, locked=False))
+    w("")
+
+    # PINS AND MODES
     w("## Pins and modes")
     w("")
-    L += md_table(["pin", "role"], [
-        ("rfin, rfout", "RF input and output, 50 Ohm"),
-        ("tin", "test injection input (test mode), 50 Ohm"),
-        ("vdet, vdetref", "detector output and its matched reference, read as vdet - vdetref"),
-        ("en, tm, tap", "CMOS mode pins, static; a floating pin has a state through a weak pull: en floating "
-                        "is power-down, tm floating amplifier mode, tap floating the input tap"),
-        ("iref", "bias reference current from the bench, 100 uA"),
-        ("vdd, vss", "supply, 1.08 to 1.32 V (1.2 V nominal), and ground"),
-        ("vssls", "ground of the source spiral Ls: a pad and bond wire of its own, joined to vss off the macro"),
-    ])
+    L.extend(md_table(["pin", "type", "function"], [
+        ("rfin", "RF input", "amplifier input, 50 Ohm"),
+        ("rfout", "RF output", "amplifier output, 50 Ohm"),
+        ("tin", "RF input", "test tone in test mode, 50 Ohm"),
+        ("vdet", "analog output", "detector output, read against vdetref"),
+        ("vdetref", "analog output", "detector reference, a matched follower with no RF"),
+        ("en", "CMOS input", "high enables the macro, floating is power-down"),
+        ("tm", "CMOS input", "high selects test mode, floating is amplifier mode"),
+        ("tap", "CMOS input", "low reads the input tap and high the output tap, floating is the input tap"),
+        ("iref", "current input", "bias reference, 100 uA from the bench"),
+        ("vdd", "supply", supply),
+        ("vss", "ground", "core ground"),
+        ("vssls", "ground", "ground of Ls, with its own pad and bond wire, joined to vss off the macro"),
+    ]))
     w("")
-    amp = {c: F["tm_open_isup_ma", c] for c in corners}
-    pd = {c: F["pd_max_ua", c] for c in corners}
-    tm_in = {c: F["isup_tm_in_ma", c] for c in corners}
-    tm_out = {c: F["isup_tm_out_ma", c] for c in corners}
-    w(f"Supply current in each mode ({R}, extracted):")
+    w("The mode pins are static, and a weak pull inside the macro gives each a state when it floats. The "
+      "supply current from vdd in each mode is below.")
     w("")
-    L += md_table(["en", "tm", "tap", "mode", "vdd's current, tt", "over the corners", "bench and figure"], [
-        ("1", "0", "x", "amplifier (injection open, detector off, both taps isolated)",
-         f"{g(F['supply_ma'])} mA ({g(F['power_mw'])} mW with iref's {g(F['iref_ua'])} uA)",
-         f"{corner_span(amp)} mA",
-         "power bench at tt (supply_ma, power_mw); pins bench, tm let go into amplifier mode, at every "
-         "corner (tm_open_isup_ma)"),
-        ("1", "1", "0", "test mode, input tap", f"{g(F['isup_tm_in_ma', TYPICAL])} mA",
-         f"{corner_span(tm_in)} mA",
-         "testmode bench, the supply's current over the input tap's first off window (isup_tm_in_ma)"),
-        ("1", "1", "1", "test mode, output tap", f"{g(F['isup_tm_out_ma', TYPICAL])} mA",
-         f"{corner_span(tm_out)} mA",
-         "testmode bench, the same on the output tap's run (isup_tm_out_ma)"),
-        ("0", "x", "x", "power-down (the bench's iref taken to vss)",
-         f"{g(F['pd_max_ua', TYPICAL])} uA", f"{corner_span(pd)} uA",
-         "pins bench, the largest over tm, tap = 00, 01, 10, 11 (pd_max_ua)"),
-    ])
+    modes = [("1", "0", "x", "amplifier", "tm_open_isup_ma", "mA"),
+             ("1", "1", "0", "test mode, input tap", "isup_tm_in_ma", "mA"),
+             ("1", "1", "1", "test mode, output tap", "isup_tm_out_ma", "mA"),
+             ("0", "x", "x", "power-down", "pd_max_ua", "uA")]
+    L.extend(md_table(["en", "tm", "tap", "mode"] + corners + ["unit"],
+                      [(en, tm, tap, mode) + tuple(g(F[k, c]) for c in corners) + (unit,)
+                       for en, tm, tap, mode, k, unit in modes]))
     w("")
-    w("Test mode adds the detector's followers and gate bias to the amplifier's current (the architecture, "
-      "Budgets, puts the detector's share at 0.2 mA).")
+    w("The amplifier-mode current is the pins bench's, with tm left floating. With tm driven low the power "
+      f"bench reads {g(F['supply_ma'])} mA at {TYPICAL}, or {g(F['power_mw'])} mW with iref's "
+      f"{g(F['iref_ua'])} uA (the power row). The test-mode currents are the testmode bench's, over each tap's "
+      "off reading. The power-down current is the largest over the four states of tm and tap. It excludes the "
+      "bench's reference current, which lna_pdsw sinks to vss.")
     w("")
     ton = {c: F["turn_on_ns", c] for c in corners}
-    hr = {c: F["iref_headroom_v", c] for c in corners}
-    w(f"Turn-on: from en's edge to the supply current within 1 % of its final value, {corner_span(ton)} ns "
-      f"(function bench, turn_on_ns; {R}, extracted). No block is self-biased: every current derives from "
-      "iref, so there is no start-up circuit. The iref pin sits "
-      f"{corner_span(hr)} V under vdd at 100 uA (bias bench, iref_headroom_v; {R}, extracted), so a "
-      "reference source from the same supply has room.")
+    headroom = {c: F["iref_headroom_v", c] for c in corners}
+    w(f"The function bench finds the supply current within 1 % of its final value {corner_span(ton, ' ns')} "
+      f"after en rises. The bias bench puts the iref pin {corner_span(headroom, ' V')} below vdd at 100 uA, so "
+      "a reference source on the same supply has room.")
     w("")
 
-    # rows
-    w("## Specification rows")
-    w("")
-    w(f"Every row of the specification (the locked limits, stretch rows included) and the project's own rows, "
-      f"from {R} (verdict SIGNOFF {run.verdict}). Typical is the row's figure at tt; Worst is signoff's worst "
-      "figure and where it fell; Source says what the figures ran on. A stretch row is printed and gates "
-      "nothing.")
-    for locked, title in ((True, "The specification's rows (locked limits)"), (False, "The project's own rows")):
-        w("")
-        w(f"### {title}")
-        w("")
-        rows = []
-        for spec in run.specs:
-            if spec["locked"] != locked:
-                continue
-            t = run.table.get(spec["about"].strip())
-            if t is None:
-                raise Fail(f"row {spec['name']} is not in {rel(os.path.join(a.run, 'spec', 'table.md'))}")
-            worst = f"{t['Worst']} ({t['Where']})" if t["Worst"] else "not run"
-            rows.append((f"{spec['name']}: {spec['about'].strip()}", t["Limit"], t["Unit"] or "-",
-                         typical(spec, run.values), worst, t["Status"], source_of(spec, run.values)))
-        L += md_table(["row", "limit", "unit", "typical (tt)", "worst (where)", "status", "source"], rows)
-    w("")
-
-    # spirals
-    w("## Spiral inductors")
-    w("")
-    w("Square spirals in TopMetal2 with a TopMetal1 underpass from the inner end (tools/spiral.py writes each "
-      "2-pi model from this geometry and the kit's layer stack); sizes in um; each lead runs in TopMetal2 "
-      "towards the core. The RF pads are TopMetal2 plates of "
-      f"{g(geometry_pad(a.geometry))} um a side.")
-    w("")
-    geo_rows = []
-    for s, gg in geometry.items():
-        lead_a, lead_b = (f"{g(gg[k][0])} x {g(gg[k][1])}" for k in ("lead_a", "lead_b"))
-        geo_rows.append((s.capitalize(), g(gg["n"]), g(gg["d"]), g(gg["w"]), g(gg["s"]), lead_a, lead_b,
-                         "TopMetal2, TopMetal1 underpass"))
-    L += md_table(["spiral", "turns", "outer diameter", "width", "spacing", "lead a (length x width)",
-                   "lead b (length x width)", "metal"], geo_rows)
-    w("")
-    w(f"L, Q and self-resonance per corner (inductors bench, {R}, spiral models): L at 2.44 GHz and averaged "
-      "over 0.5 to 1 GHz, both as Im(-1/Y12)/omega; Q = -Im(Y11)/Re(Y11) at 2.44 GHz and self-resonance, "
-      "both with port 2 shorted. The corner acts through the top metals' sheet resistance and the "
-      "temperature.")
-    w("")
-    ind_rows = []
-    for s in geometry:
-        for c in corners:
-            ind_rows.append((s.capitalize(), c, g(F[f"{s}_l_f0_nh", c]), g(F[f"{s}_l_nh", c]),
-                             g(F[f"{s}_q", c], 3), g(F[f"{s}_srf_ghz", c], 3)))
-    L += md_table(["spiral", "corner", "L at 2.44 GHz (nH)", "L, 0.5 to 1 GHz (nH)", "Q at 2.44 GHz",
-                   "self-resonance (GHz)"], ind_rows)
-    w("")
-
-    # RF curves
-    w("## S-parameters and noise figure")
+    # S-PARAMETERS
+    w("## S-parameters")
     w("")
     w(f"![S21 and S11 against frequency at each corner]({link(plots['sparam'])})")
     w("")
-    w(f"S21 and S11 from 1 to 4 GHz at each corner, the band 2.40 to 2.48 GHz shaded and the limits dashed "
-      f"(sparam bench's Touchstone files, {sparam_label}; extracted).")
+    w(f"S21 and S11 from 1 to 4 GHz at each corner, with the band shaded and the limits dashed (sparam bench, "
+      f"{sparam_run.name}, extracted).")
+    w("")
+    L.extend(md_table(["corner", "S21 at 2.44 GHz (dB)", "lowest S21 in band (dB)", "S11 at 2.44 GHz (dB)",
+                       "highest S11 in band (dB)", "highest S22 in band (dB)", "lowest mu, 0.1 to 10 GHz"],
+                      [(c, g(F["s21_db", c]), g(F["s21_band_db", c]), g(F["s11_db", c]), g(F["s11_band_db", c]),
+                        g(F["s22_band_db", c]), g(F["mu_min", c])) for c in corners]))
+    w("")
+
+    # NOISE FIGURE
+    nf_high = {c: float(curves[c][1].max()) for c in corners}
+    w("## Noise figure")
     w("")
     w(f"![NF against frequency at each corner]({link(plots['nf'])})")
     w("")
-    w(f"Noise figure across 2.40 to 2.48 GHz at each corner, from .noise with a 290 K source, the limit "
-      f"dashed (noise bench, {'; '.join(nf_labels)}; extracted). Its highest point at each corner "
-      "is the sign-off run's nf row.")
-    w("")
-    L += md_table(["corner", "S21 at 2.44 GHz (dB)", "lowest S21 in band (dB)", "S11 at 2.44 GHz (dB)",
-                   "highest S11 in band (dB)", "highest S22 in band (dB)", "highest NF in band (dB)", "lowest mu"],
-                  [(c, g(F["s21_db", c]), g(F["s21_band_db", c]), g(F["s11_db", c]), g(F["s11_band_db", c]),
-                    g(F["s22_band_db", c]), g(float(curves[c][1].max())), g(F["mu_min", c]))
-                   for c in corners])
-    w("")
-    w(f"(sparam and noise benches, {R}; extracted.)")
+    w(f"Noise figure across the band at each corner from .noise with a 290 K source, with the limit dashed "
+      f"(noise bench, {join_words(r.name for r in nf_runs)}, extracted). The highest point at each corner is "
+      f"the nf row's figure, from {corner_span(nf_high, ' dB')}.")
     w("")
 
-    # compression
-    w("## Compression (input 1 dB compression point)")
-    w("")
-    if model is not None:
-        L += md_table(["corner", "P1dB in (dBm), model", "S21 at 2.44 GHz, transistors (dB)",
-                       "S21, model (dB)", "model error (dB)", "run"],
-                      [(c, g(m["fit"]["p1db_in_dbm"]), g(m["fit"]["s21_transistor_db"]),
-                        g(m["fit"]["s21_model_db"]), g(m["fit"]["s21_error_db"], 3), m["label"])
-                       for c, m in model.items()])
-        w("")
-        w("P1dB and S21 of the model are \"model\"; the transistors' S21 beside them is the model bench's own "
-          "run on the extracted core, at the same corner.")
-    else:
-        w("From the model: not run (the model bench has not run; the stretch row p1db waits for it).")
-    w("")
-    if char is not None:
-        w(f"From the transistor-level compression record at tt: input P1dB {g(char['p1db'])} dBm "
-          f"({char['label']}; schematic).")
-    else:
-        w("From the transistor-level compression record at tt: not run (`make compression` has not run).")
+    # COMPRESSION
+    w("## Compression")
     w("")
     if model is not None or char is not None:
         w(f"![gain against input power]({link(plots['compression'])})")
         w("")
-        parts = []
+        text = "Gain against available input power."
         if model is not None:
-            parts.append(f"the model at each corner (lines) and the model bench's transistors at tt (circles; "
-                         f"extracted), {model[TYPICAL]['label']}")
+            text += (f" Lines are the model at each corner (model) and circles the model bench's transistors at "
+                     f"{TYPICAL} (extracted), both from the {model[TYPICAL]['run'].name}.")
         if char is not None:
-            parts.append(f"the transistor record at tt (crosses; schematic), {char['label']}")
-        w("Gain against available input power: " + "; ".join(parts) + ".")
+            text += (f" Crosses are the transistor-level record at {TYPICAL} (schematic) from the "
+                     f"{char['run'].name}.")
+        w(text)
         w("")
+    if model is not None:
+        p1db = {c: m["fit"]["p1db_in_dbm"] for c, m in model.items()}
+        w(f"The model puts the input 1 dB compression point at {corner_span(p1db, ' dBm')}. Its tanh is set "
+          "so that its 1 dB point matches the transistors' amplitude sweep at the same corner. Its S21 comes "
+          "from block runs, and the model row compares it with the whole macro's.")
+        w("")
+        L.extend(md_table(["corner", "input P1dB, model (dBm)", "S21 at 2.44 GHz, transistors (dB)",
+                           "S21 at 2.44 GHz, model (dB)", "difference (dB)"],
+                          [(c, g(m["fit"]["p1db_in_dbm"]), g(m["fit"]["s21_transistor_db"]),
+                            g(m["fit"]["s21_model_db"]), g(m["fit"]["s21_error_db"], 3)) for c, m in model.items()]))
+        w("")
+    else:
+        w("The model bench has not run, so this datasheet gives no P1dB from the model, and the stretch row "
+          "p1db waits for it.")
+        w("")
+    if char is not None:
+        w(f"The transistor-level record at {TYPICAL} on the schematic puts the input P1dB at {g(char['p1db'])} "
+          f"dBm ({char['run'].name}).")
+    else:
+        w("The transistor-level compression record (`make compression`) has not run.")
+    w("")
 
-    # detector
+    # DETECTOR LAW
     w("## Detector law")
     w("")
     if model is not None:
         w(f"![the detector's law at tt]({link(plots['detector'])})")
         w("")
-        w("The detector's step, vdet - vdetref, against the peak amplitude at the tapped node, per tap at tt: "
-          f"the model bench's transistors (circles; extracted) and the model's law (lines; model), "
-          f"{model[TYPICAL]['label']}. Per corner, the law's k (V per V^2: the step over the squared peak "
-          "amplitude) and the filter's time constant tau, as the model bench fitted them:")
+        w("The detector's step (vdet - vdetref) against the peak amplitude at the tapped node for each tap at "
+          f"{TYPICAL}. Circles are the model bench's transistors (extracted) and lines the model's law "
+          f"(model), from the {model[TYPICAL]['run'].name}.")
         w("")
-        L += md_table(["corner", "k, input tap (V/V^2)", "k, output tap (V/V^2)", "tau (ns)"],
-                      [(c, g(m["fit"]["k_in"]), g(m["fit"]["k_out"]), g(m["fit"]["tau_ns"], 3))
-                       for c, m in model.items()])
+        w("The step follows k v^2 for a peak amplitude v at the tap. The model bench fits k for each tap and "
+          "the filter's time constant at each corner, with the tester's meter as the load. It reads the time "
+          "constant from its own last step at the output tap, not at the tester's levels, so the figure differs "
+          "a little from the testmode bench's in the production test.")
+        w("")
+        L.extend(md_table(["corner", "k, input tap (V/V^2)", "k, output tap (V/V^2)", "time constant (ns)"],
+                          [(c, g(m["fit"]["k_in"]), g(m["fit"]["k_out"]), g(m["fit"]["tau_ns"], 3))
+                           for c, m in model.items()]))
     else:
-        w("Not run: the model bench, which records the law on the transistors and fits the model's, has not run.")
+        w("The model bench has not run, so the law is not recorded here.")
     w("")
 
-    # production test
+    # SPIRALS
+    w("## Spiral inductors")
+    w("")
+    w("Each spiral is a square spiral in TopMetal2 with a TopMetal1 underpass from its inner end, and its "
+      "leads run in TopMetal2 towards the core. tools/spiral.py writes each 2-pi model from this geometry "
+      f"and the kit's layer stack. The RF pads are TopMetal2 plates of {g(geometry_pad(a.geometry))} um a side.")
+    w("")
+    geo_rows = []
+    for s, gg in geometry.items():
+        lead_a, lead_b = (f"{g(gg[k][0])} x {g(gg[k][1])}" for k in ("lead_a", "lead_b"))
+        geo_rows.append((s.capitalize(), g(gg["n"]), g(gg["d"]), g(gg["w"]), g(gg["s"]), lead_a, lead_b))
+    L.extend(md_table(["spiral", "turns", "outer diameter (um)", "width (um)", "spacing (um)",
+                       "lead a, length x width (um)", "lead b, length x width (um)"], geo_rows))
+    w("")
+    w("We read L as Im(-1/Y12)/omega, at 2.44 GHz and averaged over 0.5 to 1 GHz. Q is -Im(Y11)/Re(Y11) at "
+      "2.44 GHz with port 2 shorted, and so is the self-resonance. The corner acts through the top metals' "
+      f"sheet resistance and the temperature (inductors bench, {R}, spiral models).")
+    w("")
+    L.extend(md_table(["spiral", "corner", "L at 2.44 GHz (nH)", "L, 0.5 to 1 GHz (nH)", "Q at 2.44 GHz",
+                       "self-resonance (GHz)"],
+                      [(s.capitalize(), c, g(F[f"{s}_l_f0_nh", c]), g(F[f"{s}_l_nh", c]), g(F[f"{s}_q", c], 3),
+                        g(F[f"{s}_srf_ghz", c], 3)) for s in geometry for c in corners]))
+    w("")
+
+    # PRODUCTION TEST
     f0 = cond["f0"]
-    cyc = 1 / f0 * 1e9
+    cycle_ns = 1 / f0 * 1e9
     p_lo = 10 * math.log10(cond["ainj"] ** 2 / (8 * cond["rsrc"]) / 1e-3)
     p_up = 10 * math.log10((2 * cond["ainj"]) ** 2 / (8 * cond["rsrc"]) / 1e-3)
-    lvl_ns = (cond["nset"] + cond["nwin"]) * cyc
-    steps = {k: [F[k, c] for c in corners] + sample_steps[i::4]
-             for i, k in enumerate(("step_in_lo_uv", "step_in_up_uv", "step_out_lo_uv", "step_out_up_uv"))}
+    level_cycles = cond["nset"] + cond["nwin"]
+    tap_ns = (cond["nlead"] + 4 * cond["nwin"] + 3 * cond["nset"]) * cycle_ns
+    steps = {k: [F[k, c] for c in corners] + sample_steps[i::len(TESTMODE_STEPS)]
+             for i, k in enumerate(TESTMODE_STEPS)}
     lo_key = min(steps, key=lambda k: min(steps[k]))
     hi_key = max(steps, key=lambda k: max(steps[k]))
+    smallest = min(min(v) for v in steps.values())
     tau = {c: F["tau_ns", c] for c in corners}
     settle = {c: F["settle_taus", c] for c in corners}
     w("## Production test procedure")
     w("")
-    w("The tester reads the amplifier's gain as a DC voltage (the production test procedure, tools/testproc.py, "
-      "as the testmode bench runs it):")
+    w("The tester reads the amplifier's gain as a DC voltage. The procedure below is the one tools/testproc.py "
+      "implements and the testmode bench runs.")
     w("")
-    w(f"1. Terminate rfin and rfout in 50 Ohm. Put the meter on vdet and on vdetref: "
-      f"{g(cond['meter_r'] / 1e6)} MOhm with {g(cond['meter_c'] * 1e12)} pF on each (the filter's time "
-      f"constant with that meter is {corner_span(tau)} ns).")
-    w("2. Set en = 1, tm = 1; tap = 0 reads the input tap (rfin), tap = 1 the output tap (rfout).")
-    tap_ns = (cond["nlead"] + 4 * cond["nwin"] + 3 * cond["nset"]) * cyc
-    w(f"3. For each tap, with the part settled in test mode and tin's source off, read the off level; then "
-      f"drive tin through {g(cond['rsrc'])} Ohm with a {g(f0 / 1e9)} GHz tone: the lower level, "
-      f"{g(cond['ainj'])} V peak of EMF ({p_lo:.1f} dBm available), then the upper level 6 dB higher, "
-      f"{g(2 * cond['ainj'])} V peak ({p_up:.1f} dBm available), then the source off again, each for "
-      f"{g(cond['nset'] + cond['nwin'])} RF cycles ({g(lvl_ns, 3)} ns): {g(tap_ns, 3)} ns a tap with the "
-      "first off reading.")
-    w(f"4. Read vdet - vdetref averaged over {g(cond['nwin'])} whole RF cycles ({g(cond['nwin'] * cyc, 3)} ns) "
-      f"at the end of each interval, {g(cond['nset'])} cycles ({g(cond['nset'] * cyc, 3)} ns: "
-      f"{corner_span(settle)} of the filter's time constants) after the level's start.")
-    w("5. Each step is a level's reading less that tap's off reading, the baseline corrected linearly "
-      "between the two off readings (the lower level at a third of the way, the upper at two thirds).")
-    w(f"6. Judge each tap's square law: upper step over lower step is 4 ({testproc.LAW_DB:.2f} dB), within "
-      f"{testproc.LAW_TOL_DB['out']:.2f} dB on the output tap and {testproc.LAW_TOL_DB['in']:.2f} dB on the "
-      "input tap. The procedure returns no gain, but an error with its reason, on a negative step, a step "
-      "under its floor "
-      f"({g(testproc.FLOOR_V['up'] * 1e6)} uV at the upper level, {g(testproc.FLOOR_V['lo'] * 1e6)} uV at the "
-      f"lower), a step over {g(testproc.STEP_MAX_V * 1e3)} mV, a law outside its tolerance, or a drift of the "
-      f"off reading over {g(testproc.DRIFT_MAX * 100)} % of the upper step.")
-    w("7. Gain = 10 log10(output tap's upper step / input tap's upper step): the power ratio of rfout to "
-      "rfin, S21 - 20 log|1 + S11|.")
+    w(f"1. Terminate rfin and rfout in 50 Ohm, and load vdet and vdetref each with the meter, "
+      f"{g(cond['meter_r'] / 1e6)} MOhm in parallel with {g(cond['meter_c'] * 1e12)} pF. With this load the "
+      f"detector's filter has a time constant of {corner_span(tau, ' ns')}.")
+    w("2. Set en and tm high. Set tap low to read the input tap (rfin) or high to read the output tap (rfout).")
+    w(f"3. For each tap, read the off level with tin's source off. Then drive tin through {g(cond['rsrc'])} Ohm "
+      f"with a {g(f0 / 1e9)} GHz tone at the lower level, {g(cond['ainj'])} V peak EMF ({p_lo:.1f} dBm "
+      f"available), then at the upper level, {g(2 * cond['ainj'])} V peak ({p_up:.1f} dBm available), and turn "
+      f"the source off again. Each interval lasts {g(level_cycles)} RF cycles ({g(level_cycles * cycle_ns, 3)} "
+      f"ns), and a tap takes {g(tap_ns, 3)} ns with its first off reading.")
+    w(f"4. Read vdet - vdetref as its average over the last {g(cond['nwin'])} RF cycles "
+      f"({g(cond['nwin'] * cycle_ns, 3)} ns) of each interval. The window opens {g(cond['nset'])} cycles "
+      f"({g(cond['nset'] * cycle_ns, 3)} ns) after the level starts, which is {corner_span(settle)} time "
+      "constants of the filter.")
+    w("5. Take each level's step as its reading less the tap's off reading. The off reading is interpolated "
+      "linearly between the two off windows, a third of the way for the lower level and two thirds for the "
+      "upper.")
+    w(f"6. Check each tap's square law. The upper step must be 4 times the lower ({testproc.LAW_DB:.2f} dB) "
+      f"within {testproc.LAW_TOL_DB['out']:.2f} dB on the output tap and {testproc.LAW_TOL_DB['in']:.2f} dB "
+      "on the input tap.")
+    w("7. The gain is 10 log10 of the output tap's upper step over the input tap's upper step. Each tap reads "
+      "the square of its node's amplitude, so this is S21 - 20 log10|1 + S11| in dB.")
     w("")
-    w("The meter must read differences: vdet - vdetref, and each level against its own off reading. "
-      f"Over the sign-off run's fixed-seed mismatch samples of taps and detector ({len(offsets) // 2} samples, "
-      f"the four corners) the detector's offset, the off reading, spans {min(offsets) * 1e3:.1f} to "
-      f"{max(offsets) * 1e3:.1f} mV, while the steps span {min(steps[lo_key]):.0f} uV "
-      f"({STEP_NAME[lo_key]}) to {max(steps[hi_key]):.0f} uV ({STEP_NAME[hi_key]}) "
-      f"({R}, testmode bench, extracted; nominal and sampled runs). "
-      f"So the meter reads vdet - vdetref with about 1 uV of resolution across the offsets' span: 1 uV on "
-      f"the smallest step is {10 * math.log10(1 + 1 / min(min(v) for v in steps.values())):.2f} dB.")
+    w("The procedure returns an error with its reason instead of a gain when a step is negative, when it is "
+      f"below its floor ({g(testproc.FLOOR_V['up'] * 1e6)} uV at the upper level and "
+      f"{g(testproc.FLOOR_V['lo'] * 1e6)} uV at the lower) or above {g(testproc.STEP_MAX_V * 1e3)} mV, when a "
+      "law is outside its tolerance, and when the off reading drifts by more than "
+      f"{g(testproc.DRIFT_MAX * 100)} % of the upper step.")
     w("")
-    L += md_table(["corner", "input tap steps, lower / upper (uV)", "output tap steps, lower / upper (uV)",
-                   "law, input / output tap (dB)", "test-mode gain (dB)", "against S21 (dB)"],
-                  [(c, f"{g(F['step_in_lo_uv', c])} / {g(F['step_in_up_uv', c])}",
-                    f"{g(F['step_out_lo_uv', c])} / {g(F['step_out_up_uv', c])}",
-                    f"{F['law_in_db', c]:.3f} / {F['law_out_db', c]:.3f}", g(F["testmode_gain_db", c]),
-                    g(F["gain_error_db", c], 3)) for c in corners])
+    w(f"The meter must read differences. Over the {len(offsets) // 2} fixed-seed mismatch samples of taps and "
+      f"detector at {len(sample_corners)} corners, the detector's offset (the off reading) spans "
+      f"{min(offsets) * 1e3:.1f} to {max(offsets) * 1e3:.1f} mV, while the steps span {min(steps[lo_key]):.0f} "
+      f"uV ({STEP_NAME[lo_key]}) to {max(steps[hi_key]):.0f} uV ({STEP_NAME[hi_key]}). The meter therefore "
+      "needs a resolution of about 1 uV over the offsets' span, and 1 uV on the smallest step is "
+      f"{10 * math.log10(1 + 1 / smallest):.2f} dB.")
     w("")
-    w(f"(testmode bench, nominal devices, {R}; extracted.)")
+    w(f"The steps, laws and gains with nominal devices (testmode bench, {R}, extracted) are below.")
+    w("")
+    L.extend(md_table(["corner", "input tap, lower / upper step (uV)", "output tap, lower / upper step (uV)",
+                       "law, input / output tap (dB)", "test-mode gain (dB)", "against S21 (dB)"],
+                      [(c, f"{g(F['step_in_lo_uv', c])} / {g(F['step_in_up_uv', c])}",
+                        f"{g(F['step_out_lo_uv', c])} / {g(F['step_out_up_uv', c])}",
+                        f"{F['law_in_db', c]:.3f} / {F['law_out_db', c]:.3f}", g(F["testmode_gain_db", c]),
+                        g(F["gain_error_db", c], 3)) for c in corners]))
     w("")
 
-    # ESD and pad ring
-    worst_c = min(pads, key=pads.get)
+    # ESD AND PAD RING
+    worst_pad = min(pads, key=pads.get)
+    worst_tm = min(pads_tm, key=pads_tm.get)
     w("## ESD and the pad ring")
     w("")
-    w("The macro has no ESD protection: its RF pads are plain TopMetal2 plates modelled as a capacitance with "
-      "their own substrate network. Protection belongs to the pad ring, whose capacitance on rfin detunes "
-      "the input match.")
+    w("The macro has no ESD protection. Its RF pads are plain TopMetal2 plates, modelled as a capacitance "
+      "with their own substrate network, and protection belongs to the pad ring. The ring's capacitance on "
+      "rfin detunes the input match.")
     w("")
-    w(f"Up to {pads[worst_c] * 1e15:.0f} fF of pad-ring capacitance on rfin keeps S11 at or under "
-      f"{S11_PAD_LIMIT_DB:g} dB across 2.40 to 2.48 GHz at every corner ({worst_c} sets it). Method: each "
-      "corner's Touchstone file from the sparam bench "
-      f"({sparam_label}; extracted) with a shunt capacitance at port 1, cascaded ahead of the macro in "
-      "scikit-rf (50 Ohm ports), swept from 0 in 1 fF steps to the first value at which the band's highest "
-      "|S11| exceeds -8 dB, then bisected to 0.1 fF; the band is every frequency of the file within 2.40 to "
-      "2.48 GHz (10 MHz apart). The capacitance adds to the macro's own rfin pad, which the files include. "
-      "This bound is the S11 row's alone: the test mode reads S21 - 20 log|1 + S11|, and the architecture's "
-      f"test-mode budget holds |S11| under {TESTMODE_S11:g} at 2.44 GHz (design review R1), which "
-      f"{min(pads_tm.values()) * 1e15:.0f} fF already spends at {min(pads_tm, key=pads_tm.get)} "
-      "(the same method at 2.44 GHz alone).")
+    w(f"Up to {pads[worst_pad] * 1e15:.0f} fF on rfin keeps S11 at or under {g(s11_max)} dB across the band at "
+      f"every corner, and {worst_pad} sets the bound. The test mode allows less. It reads "
+      "S21 - 20 log10|1 + S11|, and the test-mode budget (Dawlet architecture, Budgets) holds |S11| under "
+      f"{TESTMODE_S11:g} at 2.44 GHz, which {pads_tm[worst_tm] * 1e15:.0f} fF already spends at {worst_tm}.")
     w("")
-    L += md_table(["corner", "highest S11 in band without it (dB)", "largest shunt C at rfin (fF)",
-                   f"largest for abs(S11) under {TESTMODE_S11:g} at 2.44 GHz (fF)"],
-                  [(c, g(F["s11_band_db", c]), f"{pads[c] * 1e15:.1f}", f"{pads_tm[c] * 1e15:.1f}")
-                   for c in corners])
+    L.extend(md_table(["corner", "highest S11 in band, no added C (dB)",
+                       f"largest C for S11 at or under {g(s11_max)} dB (fF)",
+                       f"largest C for abs(S11) under {TESTMODE_S11:g} at 2.44 GHz (fF)"],
+                      [(c, g(F["s11_band_db", c]), f"{pads[c] * 1e15:.1f}", f"{pads_tm[c] * 1e15:.1f}")
+                       for c in corners]))
+    w("")
+    w(f"We add a shunt capacitance at port 1 of each corner's Touchstone file from the sparam bench ({R}, "
+      "extracted) in scikit-rf, with 50 Ohm ports. It is swept from 0 in 1 fF steps until the highest |S11| "
+      "passes the limit, and the last step is bisected to 0.1 fF. The band is every point of the file from "
+      f"2.40 to 2.48 GHz, {g(band_step / 1e6)} MHz apart, or the point nearest 2.44 GHz for the test-mode "
+      "column. The files include the macro's own rfin pad, so the capacitance found adds to it.")
     w("")
 
-    # layout
+    # LAYOUT
+    core_run = core["run"]
     w("## Layout and area")
     w("")
     w(f"![the drawn core]({link(layout)})")
     w("")
-    w(f"The drawn core, dawlet_core (layout; `make layout-png` of {layout_date(layout)}, from the GDS that "
-      "layout/core.py draws). The spirals and pads sit outside it.")
+    w(f"The drawn core, dawlet_core, from the GDS that layout/core.py draws ({picture.name}). The spirals and "
+      "pads sit outside it.")
     w("")
-    w(f"Core area: {core['area_um2']:,.0f} um² ({core['area_um2'] / 1e6:.4f} mm²), reported only, no limit "
-      f"({core['label']}, verdict SIGNOFF {core['verdict']}; DRC: {core['drc'][0]}, {core['drc'][1]}; LVS: "
-      f"{core['lvs'][0]}, {core['lvs'][1]}).")
+    w(f"The core's area is {core['area_um2']:,.0f} um² ({core['area_um2'] / 1e6:.4f} mm²), reported with no "
+      f"limit ({core_run.name}). In that run DRC reports {core['drc'][0]} ({core['drc'][1]}) and LVS "
+      f"{core['lvs'][0]} ({core['lvs'][1]}).")
     w("")
 
-    # what was not run (the section stands only when something was left out)
-    missing = ([] if model is not None else ["- Everything from the model: not run."]) + \
-              ([] if char is not None else ["- The transistor-level compression record: not run."])
-    if missing:
-        w("## Not measured")
+    # RUNS
+    w("## Runs")
+    w("")
+    L.extend(md_table(["run", "command", "date", "verdict"],
+                      [(r.name, f"`{r.command}`", r.date, r.verdict) for r in runs.seen.values()]))
+    w("")
+    if a.not_run:
+        parts = {"model": "the model bench (P1dB from the model, the detector's law, the model's agreement)",
+                 "compression": "the transistor-level compression record (`make compression`)"}
+        w(f"Not run, so not in this datasheet: {join_words(parts[p] for p in a.not_run)}.")
         w("")
-        for line in missing:
-            w(line)
-        w("")
+    w("The sign-off run's open items are listed in signoff/pending. This file is generated by "
+      "tools/datasheet.py (`make datasheet`) from the runs above and is not edited by hand.")
     made = {"sparam", "nf"} | ({"detector"} if model is not None else set()) | \
         ({"compression"} if model is not None or char is not None else set())
     return "\n".join(L) + "\n", {k: p for k, p in plots.items() if k in made}, \
