@@ -308,3 +308,39 @@ models), at tt unless a corner is named, from the runs named with them.
 - Cause: the model's runs had ngspice's default tolerances (reltol 1e-3) and a 20 ps step; the filter
   integrates 2 k v(t)^2, a 4.88 GHz wave, with about ten points a period.
 - Fix: the model's runs at reltol 1e-5 with a 2 ps step on the detector: both taps within 0.1 % of k v^2.
+
+## Testmode bench: the operating point found only by ngspice's transient fallback (R40)
+- Seen: testmode at ss_cold on the reduced extraction, mismatch samples 1, 6, 9 and 15 of 16 (decks cut
+  from the bench to their operating points, 2026-12-25): in test mode gmin and source stepping failed
+  and ngspice fell back to a transient operating point. The review's run saw it in samples 2 and 13 of
+  the output tap's transient. The schematic converged in every one of these samples.
+- Cause: the bench's abstol of 1 fA. In test mode the extraction has nodes held only by leakage or by
+  1e15 Ohm: the off tap's outer node, between its cmim and an open switch, and 23 resistor bodies that
+  Magic's capacitance extraction leaves as nets of their own. Newton cannot settle their currents to
+  1 fA. The solution exists: with 2000 iterations in place of 100, sample 1 converged directly.
+- Tried: a 20 kOhm path from each tap's outer node to vss alone did not converge sample 1, nor did the
+  bodies tied to ground alone. Both together did. The bodies are an artefact of the extraction, so the
+  circuit was left as it is.
+- Fix: abstol 0.1 pA in the testmode bench, still 1e-5 of the meter's 34 nA. Samples 1, 6, 9 and 15
+  converge. At tt the gain error moved by 3e-5 dB and the readings by under 0.001 %.
+
+## Rule bench: signoff leaves a command bench that reads no netlist unmeasured (R30)
+- Seen: `signoff sim signoff/dawlet_core.toml rules --corner tt` gave "the command of bench rules never
+  read $SIGNOFF_NETLIST, so its figures are not this circuit's", and both rows read "not measured".
+- Cause: signoff expects a command bench to simulate the cell. A layout rule measured on the GDS has
+  no netlist to read.
+- Fix: the rows stay in signoff/dawlet_core.toml and in signoff/pending with a 'tool:' reason, and
+  `make rules`, part of make test, fails the make on any violation.
+
+## Extractor test failed on another BLAS kernel (R29)
+- Seen: tests/test_extract.py compared the case generator's Touchstone files byte for byte. With
+  OPENBLAS_CORETYPE=Prescott three of the eight files differ in their last digit.
+- Cause: the generator's last printed digit follows the kernel that numpy picks.
+- Fix: numbers compared within 1e-9 of their size, text lines exactly; pytest passes unset, with
+  Haswell and with Prescott.
+
+## make hid a missing Python package (R42)
+- Seen: on a machine without numpy or scikit-rf, `make` printed "not measured" rows and exited 0.
+- Cause: `signoff sim ... | tee` returns tee's status, and only .ci/run installed the packages.
+- Fix: make installs requirements.txt on first use (build/python-deps.stamp), and the typical
+  characterisation fails the make when a bench prints no value.
