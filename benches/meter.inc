@@ -1,4 +1,4 @@
-* The tester's meter on vdet and vdetref (architecture, test condition): 10 Mohm with 20 pF on each.
+* TESTER'S METER
 Rmdet vdet 0 10meg
 Cmdet vdet 0 20p
 Rmref vdetref 0 10meg

@@ -1,25 +1,26 @@
-* Dawlet noise figure across 2.40 to 2.48 GHz from .noise, 290 K source, amplifier mode
+* Dawlet noise figure
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
 Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
-* Source: 50 ohm at 290 K. ngspice 45 reads a resistor's own temp 27 K high in .noise (docs/design-notes.md,
-* noise source temperature), so temp=-10.15 gives 290 K; the calibration below prints it as src_temp_k.
+* 50 ohm at 290 K
+* ngspice 45 reads a resistor's temp 27 K high: temp=-10.15 gives 290 K.
 Vs vs 0 dc 0 ac 1
 Rs vs rfin 50 temp=-10.15
-* Load: 50 ohm, noiseless, as the two-port noise figure leaves the load out.
+* noiseless load: two-port NF
 Rl rfout 0 50 noisy=0
 .include amp_mode.inc
 Ven en_s 0 dc {vdd}
 Ren en_s en 1k
 
-* Calibration: the same source resistor alone into a noiseless load, to show its temperature.
+* calibration: source resistor alone
 Vcal vcal 0 dc 0 ac 1
 Rcal vcal cal 50 temp=-10.15
 Rlcal cal 0 50 noisy=0
 
 .control
+* Sparse: KLU breaks .noise
 option sparse
 noise v(rfout) Vs lin 9 2.40G 2.48G
 setplot noise1

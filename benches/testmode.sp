@@ -1,40 +1,17 @@
-* Dawlet test mode: S21 and S11 at 2.44 GHz in amplifier mode, one test-mode transient per tap
-* Test condition (architecture, "Test condition"): rfin and rfout terminated in 50 ohm (the port sources are
-* 50 ohm in every analysis), tin driven by the tester through 50 ohm, vdet and vdetref into the tester's meter
-* (10 Mohm with 20 pF), control pins through 1 kohm. Each transient (en=1, tm=1; tap=0 input tap, tap=1 output
-* tap) reads four levels: source off, lower level, upper level 6 dB higher, source off again (R22: the
-* second off reading lets tools/testproc.py correct a drift of the detector's baseline across the run, or
-* refuse it). Each reading is the mean of vdet - vdetref over nwin whole RF cycles; a level's window opens
-* nset cycles after the level starts (the off-again window nset cycles after the source stops), 10 filter
-* time constants or more (R7; the bench prints tau_ns and settle_taus = nset cycles over tau). The
-* transient starts from the operating point with the source off, which is the settled state, so the first
-* off window opens after a lead of nlead cycles only; the four windows' centres are then nset + nwin cycles
-* apart. reltol 1e-6 (R3).
-* The deck writes, in its working folder, for tools/testproc.py (the production test procedure, run as post):
-*   testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2: the eight tester
-*                          readings, volts
-*   testmode_sp.txt        s21_re s21_im s11_re s11_im: S-parameters at 2.44 GHz, amplifier mode (tm=0)
-* and prints: s11_db, injection_compression_db (tin-to-rfin transfer at the upper level
-* against the lower level's, R8; positive is compression), amp_compression_db (the same for rfout, the
-* amplifier's own), tau_ns (the detector's time constant, read from the output tap's upper step) and
-* settle_uv (largest change of any reading between the two halves of its window).
+* Dawlet test mode readings
 .include common.inc
 
 Xcore rfin lg g src drn rfout tin vdet vdetref en tm tap iref vdd 0 dawlet_core
 Xoff  rfin lg src drn rfout tin vdd 0 0 dawlet_offcore
 
-* RF ports, 50 ohm (z0 is the sources' own resistance in op, ac and tran too).
+* RF ports, 50 ohm throughout
 Vp1 rfin  0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* The tester's tone on tin, through 50 ohm: two equal 2.44 GHz tones in series, the second starting a whole
-* number of cycles after the first, so that they add in phase: off, then ainj, then 2 ainj (6 dB) of EMF;
-* a third, of -2 ainj, starts a whole number of cycles later still and cancels them: off again.
-* ainj (0.25 V of EMF, 0.5 V at the upper level) sets rfin to about 8 mV peak at the lower level: the input
-* tap's upper step is then 170 uV or more at every corner (R3 wants 100 uV), and the output tap's gate swing
-* (about 55 mV at the upper level at tt) stays in the follower's square-law region.
-* Lower level from t1 = nlead + nwin cycles, upper from t2 = t1 + nset + nwin, off again from
-* t3 = t2 + nset + nwin, stop at t4 = t3 + nset + nwin.
+* TESTER'S TONE
+* Tones in series, each starting on a whole cycle: off, ainj, 2 ainj (6 dB), then cancelled, off again.
+* The input tap's upper step is 137 uV at ff_cold and about 105 uV at ff, bcs, 85 C: floor 100 uV.
+* windows: off, lower, upper, off
 .param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.25
 .param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset} t4c={nlead+4*nwin+3*nset}
 Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {t1c/f0})
@@ -44,8 +21,7 @@ Rtg  tof tin 50
 
 .include meter.inc
 
-* Control pins through 1 kohm from static CMOS levels (they hold still through each analysis, so no edge
-* enters a run); tm and tap are set per run below.
+* tm, tap set per run
 Ven  en_s  0 dc {vdd}
 Ren  en_s  en 1k
 Vtm  tm_s  0 dc 0
@@ -53,7 +29,7 @@ Rtm  tm_s  tm 1k
 Vtap tap_s 0 dc 0
 Rtap tap_s tap 1k
 
-* Times for the control section (the const plot holds these for every analysis).
+* times for .control, const plot
 .csparam vddc={vdd}
 .csparam fc0={f0}
 .csparam tstop={t4c/f0}
@@ -62,27 +38,26 @@ Rtap tap_s tap 1k
 .csparam w3a={(t3c-nwin)/f0} w3m={(t3c-nwin/2)/f0} w3b={t3c/f0}
 .csparam w4a={(t4c-nwin)/f0} w4m={(t4c-nwin/2)/f0} w4b={t4c/f0}
 .csparam t2s={t2c/f0} tsetns={1e9*nset/f0}
-* Tolerances: reltol 1e-6 (R3). trap with a 20 ps largest step (20 points a cycle); trtol=100 leaves the step
-* to that limit and to Newton rather than to the truncation estimate, which at reltol 1e-6 halves the step:
-* against trtol 7 (and against a 5 ps limit) a 10 ps limit moved the readings by under 0.5 % and the gain by
-* 0.01 dB at tt, in half the time; 20 ps against 10 ps on the extracted core at tt moves the readings by 0.02
-* to 0.2 % and the gain by 0.013 dB, in 15 % less time (R28, CI time; hand runs of 2026-12-25).
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap trtol=100
+* uV readings need reltol 1e-6
+* trtol=100 leaves the step to the 20 ps limit: at reltol 1e-6 the truncation estimate halves it.
+* abstol 0.1 pA: at 1 fA Newton cannot settle the extraction's leakage-held nodes in test mode.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap trtol=100
 
 .control
 set num_threads=1
-* The sign-off tool's own options come after the deck's lines: set the tolerances again here.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap trtol=100
-* ---- Amplifier mode (en=1, tm=0): S-parameters at 2.44 GHz.
+* Tolerances set again: signoff's own options come after the deck's.
+option reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap trtol=100
+* AMPLIFIER MODE
 sp lin 1 2.44G 2.44G
 let s21_re = real(S_2_1)
 let s21_im = imag(S_2_1)
 let s11_re = real(S_1_1)
 let s11_im = imag(S_1_1)
 let s11_db = db(S_1_1)
+* for tools/testproc.py
 print s21_re s21_im s11_re s11_im > testmode_sp.txt
 print s11_db
-* ---- Test mode, input tap (tm=1, tap=0).
+* INPUT TAP
 alter vtm dc = $&vddc
 alter vtap dc = 0
 save v(vdet) v(vdetref) v(rfin) v(rfout) i(vsup)
@@ -102,10 +77,11 @@ meas tran in_up1 avg vd from=$&w3a to=$&w3m
 meas tran in_up2 avg vd from=$&w3m to=$&w3b
 meas tran in_of1 avg vd from=$&w4a to=$&w4m
 meas tran in_of2 avg vd from=$&w4m to=$&w4b
-* The supply's current in test mode, input tap, over the first off window (for the datasheet's modes).
+* test-mode supply current
 meas tran isup_in avg i(vsup) from=$&w1a to=$&w1b
 let isup_tm_in_ma = -isup_in*1e3
 print isup_tm_in_ma
+* rfin at both levels
 meas tran ri_slo avg fs from=$&w2a to=$&w2b
 meas tran ri_clo avg fc from=$&w2a to=$&w2b
 meas tran ri_sup avg fs from=$&w3a to=$&w3b
@@ -113,8 +89,7 @@ meas tran ri_cup avg fc from=$&w3a to=$&w3b
 let rfin_lo = 2*sqrt(ri_slo^2 + ri_clo^2)
 let rfin_up = 2*sqrt(ri_sup^2 + ri_cup^2)
 let injection_compression_db = 20*log10(2*rfin_lo/rfin_up)
-* settle: the largest |second half - first half| of the four windows (max(a, b) = (a + b + |a - b|)/2),
-* kept in a variable for the next plot.
+* settle: largest half-window change
 let d1 = abs(in_off2h - in_off1h)
 let d2 = abs(in_lo2 - in_lo1)
 let d3 = abs(in_up2 - in_up1)
@@ -125,7 +100,7 @@ let settle_in = (d12 + d3 + abs(d12 - d3))/2
 set settle_in = $&settle_in
 print in_off in_lo in_up in_off2 > testmode_readings.txt
 print rfin_lo rfin_up injection_compression_db
-* ---- Test mode, output tap (tm=1, tap=1).
+* OUTPUT TAP
 alter vtap dc = $&vddc
 tran 2p $&tstop 0 20p
 let vd = v(vdet) - v(vdetref)
@@ -153,7 +128,7 @@ meas tran ro_cup avg gc from=$&w3a to=$&w3b
 let rfout_lo = 2*sqrt(ro_slo^2 + ro_clo^2)
 let rfout_up = 2*sqrt(ro_sup^2 + ro_cup^2)
 let amp_compression_db = 20*log10(2*rfout_lo/rfout_up)
-* The detector's time constant: where the output tap's upper step reaches 1 - 1/e of its final value.
+* tau at 63 %
 let v63 = out_lo + (1 - exp(-1))*(out_up - out_lo)
 meas tran t63 when vd=$&v63 td=$&t2s rise=1
 let tau_ns = (t63 - t2s)*1e9

@@ -1,9 +1,4 @@
-* dawlet_core: the drawn core of Dawlet, every MOS, resistor and capacitor, the five blocks wired.
-* rfin: RF input pad node (Lg's outer end, injection coupler, input tap); lg: Lg's core end, into the DC block;
-* g: M1's gate (bias feed enters here); src: M1's source, to Ls; drn: cascode drain, to Ld; rfout: 50 ohm output.
-* tin: test injection input; vdet, vdetref: detector outputs; en, tm, tap: CMOS mode pins; iref: bench bias.
-* No estimated wire loads here or in the blocks (design review R25): the core is drawn (layout/core.py), and
-* the macro's rows run on its extraction (make extracted).
+* dawlet_core: the drawn core
 .include lna_stage.sp
 .include lna_bias.sp
 .include lna_pdsw.sp

@@ -1,8 +1,4 @@
-"""lna_bias, lna_pdsw and lna_inject drawn from their netlists: the transistors as columns in tiers
-(layout/columns.py), the resistors and capacitors beside them, explicit wires. Names, sizes, finger
-counts and the nets of every MOS terminal come from the netlists (a gate moved to another net is drawn
-on that net's track); the drawing stops with an error if a device it places by name is gone, or if a
-resistor or capacitor it wires by hand sits between other nets than drawn."""
+"""lna_bias, lna_pdsw and lna_inject drawn from their netlists, transistors as columns in tiers."""
 
 from columns import columns, stack
 from kit import Cell, cap, pad, read_subckt, res, size_um, snap
@@ -15,17 +11,7 @@ def need(dev, names, block):
         raise ValueError(f"{block}: the layout places {missing}, which the netlist no longer has")
 
 
-# ---- lna_bias ------------------------------------------------------------------------------------
-# Cnb at the bottom, Rfeed standing at its right (its g end at the bottom, the block's g pin, where
-# the stage's Cblk and lna_pdsw's g are reached; its nbias end at the top onto Cnb's top plate), Rf
-# standing above it (nbias to y); Cy above Cnb; the transistors in three tiers above Cy:
-#   T1: the reference MN0 and its copy MNr, side by side (1:1, separate instances, one orientation);
-#   T2: their cascodes MNc0, MNc and the tail copy MNt under the PMOS mirror (MPtd, MPt, MPc, MPoff),
-#       the cascode bias MNcb, and the replica MB2, MB1, MB3 in M1's orientation (fingers vertical);
-#   T3: A1's pair MPa, MPb side by side in their own n-well (bulk s) over its load mirror MNm, MNo.
-# The nets shared by tiers meet on Metal3 connectors beside them: iref, vcg, f0 and f on the left (the
-# core's pins are on its left edge), the rest on the right, where y comes down to Rf and Cy.
-
+# reference and copy; cascodes, tail mirror and replica; A1's pair over its load
 BIAS_TIERS = [[("XMN0", None), ("XMNr", None)],
               [("XMNc0", "XMPtd"), ("XMNc", "XMPt"), ("XMNt", "XMPc"), ("XMNcb", "XMPoff"),
                ("XMB2", None), ("XMB1", None), ("XMB3", None)],
@@ -34,13 +20,14 @@ BIAS_SIDES = {"iref": -1, "vcg": -1, "f0": -1, "f": -1, "vdd": 1, "y": 1}
 
 
 def bias(ly, kit):
-    ports, dev = read_subckt(circuit("lna_bias"), "lna_bias")
+    """Cnb with Rfeed and Rf beside it, Cy above, the tiers above Cy; g at the bottom right."""
+    _, dev = read_subckt(circuit("lna_bias"), "lna_bias")
     c = Cell(ly, "lna_bias")
     c.netlist = (circuit("lna_bias"), len(dev))
     need(dev, [n for t in BIAS_TIERS for col in t for n in col if n] + ["XRf", "XRfeed", "XCy", "XCnb"], "lna_bias")
     d = dev["XCnb"]
     cnb = cap(c, kit, size_um(d, "w"), size_um(d, "l"), 0.0, 0.0)
-    # Rfeed right of Cnb: g at its lower end, nbias at its upper end; Rf above it (nbias to y)
+    # Rfeed right of Cnb, Rf above it
     d = dev["XRfeed"]
     w, l = size_um(d, "w"), size_um(d, "l")
     xr = snap(cnb["bot"][2] + 1.6)
@@ -48,38 +35,36 @@ def bias(ly, kit):
     d = dev["XRf"]
     wf_, lf_ = size_um(d, "w"), size_um(d, "l")
     rf = res(c, kit, wf_, lf_, xr, snap(rfeed["box"][3] + 1.0 + 0.61))
-    # nbias: Rfeed's upper and Rf's lower ends joined, up to TopMetal1, into Cnb's top plate
+    # nbias into Cnb's top plate
     ta, tb = rfeed["b"], rf["a"]
     c.box("Metal1", ta[0], ta[1], ta[2], tb[3])
     nb = (snap(ta[0] - 0.7), snap(ta[1] - 1.6), snap(ta[2] + 0.7), ta[3])
     c.stack(*nb, "Metal1", "TopMetal1")
     c.box("TopMetal1", cnb["top"][2] - 1.8, cnb["top"][3] - 1.8, nb[2], nb[3])
     c.label("TopMetal1", snap((nb[0] + nb[2]) / 2), snap((nb[1] + nb[3]) / 2), "nbias")
-    # g: Rfeed's lower end, a TopMetal1 pad (the block's g pin) at the bottom right
+    # g pad
     t = rfeed["a"]
     gp = (snap(t[0] - 0.7), snap(t[1] - 1.6), snap(t[2] + 0.7), t[3])
     c.box("Metal1", t[0], gp[1], t[2], t[3])
     c.stack(*gp, "Metal1", "TopMetal1")
     c.label("TopMetal1", snap((gp[0] + gp[2]) / 2), snap((gp[1] + gp[3]) / 2), "g")
-    # Cy above Cnb (TopMetal1 plates 1.64 um or more apart), bottom plates (vss) joined on Metal5
+    # Cy above Cnb
     d = dev["XCy"]
     cy = cap(c, kit, size_um(d, "w"), size_um(d, "l"), 0.0, snap(cnb["mim"][3] + 4.0))
     c.box("Metal5", 2.0, cnb["bot"][3] - 0.5, 6.0, cy["bot"][1] + 0.5)
-    # y: Rf's upper end up to TopMetal1, into Cy's top plate
+    # y into Cy's top plate
     t = rf["b"]
     yq = (snap(t[1]), snap(t[3] + 1.6))
     ys_ = (snap(t[0] - 0.7), yq[0], snap(t[2] + 0.7), yq[1])
     c.box("Metal1", t[0], t[1], t[2], yq[1])
     c.stack(*ys_, "Metal1", "TopMetal1")
     c.box("TopMetal1", cy["top"][2] - 1.8, yq[0], ys_[2], yq[1])
-    # the transistors' tiers above Cy
     x0 = 3.4
     tiers, cn = stack(c, kit, dev, BIAS_TIERS, BIAS_SIDES, x0, snap(cy["bot"][3] + 2.0), "lna_bias")
-    # y: its connector down to Rf's upper stack
     x, y1, y2 = cn["y"]
     c.box("Metal3", x - 0.2, yq[0], x + 0.2, y1 + 0.2)
     c.box("Metal3", ys_[0], yq[0], x + 0.2, yq[0] + 0.6)
-    # vss: the lowest tier's ptap down to Cy's bottom plate
+    # vss down to Cy's bottom plate
     t1 = tiers[0]
     xs = snap(t1["xl"] + 2.0)
     c.stack(xs - 1.0, t1["ybot"], xs + 1.0, t1["yt"], "Metal1", "Metal5")
@@ -90,23 +75,18 @@ def bias(ly, kit):
         x, y1, y2 = cn[n]
         c.box("Metal3", x - 0.2, y2, x + 0.2, ytop + 1.5)
         c.label("Metal3", x, snap(ytop + 1.1), n)
-    c.ports = dict(cnb=cnb, cy=cy, g=gp, nbias=nb, tiers=tiers, conn=cn, ytop=snap(ytop + 1.5),
-                   probes=dict(y=cy["top"]))
+    c.ports = dict(cy=cy, g=gp, nbias=nb, conn=cn, ytop=snap(ytop + 1.5), probes=dict(y=cy["top"]))
     return c
 
 
-# ---- lna_pdsw ------------------------------------------------------------------------------------
-# Two tiers: the weak pull-down MNl (60 um long) alone at the bottom, the enable inverter, the vcg
-# driver and the three pull-downs above its right end, so that g, nbias and vcg leave on the right, next
-# to the bias's g pin and Cblk. Every port has a labelled Metal3 connector: en and iref on the left (the
-# core's pins), the rest on the right.
-
+# the long pull-down alone, the rest above its right end
 PDSW_TIERS = [[("XMNl", None)],
               [("XMNi", "XMPi"), ("XMNc", "XMPc"), ("XMSn", None), ("XMSg", None), ("XMSi", None)]]
 PDSW_SIDES = {"en": -1, "iref": -1, "nbias": 1, "g": 1, "vcg": 1, "vdd": 1}
 
 
 def pdsw(ly, kit):
+    """Two tiers, every port on a labelled Metal3 connector."""
     ports, dev = read_subckt(circuit("lna_pdsw"), "lna_pdsw")
     c = Cell(ly, "lna_pdsw")
     c.netlist = (circuit("lna_pdsw"), len(dev))
@@ -124,18 +104,9 @@ def pdsw(ly, kit):
     return c
 
 
-# ---- lna_inject ----------------------------------------------------------------------------------
-# Bottom row, left to right: Cdc (tin on its top plate, na below), a bank of standing resistors (Rdc,
-# Rch2, Rch1 in three equal pieces in series, Rg, Rdl), the gates and switches as columns, Cinj (rfin
-# on its top plate, ci below). Top row: Cdl (vdl), Cgt (ton), Cgp (tonb), each over its net's
-# connector. The resistors' ends reach the columns' connectors on Metal4 lines below and above the
-# bank, one level a net; vss runs on Metal5 from the ptap up to the top row's bottom plates.
-# Rch1 (115 um) is drawn as three rppd of a third each, joined end to end: LVS merges resistors in
-# series, and a single body would stand three times taller than the bank.
-
 INJECT_COLS = [("XMa1n", "XMa1p"), ("XMa2n", "XMa2p"), ("XMi1n", "XMi1p"), 3.0, ("XMsh", "XMswp"), ("XMsw", "XMpch")]
 INJECT_SIDES = {"na": -1, "vct": -1, "g": -1, "vdl": -1, "ton": -1, "vdd": -1, "en": -1, "tm": -1, "ci": 1, "tonb": 1}
-RCH_PIECES = 3
+RCH_PIECES = 3      # Rch1 in series pieces, which LVS merges, to stand no taller than the bank
 
 
 def pieces(l, k):
@@ -146,7 +117,8 @@ def pieces(l, k):
 
 
 def inject(ly, kit):
-    ports, dev = read_subckt(circuit("lna_inject"), "lna_inject")
+    """Bottom row: Cdc, a bank of standing resistors, the columns, Cinj; top row: Cdl, Cgt, Cgp."""
+    _, dev = read_subckt(circuit("lna_inject"), "lna_inject")
     c = Cell(ly, "lna_inject")
     c.netlist = (circuit("lna_inject"), len(dev))
     need(dev, [n for col in INJECT_COLS if not isinstance(col, float) for n in col if n]
@@ -157,11 +129,9 @@ def inject(ly, kit):
                     ("XCgt", ["ton", "vss"]), ("XCgp", ["tonb", "vss"]), ("XCdl", ["vdl", "vss"])):
         if nodes[n][:2] != want:
             raise ValueError(f"lna_inject: {n} is drawn between {want}, the netlist has {nodes[n][:2]}")
-    # Cdc at the origin
     d = dev["XCdc"]
     cdc = cap(c, kit, size_um(d, "w"), size_um(d, "l"), 0.0, 0.0)
-    # the bank: (name, lower end's net, upper end's net, l), standing from y = 1 (Rdc's top level with
-    # the others')
+    # the bank: (name, lower net, upper net), tops level
     d = dev["XRch1"]
     lp = pieces(size_um(d, "l"), RCH_PIECES)
     bank = [("XRdc", "na", "vch"), ("XRch2", "vss", "vch"), ("XRch1a", "rc1", "vch")]
@@ -184,26 +154,25 @@ def inject(ly, kit):
         ends.setdefault(lo, []).append(("lo", r["a"]))
         ends.setdefault(hi, []).append(("hi", r["b"]))
     xbank = snap(xb + (len(bank) - 1) * 2.1 + 0.5)
-    # ends of one net that sit side by side join on Metal1 (vch, and the pieces of Rch1)
+    # ends of one net side by side join on Metal1
     for net, es in ends.items():
         if len(es) > 1:
             ts = [t for _, t in es]
             if len({round(t[1], 3) for t in ts}) == 1:
                 c.box("Metal1", min(t[0] for t in ts), ts[0][1], max(t[2] for t in ts), ts[0][3])
-    # the columns
     nleft = sum(1 for v in INJECT_SIDES.values() if v < 0)
     x0 = snap(xbank + 1.2 + 1.6 + 1.8 + nleft * 0.8)
     cl = columns(c, kit, dev, INJECT_COLS, INJECT_SIDES, x0, 0.0, "lna_inject", apart=("na", "ci"))
-    trn, trp = cl["ytr_n"], cl["ytr_p"]
+    trn = cl["ytr_n"]
     cn = cl["conn"]
 
     def conn_to(net, y):
-        """Net's connector carried on Metal3 to height y."""
+        """The net's connector carried to y."""
         x, y1, y2 = cn[net]
         c.box("Metal3", x - 0.2, min(y, y1) - 0.2, x + 0.2, max(y, y2) + 0.2)
         return x
 
-    # lower ends: each net on its own Metal4 level below the bank, over to its connector
+    # lower ends: a Metal4 level a net, below the bank
     low = [net for net in ("na", "vct", "g", "vdl", "vss") if net in ends]
     ylow = {net: snap(-1.0 - k * 0.8) for k, net in enumerate(low)}
     for net in low:
@@ -224,7 +193,7 @@ def inject(ly, kit):
         x = conn_to(net, y)
         pad(c, x, y, "Metal3", "Metal4")
         c.box("Metal4", min(xs + [x]) - 0.2, y - 0.2, max(xs + [x]) + 0.2, y + 0.2)
-    # upper ends: ton and vdd above the bank
+    # upper ends above the bank
     ytop = snap(1.0 + ltop + 0.43)
     high = [net for net in ("ton", "vdd") if net in ends]
     yhigh = {net: snap(ytop + 1.0 + k * 0.8) for k, net in enumerate(high)}
@@ -241,13 +210,13 @@ def inject(ly, kit):
         x = conn_to(net, y)
         pad(c, x, y, "Metal3", "Metal4")
         c.box("Metal4", min(xs + [x]) - 0.2, y - 0.2, max(xs + [x]) + 0.2, y + 0.2)
-    # na: Cdc's bottom plate on Metal5 to its connector
+    # na: Cdc's bottom plate
     yn = trn["na"]
     x = conn_to("na", yn)
     pad(c, x, yn, "Metal3", "Metal5")
     c.box("Metal5", cdc["bot"][2] - 0.5, yn - 0.5, x + 0.2, yn + 0.5)
     c.label("TopMetal1", snap((cdc["top"][0] + cdc["top"][2]) / 2), snap((cdc["top"][1] + cdc["top"][3]) / 2), "tin")
-    # Cinj right of the columns, its bottom plate (ci) on Metal5 to the ci connector
+    # Cinj right of the columns
     d = dev["XCinj"]
     w, l = size_um(d, "w"), size_um(d, "l")
     xr_c = max(x for x, _, _ in cn.values())
@@ -257,7 +226,7 @@ def inject(ly, kit):
     pad(c, x, yc, "Metal3", "Metal5")
     c.box("Metal5", x - 0.2, yc - 0.5, cij["bot"][0] + 0.5, yc + 0.5)
     c.label("TopMetal1", snap((cij["top"][0] + cij["top"][2]) / 2), snap((cij["top"][1] + cij["top"][3]) / 2), "rfin")
-    # the top row: Cdl over Cdc, Cgt over the bank's right part and the left connectors, Cgp over the columns
+    # top row
     yB = snap(max(cl["ytop"], cdc["bot"][3], max(yhigh.values()) + 0.2) + 2.0 + 2.6 + 0.6)
     caps = {}
     d = dev["XCdl"]
@@ -270,8 +239,7 @@ def inject(ly, kit):
     w = size_um(d, "w")
     xp = snap(max(caps["ton"]["bot"][2] + 2.0 + 0.6, cn["tonb"][0] - w + 2.0))
     caps["tonb"] = cap(c, kit, w, size_um(d, "l"), xp, yB)
-    # each top plate fed from its net's connector: Metal3 up to a Metal4 pad level with a stack under the
-    # plate's lower edge (Metal4 to TopMetal1), Metal4 across where the connector lies outside the plate
+    # each top plate from its net's connector
     for net in ("vdl", "ton", "tonb"):
         k = caps[net]
         ys = (snap(k["bot"][1] - 0.3 - 2.0), snap(k["bot"][1] - 0.3))
@@ -282,17 +250,16 @@ def inject(ly, kit):
         c.box("Metal4", min(x, xa + 1.0) - 0.2, yq - 0.2, max(x, xa + 1.0) + 0.2, yq + 0.2)
         c.stack(xa, ys[0], xa + 2.0, ys[1], "Metal4", "TopMetal1")
         c.box("TopMetal1", xa, ys[0], xa + 2.0, k["top"][1] + 1.8)
-    # vss: Metal5 from the low level up over the columns' ptap to the top row's bottom plates
+    # vss on Metal5 up to the top row's bottom plates
     xv = snap(cl["xl"] + 2.0)
     c.stack(xv - 1.0, cl["ybot"], xv + 1.0, cl["yt"], "Metal1", "Metal5")
     c.box("Metal5", xv - 1.0, ylow["vss"] - 0.5 if "vss" in ylow else cl["ybot"], xv + 1.0, yB)
     kb = [caps[n]["bot"] for n in ("vdl", "ton", "tonb")]
     c.box("Metal5", kb[0][0], yB - 0.6, kb[2][2], yB + 2.0)
     c.label("Metal1", xv, snap((cl["ybot"] + cl["yt"]) / 2), "vss")
-    # pins: en, tm and vdd up their connectors to the top edge
+    # en, tm, vdd to the top edge
     ytop_b = snap(max(k["bot"][3] for k in caps.values()) + 1.5)
     for net in ("en", "tm", "vdd"):
         x = conn_to(net, ytop_b)
         c.label("Metal3", x, snap(ytop_b - 0.3), net)
-    c.ports = dict(cols=cl, cdc=cdc, cinj=cij, caps=caps, conn=cn, ytop=ytop_b)
     return c

@@ -1,20 +1,9 @@
-"""Small transistors in columns: one NMOS under one PMOS (either may be absent), each net on its own
-Metal2 track (the NMOS's below their row, the PMOS's above theirs, the gates' between the rows), Metal1
-drops from every strip, Metal3 connectors beside the columns for a net on more than one group of
-tracks. Which strip goes to which track, and which gate to which gate track, follows the netlist's
-nodes: a gate moved to another net in the netlist is drawn on that net's track.
-
-A column's NMOS and PMOS may have different gates: each then rises on Metal1 to its own gate track,
-the NMOS's from its first finger and the PMOS's from its last, at least 0.5 um apart. A number in a
-table is an empty gap (um), used to part n-wells of different nets.
-
-stack() draws several tables as tiers one above the other and joins the nets they share by Metal3
-connectors at common positions beside all of them."""
+"""Small transistors in columns, NMOS under PMOS, each net on a Metal2 track taken from the netlist."""
 
 from kit import Mos, size_um, snap, strip_to
 
-PT = 0.7        # track pitch (0.4 um Metal2 tracks, 0.3 um apart)
-LU = 17.0       # an n-well's tie within this of every PMOS's far edge (LU.a allows 20 um)
+PT = 0.7        # track pitch
+LU = 17.0       # n-well tie reach, under the rule's 20 um
 
 
 def mos_of(dev, n):
@@ -41,7 +30,7 @@ def _gx_last(dev, n, x):
 
 
 def layout_x(dev, table, x0):
-    """Each column's x (and the PMOS's shift in a mixed-gate column), and the table's right end."""
+    """Each column's x and PMOS shift, and the table's right end."""
     cols, x = [], x0
     for e in table:
         if isinstance(e, (int, float)):
@@ -62,7 +51,7 @@ def layout_x(dev, table, x0):
 
 
 def groups(dev, table):
-    """Which groups of tracks (n, p, g) each net of a table is on."""
+    """The track groups (n, p, g) of each net."""
     out = {}
     for e in table:
         if isinstance(e, (int, float)):
@@ -77,13 +66,10 @@ def groups(dev, table):
 
 
 def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None):
-    """Draw the columns of table [(nmos or None, pmos or None) or a gap, ...], the first at x0, the
-    block's bottom (its ptap) at ybot. Strips alternate source (even) and drain (odd), each dropping on
-    Metal1 to its net's track with one Via1. Returns the tracks' positions per net, each track's
-    extent and the connectors (sides: net -> -1 left, +1 right; a net on one group of tracks gets a
-    connector only if named there; conn_x: net -> a connector's x fixed by the caller; apart: two nets
-    put at the two ends of every group of tracks they share, nearest the devices and farthest, so that
-    their long tracks never run side by side)."""
+    """Draw table [(nmos, pmos) or a gap in um, ...] from x0, its ptap at ybot. A net on several
+    track groups gets a Metal3 connector (sides: -1 left, +1 right; conn_x: fixed x); apart: two nets
+    kept at opposite ends of their track groups. A column's NMOS and PMOS may differ in gate, each then
+    rising to its own track."""
     conn_x = conn_x or {}
     cols, _ = layout_x(dev, table, x0)
     ntr, ptr, gtr = [], [], []
@@ -147,24 +133,23 @@ def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None)
         placed += [m for m in (mn, mp) if m]
         gn = _nets(dev, nn)["g"] if nn else None
         gp = _nets(dev, pn)["g"] if pn else None
-        if mn and mp and gn == gp:                         # one riser joins both gates
+        if mn and mp and gn == gp:                         # one riser for both gates
             gx = mn.gx(0)
             c.box("Metal1", gx - 0.13, mn.top + 0.18, gx + 0.13, yP - 0.18)
             c.box("Via1", gx - 0.095, ytr_g[gn] - 0.095, gx + 0.095, ytr_g[gn] + 0.095)
             use("g", gn, gx)
             continue
-        if mn:                                            # the NMOS's riser up to its track
+        if mn:
             gx, y = mn.gx(0), ytr_g[gn]
             c.box("Metal1", gx - 0.13, mn.top + 0.18, gx + 0.13, y + 0.2)
             c.box("Via1", gx - 0.095, y - 0.095, gx + 0.095, y + 0.095)
             use("g", gn, gx)
-        if mp:                                            # the PMOS's riser down to its track
+        if mp:
             gx, y = mp.gx(mp.ng - 1), ytr_g[gp]
             c.box("Metal1", gx - 0.13, y - 0.2, gx + 0.13, yP - 0.18)
             c.box("Via1", gx - 0.095, y - 0.095, gx + 0.095, y + 0.095)
             use("g", gp, gx)
-    # n-wells, one per bulk net, with an ntap at the end nearer the block's side, and one at the other
-    # end too where a PMOS lies more than LU from the first; each tied to the bulk's track
+    # an n-well per bulk net, tied at the nearer end, and at both where LU requires
     xl = cols[0][0]
     xr = max(m.x + m.width for m in placed)
     wbox = []
@@ -175,9 +160,7 @@ def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None)
         far = (ms[-1].x + ms[-1].width - nl - 1.0) if left else (nr - ms[0].x)
         nxs = [nl, nr] if far > LU else [nl if left else nr]
         x1, x2 = ms[0].x - 0.31, ms[-1].x + ms[-1].width + 0.31
-        # the tie as tall as the row: the kit's deck grows an nBuLay inside every n-well over 3 um
-        # across (NWell less 1 um), and a square tie's own nBuLay beside it leaves notches under
-        # 1 um (NBL.a)
+        # tie as tall as the row: a square one leaves nBuLay notches under 1 um (NBL.a)
         ht = snap(max(1.0, wp))
         for nx in nxs:
             c.place(kit.pcell("ntap1", expect=(1.48, ht + 0.48), w="1u", l=f"{ht:g}u"), nx, yP)
@@ -191,10 +174,10 @@ def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None)
             if x1 < ox2 + 2.5 and ox1 < x2 + 2.5:
                 raise ValueError(f"{block}: the n-wells of {b} and {ob} are too close: order the table or add a gap")
         wbox.append((x1, x2, b))
-    # ptap under the NMOS tracks, tied to vss's track
+    # ptap under the NMOS tracks
     yt = snap(min(ytr_n.values()) - 1.2) if ytr_n else snap(ybot + 0.78 + 1.2)
     c.place(kit.pcell("ptap1", expect=(xr - xl + 2.0, 0.78), w=f"{snap(xr - xl + 2.0):g}u", l="0.78u"), xl - 1.0, yt - 0.78)
-    # connectors: Metal3 verticals beside the columns for nets on more than one group of tracks
+    # connectors
     grp = {}
     for (tr, net) in span:
         grp.setdefault(net, []).append(tr)
@@ -218,7 +201,7 @@ def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None)
         for t in trs:
             use(t, net, xc)
         conn[net] = (xc, min(ys), max(ys))
-    # the vss track down to the ptap on Metal1, left of the first column
+    # vss track down to the ptap
     if "vss" in ytr_n:
         xq = snap(xl - 0.6)
         y = ytr_n["vss"]
@@ -229,16 +212,13 @@ def columns(c, kit, dev, table, sides, x0, ybot, block, conn_x=None, apart=None)
         y = dict(n=ytr_n, p=ytr_p, g=ytr_g)[tr][net]
         c.box("Metal2", a - 0.2, y - 0.2, b + 0.2, y + 0.2)
     return dict(ytr_n=ytr_n, ytr_p=ytr_p, ytr_g=ytr_g, span=span, conn=conn, xl=xl, xr=xr, yt=yt,
-                ytop=max(list(ytr_p.values()) + list(ytr_g.values())) + 0.2, ybot=yt - 0.78, wells=wbox)
+                ytop=max(list(ytr_p.values()) + list(ytr_g.values())) + 0.2, ybot=yt - 0.78)
 
 
 def stack(c, kit, dev, tables, sides, x0, ybot, block, gap=1.5, align=None):
-    """The tables as tiers from ybot up, 'gap' apart. A net that needs a connector (on more than one group
-    of tracks in a tier, or named in sides: -1 left, +1 right, default right) gets it beside its own
-    tier if it is in one tier only, so that its tracks stay short; a net in more than one tier gets one
-    position beyond every tier's own connectors, where a Metal3 line joins the tiers' connectors.
-    align: per tier, "left" (the default, at x0) or "right" (flush with the widest tier's right end).
-    Returns the tiers' results and the connectors' x and extent (over all tiers)."""
+    """The tables as tiers from ybot up; a net in one tier gets its connector beside that tier, a net
+    in several one Metal3 line beyond them all. align: per tier, "left" or "right". Returns the tiers
+    and the connectors' x and extent."""
     nets_t = [groups(dev, t) for t in tables]
     align = align or ["left"] * len(tables)
     wmax = max(layout_x(dev, t, x0)[1] for t in tables)

@@ -1,23 +1,4 @@
-"""Dawlet's drawn core on IHP SG13G2: dawlet_core with one subcell per block, drawn with the kit's
-PCells (SG13_dev) and explicit Manhattan wires; device sizes come from the block netlists in
-circuit/, so a retune only needs a rerun.
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/core.py
-
-writes build/gds/dawlet_core.gds and build/gds/<block>.gds (each block also alone, as its own top cell,
-for its own DRC and LVS); layout/plot.py then draws docs/layout.png.
-
-Floor plan (x right, y up; the stage's origin at M1's first active corner):
-    top band:    lna_inject | lna_detector (taps at its bottom, mirrored about the follower's axis)
-    channel:     rfin from the left edge and rfout from the stage's top-right exit, on TopMetal2
-    bottom:      lna_pdsw under lna_bias in a column, two Metal4 lanes (nbias, vdd) | lna_stage
-    pins:        lg, src, vss on the bottom edge; drn, vdd, rfout on the right; rfin, tin, iref, en
-                 on the left; vdet, vdetref, tm, tap on the top edge; the benches' probes, each a short
-                 copy of its node's metal in the top cell: xdet/fg (isolation), xdet/vb, xdet/seli,
-                 xdet/selo (pins) and xbias/y (bias).
-    vcg:         lna_pdsw's driver to lna_bias and, under the stage's bottom edge, to the stage's Rcas.
-Blocks: layout/stage.py, layout/detector.py, layout/blocks.py (bias, pdsw, inject); helpers:
-layout/kit.py (PCells, wires, via stacks, labels, netlist reading), layout/columns.py (small MOS)."""
+"""Dawlet's drawn core: the five blocks from their netlists, wired, written to build/gds/."""
 
 import os
 import sys
@@ -35,7 +16,7 @@ from blocks import bias, inject, pdsw  # noqa: E402
 
 
 def pins(cell):
-    """The labels of a block's top cell: {name: [(layer, x, y), ...]}."""
+    """A block's top-cell labels: {name: [(layer, x, y), ...]}."""
     out = {}
     ly = cell.ly
     for li in ly.layer_indexes():
@@ -50,44 +31,38 @@ def pins(cell):
     return out
 
 
-def core(ly, kit, st, de, bi, pd, ij):
-    """dawlet_core: the stage at the bottom right; a column at its left with lna_pdsw at the bottom (its g
-    beside Cblk's top plate) and lna_bias above it; lna_inject and lna_detector in a band above the stage.
-    Between the column and the stage, two Metal4 lanes: nbias (to the detector, through the channel and
-    the gap between the band's blocks) and vdd (into the decoupling array). Wiring between blocks:
-    verticals on Metal3, horizontals on Metal4 in the column; over the band, Metal5 for tm, en and vdd,
-    Metal4 for nbias; rfin and rfout on TopMetal2 in the channel between the stage and the band."""
+def core(ly, st, de, bi, pd, ij):
+    """The stage at the bottom right, lna_pdsw under lna_bias in a column at its left, lna_inject and
+    lna_detector in a band above; rfin and rfout on TopMetal2 in the channel between."""
     c = Cell(ly, "dawlet_core")
     S = st.ports
-    at = {}
 
     def put(blk, dx, dy):
         c.place(blk.cell, dx, dy)
-        at[blk.name] = (dx, dy)
         return {k: [(l, snap(x + dx), snap(y + dy)) for l, x, y in v] for k, v in pins(blk).items()}
 
-    def mv(b, d):                                         # a block's box moved by its offset
+    def mv(b, d):
         return (snap(b[0] + d[0]), snap(b[1] + d[1]), snap(b[2] + d[0]), snap(b[3] + d[1]))
 
-    def m3(x, y1, y2):                                    # a Metal3 vertical
+    def m3(x, y1, y2):
         c.box("Metal3", x - 0.2, min(y1, y2) - 0.2, x + 0.2, max(y1, y2) + 0.2)
 
-    def m4(y, x1, x2):                                    # a Metal4 horizontal
+    def m4(y, x1, x2):
         c.box("Metal4", min(x1, x2) - 0.2, y - 0.2, max(x1, x2) + 0.2, y + 0.2)
 
     P = {"lna_stage": put(st, 0.0, 0.0)}
     sb = st.bbox()
     pin = lambda blk, n, k=0: P[blk][n][k]
-    # --- the column: lna_pdsw at the stage's bottom, lna_bias above it, both flush right with the lanes
-    x_vdd = snap(sb.left - 2.5)                          # vdd lane
-    x_nb = snap(sb.left - 4.5)                           # nbias lane
-    xcol = snap(sb.left - 6.0)                           # the column's right edge
+    # the column, then the nbias and vdd lanes
+    x_vdd = snap(sb.left - 2.5)
+    x_nb = snap(sb.left - 4.5)
+    xcol = snap(sb.left - 6.0)
     pb = pd.bbox()
     dp = (snap(xcol - pb.right), snap(sb.bottom - pb.bottom))
     P["lna_pdsw"] = put(pd, *dp)
     PC = {n: (snap(x + dp[0]), snap(y1 + dp[1]), snap(y2 + dp[1])) for n, (x, y1, y2) in pd.ports["conn"].items()}
-    ypt = snap(dp[1] + pb.top)                            # pdsw's top
-    GAP = 5.0                                             # jog levels between pdsw and bias
+    ypt = snap(dp[1] + pb.top)
+    GAP = 5.0                                             # jog levels
     bb = bi.bbox()
     db_ = (snap(xcol - bb.right), snap(ypt + GAP - bb.bottom))
     P["lna_bias"] = put(bi, *db_)
@@ -95,12 +70,11 @@ def core(ly, kit, st, de, bi, pd, ij):
     BC = {n: (snap(x + db_[0]), snap(y1 + db_[1]), snap(y2 + db_[1])) for n, (x, y1, y2) in B["conn"].items()}
     if db_[1] + bb.top > sb.top:
         raise ValueError("dawlet_core: lna_pdsw and lna_bias stand taller than the stage")
-    xl = snap(min(dp[0] + pb.left, db_[0] + bb.left) - 2.0)        # the core's left edge
+    xl = snap(min(dp[0] + pb.left, db_[0] + bb.left) - 2.0)        # left edge
     jog = {n: snap(ypt + 0.8 + k * 0.8) for k, n in enumerate(("vdd", "en", "iref", "nbias", "vcg"))}
 
     def up_across(x, y2, net):
-        """lna_pdsw's connector (x, its top y2) up on Metal3 to the net's jog level, across on Metal4 to
-        the bias's connector, and up on Metal3 to the connector's foot."""
+        """A lna_pdsw connector up to its jog level and across to the bias's."""
         y = jog[net]
         m3(x, y2, y)
         pad(c, x, y, "Metal3", "Metal4")
@@ -109,7 +83,7 @@ def core(ly, kit, st, de, bi, pd, ij):
         pad(c, xb, y, "Metal3", "Metal4")
         m3(xb, y, yb1)
 
-    # g: the bias's g pad into Cblk's top plate on TopMetal1; lna_pdsw's g up on Metal3 into the pad
+    # g into Cblk's top plate
     g = mv(B["g"], db_)
     c.box("TopMetal1", g[0], g[1], S["cblk"]["top"][0] + 1.8, g[3])
     c.label("TopMetal1", snap((x_nb + x_vdd) / 2), snap((g[1] + g[3]) / 2), "g")
@@ -118,7 +92,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     m3(x, y2, yg)
     pad(c, x, yg, "Metal3", "Metal4")
     m4(yg, x, g[0] + 0.5)
-    # vdd: lna_pdsw's up its lane into Cd1's top plate; the bias's from its connector's top into Cd4's
+    # vdd into Cd1 and Cd4
     cd1 = S["caps"][S["dk"][0]]
     cd4 = S["caps"][S["dk"][3]]
     x, y1, y2 = PC["vdd"]
@@ -137,13 +111,13 @@ def core(ly, kit, st, de, bi, pd, ij):
     if not (cd4["top"][1] + 1.0 < yb4 and yb4 + 2.0 < cd4["top"][3] - 1.0):
         raise ValueError("dawlet_core: the bias's vdd stack is not level with Cd4")
     c.box("TopMetal1", x - 1.0, yb4, cd4["top"][0] + 1.8, yb4 + 2.0)
-    # iref: lna_pdsw's leftmost connector out to the left edge (the pin), and up to the bias's
+    # iref pin on the left edge
     x, y1, y2 = PC["iref"]
     pad(c, x, y1, "Metal3", "Metal4")
     m4(y1, xl + 0.2, x)
     c.label("Metal4", xl + 0.5, y1, "iref")
     up_across(x, y2, "iref")
-    # vcg: lna_pdsw's driver up to the bias's connector, and down under the stage to its vcg (Rcas)
+    # vcg to the bias and under the stage to Rcas
     x, y1, y2 = PC["vcg"]
     up_across(x, y2, "vcg")
     ylow = snap(sb.bottom - 1.5)
@@ -153,7 +127,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     c.box("Metal3", x - 0.2, ylow - 0.2, xs_ + 0.2, ylow + 0.2)
     m3(xs_, ylow, v[1] + 0.5)
     pad(c, xs_, v[1] + 0.5, "Metal2", "Metal3")
-    # nbias: the bias's stack right on Metal4 to its lane; lna_pdsw's up and across
+    # nbias to its lane
     nb = mv(B["nbias"], db_)
     yn0 = snap((nb[1] + nb[3]) / 2)
     c.box("Metal4", nb[0], yn0 - 0.5, x_nb + 0.2, yn0 + 0.5)
@@ -162,8 +136,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     m3(x, y2, y)
     pad(c, x, y, "Metal3", "Metal4")
     m4(y, x, x_nb)
-    # vss of the column: the bias's Cy plate across to Cd1's bottom plate (Metal5); lna_pdsw's ptap down
-    # under the stage's bottom edge (Metal4) and into the vss exit's stack
+    # vss of the column to Cd1 and the vss exit
     cy = mv(B["cy"]["bot"], db_)
     y = snap(cy[1] + 1.5)
     c.box("Metal5", cy[2] - 0.5, y, cd1["bot"][0] + 0.5, y + 4.0)
@@ -175,7 +148,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     vx = S["vss"]
     m4(yq, xq, vx[0] + 1.0)
     c.box("Metal4", vx[0] + 0.5, yq - 0.2, vx[0] + 1.5, vx[1] + 1.0)
-    # en: lna_pdsw's up and left to its lane on the left edge (the pin)
+    # en pin on the left edge
     x_en = snap(xl + 0.6)
     x, y1, y2 = PC["en"]
     y = jog["en"]
@@ -184,8 +157,8 @@ def core(ly, kit, st, de, bi, pd, ij):
     m4(y, x, x_en)
     c.label("Metal4", x_en, snap(y + 2.0), "en")
 
-    # --- the band above the stage: lna_inject at the left edge, lna_detector flush with the stage's right
-    ych = snap(sb.top)                                     # the channel: ych .. yb
+    # the band
+    ych = snap(sb.top)                                     # channel: ych .. yb
     yb = snap(ych + 6.0)
     ib = ij.bbox()
     di = (snap(xl + 1.6 - ib.left), snap(yb - ib.bottom))
@@ -201,8 +174,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     yt_edge = snap(ytop + 1.5 + 3 * 1.2 + 1.0)
     xr_edge = snap(sb.right + 3.8)
 
-    # nbias: up its lane to the channel's top, right to the gap between inject and detector, up over the
-    # band and right to the detector's pin
+    # nbias through the gap between the band's blocks
     ync = snap(ych + 5.0)
     c.box("Metal4", x_nb - 0.2, yn0 - 0.5, x_nb + 0.2, ync + 0.2)
     c.box("Metal4", x_nb - 0.2, jog["nbias"] - 0.2, x_nb + 0.2, yn0)
@@ -214,8 +186,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     pad(c, x, y, "Metal3", "Metal4")
     m3(x, yp, y)
     def over_top(net, y, xs):
-        """The net's pins on lna_inject and lna_detector up on Metal3 to level y, joined on Metal5 with the
-        points already in xs; returns the joined x's."""
+        """The net's band pins joined on Metal5 at y with xs; returns the x's."""
         for blk in ("lna_inject", "lna_detector"):
             _, x, yp = pin(blk, net)
             m3(x, yp, y)
@@ -224,21 +195,20 @@ def core(ly, kit, st, de, bi, pd, ij):
         c.box("Metal5", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
         return xs
 
-    # en over the band: its lane up the left edge, Metal5 over the top to the inject's and the detector's
+    # en over the band
     y = ylines["en"]
     c.box("Metal4", x_en - 0.2, jog["en"], x_en + 0.2, y + 0.2)
     pad(c, x_en, y, "Metal4", "Metal5")
     over_top("en", y, [x_en])
-    # tm: the inject's and the detector's joined over the top on Metal5 (the pin)
+    # tm pin over the band
     y = ylines["tm"]
     xs = over_top("tm", y, [])
     c.label("Metal5", snap((xs[0] + xs[1]) / 2), y, "tm")
-    # tap: the detector's up to the top edge
+    # tap pin
     _, x, y = pin("lna_detector", "tap")
     m3(x, y, yt_edge - 0.2)
     c.label("Metal3", x, snap(yt_edge - 0.6), "tap")
-    # vdd to the band: a TopMetal1 riser right of the stage from its vdd exit to the detector's vdd line
-    # (Metal4); the inject's vdd over on Metal5 to the line's left end
+    # vdd to the band, up the right edge
     vd = S["vdd"]
     vl = mv(de.ports["vdd_line"], dd)
     yvl = snap((vl[1] + vl[3]) / 2)
@@ -251,7 +221,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     pad(c, x, yvl, "Metal3", "Metal5")
     c.box("Metal5", x - 0.2, yvl - 0.2, vl[0] + 0.6, yvl + 0.2)
     pad(c, vl[0] + 0.4, yvl, "Metal4", "Metal5")
-    # vss to the band: the inject's Metal5 column and the detector's filter plates down to Cd4's bottom plate
+    # vss to the band
     _, x, y = pin("lna_inject", "vss")
     xs = snap(x - 1.0)
     c.box("Metal5", xs, ych + 2.6, xs + 2.0, yb + 2.0)
@@ -260,7 +230,7 @@ def core(ly, kit, st, de, bi, pd, ij):
     cfb = mv(de.ports["cf"]["bot"], dd)
     xq = snap(max(cfb[0], cd4["bot"][0]) + 10.0)
     c.box("Metal5", xq, cd4["bot"][3] - 0.5, xq + 4.0, cfb[1] + 0.5)
-    # rfin: the left edge along the channel (TopMetal2) to Cinj's top plate and the input tap
+    # rfin along the channel to Cinj and the input tap
     yr = (snap(ych + 1.6), snap(ych + 3.6))
     _, xt, yt = pin("lna_detector", "rfin")
     _, xj, yj = pin("lna_inject", "rfin")
@@ -269,7 +239,7 @@ def core(ly, kit, st, de, bi, pd, ij):
         c.stack(x - 1.0, yr[0], x + 1.0, yr[1], "TopMetal1", "TopMetal2")
         c.box("TopMetal1", x - 1.0, yr[0], x + 1.0, y)
     c.label("TopMetal2", xl + 1.0, snap((yr[0] + yr[1]) / 2), "rfin")
-    # rfout: the stage's exit up into the channel, left to the output tap; the pin on the exit
+    # rfout from the stage's exit to the output tap
     rf = S["rfout"]
     _, xt, yt = pin("lna_detector", "rfout")
     c.box("TopMetal2", rf[0], rf[1], rf[2], yr[1])
@@ -277,11 +247,11 @@ def core(ly, kit, st, de, bi, pd, ij):
     c.stack(xt - 1.0, yr[0], xt + 1.0, yr[1], "TopMetal1", "TopMetal2")
     c.box("TopMetal1", xt - 1.0, yr[0], xt + 1.0, yt)
     c.label("TopMetal2", snap((rf[0] + rf[2]) / 2), snap((rf[1] + rf[3]) / 2), "rfout")
-    # tin: a TopMetal1 tab from the left edge onto Cdc's top plate
+    # tin
     _, x, y = pin("lna_inject", "tin")
     c.box("TopMetal1", xl, y - 3.0, x, y + 3.0)
     c.label("TopMetal1", xl + 1.0, y, "tin")
-    # vdet, vdetref: TopMetal1 tabs off the filter caps' top plates, TopMetal2 up to the top edge
+    # vdet, vdetref to the top edge
     for n in ("vdet", "vdetref"):
         _, x, y = pin("lna_detector", n)
         p = mv(de.ports[n], dd)
@@ -289,29 +259,24 @@ def core(ly, kit, st, de, bi, pd, ij):
         c.stack(x - 2.0, p[3] + 1.0, x + 2.0, p[3] + 3.5, "TopMetal1", "TopMetal2", draw_bottom=False)
         c.box("TopMetal2", x - 1.0, p[3] + 1.0, x + 1.0, yt_edge)
         c.label("TopMetal2", x, snap(yt_edge - 1.0), n)
-    # the stage's exits as the core's pins
+    # the stage's exits
     for n in ("lg", "src", "vss", "drn", "vdd"):
         b = S[n]
         c.box("TopMetal2", *b)
         c.label("TopMetal2", snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2), n)
-    # the benches' probes, each a copy of the block's own shape in the top cell with its label: the
-    # detector follower's gate (isolation bench; a Metal2 piece over its bus), its gate bias (Cvb's top
-    # plate) and select lines (their Metal3 connectors, pins bench), the bias loop's node y (Cy's top
-    # plate, bias bench)
+    # Probes: a copy of each probed shape in the top cell, where the extraction keeps its label.
     layers = dict(fg="Metal2", vb="TopMetal1", seli="Metal3", selo="Metal3", y="TopMetal1")
     for blk, d, off in (("xdet", de, dd), ("xbias", bi, db_)):
         for n, b in d.ports["probes"].items():
             b = mv(b, off)
             c.box(layers[n], *b)
             c.label(layers[n], snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2), f"{blk}/{n}")
-    c.ports = dict(at=at, edges=(xl, yq - 0.2, xr_edge, yt_edge))
-    c.netlist = (os.path.join(ROOT, "circuit", "dawlet_core.sp"), 5)          # five blocks
+    c.netlist = (os.path.join(ROOT, "circuit", "dawlet_core.sp"), 5)
     return c
 
 
 def main():
-    """Write every block and the core, each as its own GDS with its own top cell, and say which
-    netlist (its first line and device count) each was drawn from."""
+    """Each block and the core as a GDS of its own."""
     out = os.path.join(ROOT, "build", "gds")
     os.makedirs(out, exist_ok=True)
     ly = db.Layout()
@@ -323,7 +288,7 @@ def main():
     bi = bias(ly, kit)
     pd = pdsw(ly, kit)
     ij = inject(ly, kit)
-    co = core(ly, kit, st, de, bi, pd, ij)
+    co = core(ly, st, de, bi, pd, ij)
     for cell in (st, de, bi, pd, ij, co):
         o = db.SaveLayoutOptions()
         o.select_all_cells = False

@@ -1,10 +1,4 @@
-"""lna_detector drawn: two taps mirrored about the follower's axis, the follower and its reference
-interdigitated with dummies, their sinks likewise, the filter, the gate bias and the mode gates;
-sizes from circuit/lna_detector.sp.
-
-Axis x = 0; the taps sit at the bottom either side of the axis (rfin reaches the left one, rfout the
-right one, from the channel below the block), tsum rises on the axis into Cc, the followers and sinks
-stand above Cc on the axis, the big capacitors to the sides, the mode gates and bias above."""
+"""lna_detector drawn from its netlist: taps mirrored about the axis x = 0, followers interdigitated above."""
 
 from kit import Cell, Mos, cap, pad, read_subckt, res, ring, size_um, snap, strip_to
 from paths import circuit
@@ -12,9 +6,8 @@ from columns import columns, mos_of
 
 
 def tap_half(ly, kit, dev, sfx="i"):
-    """The input tap and its series-shunt-series switch (Cti, Ms1i, Ms2i, Ms3i), drawn left of the
-    axis; the output tap is this cell mirrored (the netlists' devices for both are checked alike).
-    Returns the cell and the points where the detector joins it (left-side coordinates)."""
+    """The input tap and its switches left of the axis; the output tap is this cell mirrored.
+    Returns the cell and its joining points."""
     c = Cell(ly, "lna_detector_tap")
     n1, n2, n3, ct = "XMs1" + sfx, "XMs2" + sfx, "XMs3" + sfx, "XCt" + sfx
     w1, l1, g1 = mos_of(dev, n1)
@@ -22,12 +15,12 @@ def tap_half(ly, kit, dev, sfx="i"):
     w3, l3, g3 = mos_of(dev, n3)
     if g1 != 1 or g3 != 1 or g2 != 2:
         raise ValueError("lna_detector: the tap is drawn for one-finger series switches and a two-finger shunt")
-    # Ms3 next to the axis (its tsum strip nearest it), the PMOS shunt in its own NWell, Ms1 outside.
+    # Ms3 at the axis, the shunt in its own NWell, Ms1 outside
     wd3 = 0.38 + l3 + 0.3
     wd2 = 2 * (0.38 + l2) + 0.3
     wd1 = 0.38 + l1 + 0.3
     x3 = snap(-1.5 - wd3)
-    nw1 = snap(x3 - 1.5)                          # NWell's right edge: 1.5 um from N+ (NBL.e 1.0)
+    nw1 = snap(x3 - 1.5)                          # NWell 1.5 um from N+
     x2 = snap(nw1 - 0.31 - wd2)
     nw0 = snap(x2 - 0.31)
     x1 = snap(nw0 - 1.5 - wd1)
@@ -35,7 +28,7 @@ def tap_half(ly, kit, dev, sfx="i"):
     m2 = Mos(c, kit, "pmos", w2, l2, 2, x2, 0.0, n2)
     m1 = Mos(c, kit, "nmos", w1, l1, 1, x1, 0.0, n1)
     top = max(m1.top, m2.top, m3.top)
-    # select line: the three gate bars joined, Metal1 and a Metal2 strap
+    # select line
     for m in (m1, m2, m3):
         m.gate_bar("top")
     ys = snap(top + 0.18)
@@ -43,13 +36,13 @@ def tap_half(ly, kit, dev, sfx="i"):
     c.box("Metal2", x1 + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8)
     for x in (m1.gx(0), m2.gx(0), m2.gx(1), m3.gx(0)):
         c.box("Via1", x - 0.095, ys + 0.035, x + 0.095, ys + 0.225)
-    # ti2: Ms1's inner strip, the shunt's middle strip and Ms3's outer strip, on Metal2 under the row
+    # ti2 on Metal2 under the row
     yt = -1.0
     for m, i in ((m1, 1), (m2, 1), (m3, 0)):
         strip_to(m, i, yt - 0.2)
         c.box("Via1", m.sx(i) - 0.095, yt - 0.095, m.sx(i) + 0.095, yt + 0.095)
     c.box("Metal2", m1.sx(1) - 0.13, yt - 0.2, m3.sx(0) + 0.13, yt + 0.2)
-    # vdl: the shunt's outer strips into an ntap under it, all in one NWell
+    # vdl: the shunt's outer strips into an ntap
     nt = kit.pcell("ntap1", expect=(1.48, 1.48), w="1u", l="1u")
     ntx, nty = snap(m2.sx(1) - 0.5), -3.6
     c.place(nt, ntx, nty)
@@ -59,7 +52,7 @@ def tap_half(ly, kit, dev, sfx="i"):
     c.box("Metal1", ntx + 0.08, nty + 0.02, ntx + 0.92, nty + 0.98)
     yv = snap(nty + 0.5)
     pad(c, ntx + 0.5, yv, "Metal1", "Metal2")
-    # ti1: Ms1's outer strip down and up to Metal5, into the tap's bottom plate
+    # ti1 into the tap's bottom plate
     yi = -1.8
     strip_to(m1, 0, yi - 0.2)
     pad(c, m1.sx(0), yi, "Metal1", "Metal5")
@@ -68,27 +61,28 @@ def tap_half(ly, kit, dev, sfx="i"):
     cx1 = snap(x1 - 0.6 - 1.4)
     t = cap(c, kit, cw, cl, snap(cx1 - cw), snap(yi - 2.2))
     c.box("Metal5", t["bot"][2] - 0.5, yi - 0.2, m1.sx(0) + 0.2, yi + 0.2)
-    # tsum: Ms3's inner strip down to a Metal2 stub that reaches the axis
+    # tsum stub to the axis
     ym = -2.2
     strip_to(m3, 1, ym - 0.2)
     c.box("Via1", m3.sx(1) - 0.095, ym - 0.095, m3.sx(1) + 0.095, ym + 0.095)
     c.box("Metal2", m3.sx(1) - 0.13, ym - 0.2, 0.0, ym + 0.2)
-    # vdl leaves on Metal2 to the left, under the tap
     xo = snap(t["bot"][0] - 1.0)
     c.box("Metal2", xo, yv - 0.2, ntx + 0.7, yv + 0.2)
     return c, dict(sel=(x1 + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8), vdl=(xo, yv), vdl_pad=(ntx + 0.5, yv), tsum_y=ym,
-                   cap=t, top=top, x_ends=(x1, x3 + wd3))
+                   cap=t, x_ends=(x1, x3 + wd3))
 
 
 def detector(ly, kit):
-    ports, dev = read_subckt(circuit("lna_detector"), "lna_detector")
+    """Taps at the bottom, tsum up the axis into Cc, followers and sinks above, the large capacitors to
+    the sides, the mode gates and the gate bias on top."""
+    _, dev = read_subckt(circuit("lna_detector"), "lna_detector")
     c = Cell(ly, "lna_detector")
     c.netlist = (circuit("lna_detector"), len(dev))
     th, tp = tap_half(ly, kit, dev, "i")
     c.place(th.cell, 0.0, 0.0)
-    c.place(th.cell, 0.0, 0.0, rot=180, mirror=True)      # the output tap: x -> -x
+    c.place(th.cell, 0.0, 0.0, rot=180, mirror=True)      # output tap: x -> -x
 
-    # --- tsum: the two stubs meet on the axis; it rises there into Cc's top plate
+    # tsum up the axis into Cc
     ym = tp["tsum_y"]
     d = dev["XCc"]
     cw, cl = size_um(d, "w"), size_um(d, "l")
@@ -99,7 +93,7 @@ def detector(ly, kit):
     c.stack(-1.0, ys0, 1.0, ys0 + 1.3, "Metal2", "Metal5")
     c.stack(-1.0, ys0, 1.0, ys0 + 1.3, "Metal5", "TopMetal1", draw_bottom=False)
     c.box("TopMetal1", -1.0, ys0, 1.0, cc["top"][1] + 0.5)
-    # Rts: tsum to vss, along x under the right tap
+    # Rts under the right tap
     d = dev["XRts"]
     rw, rl = size_um(d, "w"), size_um(d, "l")
     ry = snap(ym - 4.1 + 0.3)
@@ -110,8 +104,7 @@ def detector(ly, kit):
     fol = followers(c, kit, dev, cc)
     rx0, ry0, rx1, ry1 = fol["ring"]
 
-    # --- channels beside the ring: Rb (vb to fg) and Rbr (vb to fgr) stand in them, their fg and
-    # fgr ends on the gate buses; the select lines rise over them on Metal4
+    # Rb and Rbr in the channels beside the ring
     tops = {}
     for s_, rn, yb in ((-1, "XRb", fol["yfg"]), (1, "XRbr", fol["yfr"])):
         d = dev[rn]
@@ -122,7 +115,7 @@ def detector(ly, kit):
         c.box("Metal1", a[0], yb - 0.2, a[2], a[3])
         c.box("Via1", (a[0] + a[2]) / 2 - 0.095, yb - 0.095, (a[0] + a[2]) / 2 + 0.095, yb + 0.095)
         tops[rn] = r["b"]
-    sel = tp["sel"]                                       # select lines: strap out to Metal4
+    sel = tp["sel"]                                       # select lines out to Metal4
     xsl = (snap(rx0 - 2.6), snap(rx0 - 2.2))
     for s_ in (-1, 1):
         xa_, xb_ = (xsl[0] - 0.2, sel[0] + 0.3) if s_ < 0 else (-sel[0] - 0.3, -xsl[0] + 0.2)
@@ -136,7 +129,7 @@ def detector(ly, kit):
                              snap(tp["cap"]["bot"][3] + 2.0 + 0.6), fol)
     gt_, up = upper(c, kit, dev, tp, fol, side, tops, rt)
 
-    # --- ptap under the taps (vss), Rts's far end on it, joined to Cbyp's bottom plate
+    # ptap under the taps
     cb_ = side[-1]["cb"]["bot"]
     yp = snap(rt["box"][1] - 1.0 - 0.78)
     xp = snap(tp["vdl"][0] - 6.0)
@@ -147,18 +140,17 @@ def detector(ly, kit):
     c.box("Metal1", xp + 0.08, yp + 0.08, xp + 1.08, cb_[1] + 2.0)
     c.stack(xp + 0.08, cb_[1] + 0.6, xp + 1.08, cb_[1] + 2.0, "Metal1", "Metal5")
     c.label("Metal1", 0.0, yp + 0.4, "vss")
-    # --- shield (R26): grounded Metal4 over tsum's run (both stubs, Rts's end and the axis, up to
-    # under Cc's stack), tied to the ptap by a stack beside the axis
+    # grounded Metal4 shield over tsum
     xsh = snap(max(-tp["x_ends"][1] + 0.9, 2.4))
     c.stack(-xsh, yp + 0.08, -xsh + 1.0, yp + 0.7, "Metal1", "Metal4")
     c.box("Metal4", -xsh, yp + 0.08, xsh, ys0 - 0.3)
-    # --- pins on the caps' top plates: rfin, rfout (taps), vdet, vdetref (filters)
+    # pins on the caps' top plates
     pt = tp["cap"]["top"]
     for s_, net in ((-1, "rfin"), (1, "rfout")):
         x1_, x2_ = (pt[0] - 3.0, pt[0] + 2.0) if s_ < 0 else (-pt[0] - 2.0, -pt[0] + 3.0)
         c.box("TopMetal1", x1_, pt[1] + 1.0, x2_, pt[3] - 1.0)
         c.label("TopMetal1", snap((x1_ + x2_) / 2), snap((pt[1] + pt[3]) / 2), net)
-    c.ports = dict(cf=side[-1]["cf"], cfr=side[1]["cf"], vdet=side[-1]["cf"]["top"], vdetref=side[1]["cf"]["top"],
+    c.ports = dict(cf=side[-1]["cf"], vdet=side[-1]["cf"]["top"], vdetref=side[1]["cf"]["top"],
                    vdd_line=up["vdd_line"],
                    probes=dict(fg=fol["fg"], vb=up["cvb"]["top"],
                                **{n: (gt_["conn"][n][0] - 0.2, gt_["conn"][n][1] - 0.2, gt_["conn"][n][0] + 0.2,
@@ -171,11 +163,8 @@ def detector(ly, kit):
 
 
 def followers(c, kit, dev, cc):
-    """The follower Mf and its reference Mfr, each split in two halves placed A B B A on the axis with
-    a dummy at each end; their sinks Mk, Mkr likewise in the row above. Followers: gates strapped
-    below (fg, fgr on Metal2), drains down on Metal3 to vdf, sources up to the sf and sfr buses;
-    sinks: drains down to the same buses, gates strapped on top (nbs), sources up on Metal3 to vss.
-    Dummies have gate, source and drain on the ptap ring round both rows."""
+    """Mf and Mfr in halves, D A B B A D on the axis with grounded dummies, their sinks likewise
+    above, in one ptap ring."""
     wf_, lf, ngf = mos_of(dev, "XMf")
     if mos_of(dev, "XMfr") != (wf_, lf, ngf) or mos_of(dev, "XMkr") != mos_of(dev, "XMk"):
         raise ValueError("lna_detector: the reference follower and sink must equal the follower and sink")
@@ -210,17 +199,17 @@ def followers(c, kit, dev, cc):
     for m, o in zip(F, order):
         mb, _ = m.gate_bar("bottom")
         xm = snap(m.x + m.width / 2)
-        if o == "D":                                    # dummy: gate, drains, sources on the ring
+        if o == "D":                                    # dummy to the ring
             c.box("Metal1", m.x, mb[1], m.x + m.width, m.y + 0.05)
             c.box("Metal1", rx0 + 0.5 if m.x < 0 else m.x, mb[1], m.x + m.width if m.x < 0 else rx1 - 0.5, mb[3])
             continue
-        yb = yfg if o == "A" else yfr                   # gate riser down to its bus
+        yb = yfg if o == "A" else yfr
         c.box("Metal1", xm - 0.13, yb - 0.2, xm + 0.13, mb[3])
         c.box("Via1", xm - 0.095, yb - 0.095, xm + 0.095, yb + 0.095)
-        for i in m.strips(1):                           # drains down to vdf on Metal3
+        for i in m.strips(1):                           # drains to vdf
             m.strip_vias(i, m.y + 0.1, min(m.y + 1.06, m.top - 0.1), "Metal3")
             c.box("Metal3", m.sx(i) - 0.105, yvdf[0], m.sx(i) + 0.105, m.y + 0.5)
-        yb = ysf if o == "A" else ysr                   # sources up to sf (A) or sfr (B)
+        yb = ysf if o == "A" else ysr
         for i in m.strips(0):
             strip_to(m, i, yb + 0.2)
             c.box("Via1", m.sx(i) - 0.095, yb - 0.095, m.sx(i) + 0.095, yb + 0.095)
@@ -231,7 +220,7 @@ def followers(c, kit, dev, cc):
     c.box("Metal3", min(m.sx(1) for m in fa) - 0.2, yvdf[0], rx1 + 2.0, yvdf[1])
     sa = [m.sx(i) for m, o in zip(F, order) if o == "A" for i in m.strips(0)]
     sb = [m.sx(i) for m, o in zip(F, order) if o == "B" for i in m.strips(0)]
-    for m, o in zip(K, order):                        # sinks' drains down to the same buses
+    for m, o in zip(K, order):                        # sinks' drains
         if o == "D":
             continue
         yb = ysf if o == "A" else ysr
@@ -247,7 +236,7 @@ def followers(c, kit, dev, cc):
             c.box("Metal1", m.x, m.top - 0.05, m.x + m.width, mb[3])
             c.box("Metal1", rx0 + 0.5 if m.x < 0 else m.x, mb[1], m.x + m.width if m.x < 0 else rx1 - 0.5, mb[3])
             continue
-        for i in m.strips(0):                           # sources up to vss on Metal3
+        for i in m.strips(0):                           # sources to vss
             m.strip_vias(i, max(m.top - 1.06, m.y + 0.1), m.top - 0.1, "Metal3")
             c.box("Metal3", m.sx(i) - 0.105, m.top - 0.5, m.sx(i) + 0.105, yvss[1])
     ka = [m for m, o in zip(K, order) if o != "D"]
@@ -261,11 +250,11 @@ def followers(c, kit, dev, cc):
     c.box("Metal3", rx0, yvss[0], rx1, yvss[1])
     for x in (rx0, rx1 - 0.78):
         c.stack(x, yvss[0], x + 0.78, yvss[1], "Metal1", "Metal3")
-    # fg from Cc's bottom plate, up on Metal2 across the ring to its bus
+    # fg from Cc's bottom plate to its bus
     c.box("Metal5", -7.2, m5top - 0.5, -6.2, m5top + 1.3)
     c.stack(-7.2, m5top + 0.3, -6.2, m5top + 1.3, "Metal2", "Metal5")
     c.box("Metal2", -6.9, m5top + 0.3, -6.5, yfg + 0.2)
-    # shield (R26): grounded Metal4 over fg's riser and bus, tied to the ring's left side
+    # grounded Metal4 shield over fg
     xa_max = max(m.x + m.width / 2 for m, o in zip(F, order) if o == "A")
     c.box("Metal4", rx0 - 1.7, yfg - 0.35, xa_max + 0.35, yfg + 0.35)
     c.box("Metal4", -7.25, m5top + 1.6, -6.15, yfg + 0.35)
@@ -276,10 +265,8 @@ def followers(c, kit, dev, cc):
 
 
 def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
-    """The source bypass Cb, the filter resistor Rf and the filter cap Cf of one follower, beside the
-    ring (s = -1: left, the follower's; s = +1: right, the reference's, mirrored). Drawn in the left
-    frame (x < 0) and mirrored by s. yb: the source bus's level; rxo: the ring's outer edge (left
-    frame). Returns Cf's plates (the pin, vdet or vdetref) and Cb's."""
+    """One follower's Cb, Rf and Cf beside the ring, drawn in the left frame and mirrored for s = +1;
+    yb: the source bus, rxo: the ring's outer edge."""
     def X(x):
         return snap(-s * x) if s > 0 else snap(x)
 
@@ -290,12 +277,12 @@ def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
         xa, xb = sorted((X(x1), X(x2)))
         c.stack(xa, y1, xb, y2, b, t, draw_bottom)
 
-    def cap_at(w, l, x0):                                 # MIM's left-frame lower-left x0
+    def cap_at(w, l, x0):
         return cap(c, kit, w, l, X(x0 + w) if s > 0 else x0, y0)
 
     d = dev[cbn]
     bw, bl = size_um(d, "w"), size_um(d, "l")
-    cbr = snap(rxo - 3.0)                                 # Cb's Metal5 right edge
+    cbr = snap(rxo - 3.0)
     cb = cap_at(bw, bl, snap(cbr - 0.6 - bw))
     cbl = snap(cbr - 1.2 - bw)
     G = 8.0
@@ -308,20 +295,20 @@ def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
     bx0 = snap(cfr + (G - rl) / 2)
     ry = snap(yb - rw / 2)
     res(c, kit, rw, rl, bx0 if s < 0 else X(bx0 + rl), ry, rot=90)
-    ta = (bx0 - 0.43, ry + 0.02, bx0 - 0.13, ry + rw - 0.02)            # left frame: outer end
+    ta = (bx0 - 0.43, ry + 0.02, bx0 - 0.13, ry + rw - 0.02)            # outer end
     tb = (bx0 + rl + 0.13, ry + 0.02, bx0 + rl + 0.43, ry + rw - 0.02)  # inner end
-    # the filter end: Rf's outer terminal up to Cf's top plate
+    # Rf's outer end to Cf
     stk(cfr + 0.4, ry, cfr + 2.2, ry + rw, "Metal1", "Metal5")
     stk(cfr + 0.4, ry, cfr + 2.2, ry + rw, "Metal5", "TopMetal1", draw_bottom=False)
     box("TopMetal1", cfr - 1.5, ry, cfr + 2.2, ry + rw)
     box("Metal1", cfr + 2.1, ta[1], ta[0] + 0.1, ta[3])
-    # the source end: Rf's inner terminal, Cb's top plate and the source bus
+    # Rf's inner end to Cb and the source bus
     stk(cbl - 2.2, ry, cbl - 0.4, ry + rw, "Metal1", "Metal5")
     stk(cbl - 2.2, ry, cbl - 0.4, ry + rw, "Metal5", "TopMetal1", draw_bottom=False)
     box("TopMetal1", cbl - 2.2, ry, cbl + 1.5, ry + rw)
     box("Metal1", tb[2] - 0.1, tb[1], cbl - 2.1, tb[3])
     box("Metal2", cbl - 1.0, yb - 0.2, rxo + 0.1, yb + 0.2)
-    # vss: Cf's bottom plate to Cb's, Cb's to the ring's side
+    # vss plates to the ring
     box("Metal5", cfr - 0.5, cb["bot"][1], cbl + 0.5, cb["bot"][1] + 3.0)
     yv = fol["yvss"]
     box("Metal5", cbr - 0.5, yv[0], rxo + 0.78, yv[1])
@@ -329,27 +316,21 @@ def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
     return dict(cf=cf, cb=cb)
 
 
-# The mode gates and the sink switch, as columns of one NMOS under one PMOS sharing a gate (either may
-# be absent), in the order drawn; each net on its own Metal2 track: the NMOS's below their row, the
-# PMOS's above theirs, the gates' between the rows; a net on more than one group of tracks is joined
-# by a Metal3 connector beside the columns (side -1: left, +1: right). Which strip goes to which track
-# follows the netlist's nodes, so the gates' nets may change without touching this table.
 GATE_COLS = [("XMe1n", "XMe1p"), ("XMe2n", "XMe2p"), ("XMi1n", "XMi1p"), ("XMi2n", "XMi2p"), ("XMa1n", "XMa1p"),
              ("XMa2n", "XMa2p"), ("XMb1n", "XMb1p"), ("XMb2n", "XMb2p"), ("XMtn", None), ("XMpd", "XMtp"), (None, "XMpb")]
 CONNECT_SIDE = {"seli": -1, "tonb": -1, "tapb": -1, "selo": 1, "nbs": 1, "nbias": 1}
-# The weak pulls on tm and tap (60 um long) side by side in a row of their own above the block's vdd line.
 PULL_COLS = [("XMwtm", None), ("XMwtap", None)]
-PINS_UP = ("tm", "tap", "en")                           # mode pins: gate tracks out to the top edge
+PINS_UP = ("tm", "tap", "en")
 
 
 def upper(c, kit, dev, tp, fol, side, tops, rt):
-    """Above the followers: Ccr, the gate columns, the select caps, the gate bias (Cvb, Rb1, Rb2),
-    the follower supply's filter (Rdf, Cdf), vdl's filter (Rdl, Cdl), and the pins."""
+    """Above the followers: Ccr, the mode gates, the select caps, the gate bias, the vdf and vdl
+    filters, the weak pulls and the pins."""
     rx0, ry0, rx1, ry1 = fol["ring"]
     cbl, cbr = side[-1]["cb"], side[1]["cb"]
-    cfl, cfr = side[-1]["cf"], side[1]["cf"]
+    cfr = side[1]["cf"]
     ytop_caps = max(cbl["bot"][3], ry1)
-    # Ccr on the axis above the ring; fgr rises to it on Metal4 inside the ring's right side
+    # Ccr above the ring, fgr up to it
     d = dev["XCcr"]
     w, l = size_um(d, "w"), size_um(d, "l")
     ccr = cap(c, kit, w, l, snap(-w / 2), snap(ytop_caps + 1.2 + 0.6 + 2.6))
@@ -362,21 +343,20 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.stack(xk - 1.0, yk, max(xk + 1.0, xg + 0.2), yk + 1.3, "Metal4", "Metal5")
     c.stack(xk - 1.0, yk, xk + 1.0, yk + 1.3, "Metal5", "TopMetal1", draw_bottom=False)
     c.box("TopMetal1", xk - 1.0, yk, xk + 1.0, ccr["top"][1] + 0.5)
-    # Ccr's bottom plate (vss) down to the ring's top side
     c.stack(-3.0, ry1 - 0.78, -1.0, ry1, "Metal1", "Metal5")
     c.box("Metal5", -3.0, ry1 - 0.78, -1.0, ccr["bot"][1] + 0.5)
-    # vb: Rb's and Rbr's far ends joined on Metal1 over Ccr
+    # vb over Ccr
     ta, tb = tops["XRb"], tops["XRbr"]
     yvb = snap(max(ta[3], tb[3]) + 0.5)
     c.box("Metal1", ta[0], ta[1], ta[2], yvb + 0.2)
     c.box("Metal1", tb[0], tb[1], tb[2], yvb + 0.2)
     c.box("Metal1", ta[0], yvb - 0.2, tb[2] + 4.0, yvb + 0.2)
-    # the gate columns above
+    # mode gates
     ysel = snap(yvb + 0.9)
     ynb = snap(ysel + 0.8)
     gt = columns(c, kit, dev, GATE_COLS, CONNECT_SIDE, -9.2, snap(ynb + 0.6), "lna_detector")
     cn = gt["conn"]
-    # select lines: Metal4 columns from the taps, joined to their connectors on Metal3
+    # select lines from the taps
     xsl = snap(rx0 - 2.4)
     for s_, net in ((-1, "seli"), (1, "selo")):
         xc = s_ * -xsl
@@ -385,21 +365,19 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
         x_, y1, y2 = cn[net]
         c.box("Metal3", x_ - 0.2, ysel - 0.2, x_ + 0.2, y1 + 0.2)
         c.box("Metal3", min(x_, xc) - 0.2, ysel - 0.2, max(x_, xc) + 0.2, ysel + 0.2)
-    # nbs: up from the sinks' strap on Metal2, over to its connector
-    yn0 = fol["yn"][1]
+    # nbs from the sinks' strap
     xnb = 3.0
     c.box("Metal2", xnb - 0.2, fol["yn"][0], xnb + 0.2, ynb + 0.2)
     x_, y1, y2 = cn["nbs"]
     c.box("Metal2", xnb - 0.2, ynb - 0.2, x_ + 0.2, ynb + 0.2)
     c.box("Metal3", x_ - 0.2, ynb - 0.2, x_ + 0.2, y1 + 0.2)
     c.box("Via2", x_ - 0.095, ynb - 0.095, x_ + 0.095, ynb + 0.095)
-    # the gate block's ptap to vss: down on Metal5 to Ccr's bottom plate
     c.stack(-3.0, gt["ybot"], -1.0, gt["yt"], "Metal1", "Metal5")
     c.box("Metal5", -3.0, ccr["bot"][3] - 0.5, -1.0, gt["yt"])
-    tr_n, tr_p, tr_g = gt["ytr_n"], gt["ytr_p"], gt["ytr_g"]
-    yb0 = snap(ytop_caps + 0.6 + 4.2)                     # lowest MIM of the upper row
+    tr_p, tr_g = gt["ytr_p"], gt["ytr_g"]
+    yb0 = snap(ytop_caps + 0.6 + 4.2)                     # upper row's MIM bottom
 
-    # --- select caps beside the gate block, on the select lines' Metal4 columns
+    # select caps
     for s_, net, cn_ in ((-1, "seli", "XCseli"), (1, "selo", "XCselo")):
         d = dev[cn_]
         w, l = size_um(d, "w"), size_um(d, "l")
@@ -414,8 +392,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
         c.box("TopMetal1", tx[0], ys, tx[1], ys + 2.0)
         side[s_]["csel"] = cs
 
-    # --- vdl: the shunt switches' ntaps joined under the taps (Metal3 across the axis); a Metal3
-    # riser from the left tap up beside the caps to the gate block's vdl track and to Cdl
+    # vdl: the taps' ntaps joined, up the left to the gates and Cdl
     nx = snap(tp["vdl_pad"][0])
     for x in (nx, -nx):
         pad(c, x, tp["vdl"][1], "Metal2", "Metal3")
@@ -439,13 +416,12 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.stack(xv - 1.6, yd, xv + 0.4, yd + 2.0, "Metal3", "Metal5")
     c.stack(xv - 1.6, yd, xv + 0.4, yd + 2.0, "Metal5", "TopMetal1", draw_bottom=False)
     c.box("TopMetal1", cdl["top"][2] - 1.0, yd, xv + 0.4, yd + 2.0)
-    # --- right: Cvb with Rb1 and Rb2 above it, Cnbs, Cdf with Rdf
+    # right: Cvb, Cnbs, Cdf with Rdf
     d = dev["XCvb"]
     w, l = size_um(d, "w"), size_um(d, "l")
     xr0 = snap(max(side[1]["csel"]["bot"][2], cn["selo"][0] + 0.4) + 4.0)
     cvb = cap(c, kit, w, l, xr0, yb0)
     c.box("Metal5", cvb["bot"][0] + 2.0, cbr["bot"][3] - 0.5, cvb["bot"][0] + 6.0, cvb["bot"][1] + 0.5)
-    # vb line over to Cvb's top plate
     c.box("Metal1", tb[2], yvb - 0.2, xr0 - 2.2, yvb + 0.2)
     c.stack(xr0 - 3.2, yvb - 0.7, xr0 - 1.4, yvb + 1.0, "Metal1", "Metal5")
     c.stack(xr0 - 3.2, yvb - 0.7, xr0 - 1.4, yvb + 1.0, "Metal5", "TopMetal1", draw_bottom=False)
@@ -454,9 +430,9 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     w, l = size_um(d, "w"), size_um(d, "l")
     cnb = cap(c, kit, w, l, xr0, snap(cvb["bot"][3] + 2.0 + 0.6))
     c.box("Metal5", cnb["bot"][0], cvb["bot"][3] - 0.5, cnb["bot"][0] + 4.0, cnb["bot"][1] + 0.5)
-    cs = side[1]["csel"]                                   # the right select cap's plate (vss) to Cvb's
+    cs = side[1]["csel"]
     c.box("Metal5", cs["bot"][2] - 0.5, cs["bot"][1], cvb["bot"][0] + 0.5, cs["bot"][1] + 3.0)
-    # nbs to Cnbs's top plate: its connector's Metal3 up, over on Metal4
+    # nbs to Cnbs
     x_, y1, y2 = cn["nbs"]
     yq = snap(cnb["mim"][1] + 2.0)
     c.box("Metal3", x_ - 0.2, y2, x_ + 0.2, yq + 0.2)
@@ -465,7 +441,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.stack(xr0 - 3.0, yq - 0.9, xr0 - 1.2, yq + 0.9, "Metal4", "Metal5")
     c.stack(xr0 - 3.0, yq - 0.9, xr0 - 1.2, yq + 0.9, "Metal5", "TopMetal1", draw_bottom=False)
     c.box("TopMetal1", xr0 - 3.0, yq - 0.9, cnb["top"][0] + 1.0, yq + 0.9)
-    # Rdl (vdd to vdl) across the top, its vdl end down to the riser
+    # Rdl across the top
     d = dev["XRdl"]
     w, l = size_um(d, "w"), size_um(d, "l")
     ytopr = snap(max(gt["ytop"], cdl["bot"][3], cnb["bot"][3], cvb["bot"][3]) + 2.0)
@@ -476,13 +452,12 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.box("Metal3", xv, yv, xv + 0.4, ytopr + w / 2 + 0.2)
     c.box("Metal3", xv, snap((t[1] + t[3]) / 2) - 0.2, t[2] + 0.3, snap((t[1] + t[3]) / 2) + 0.2)
     vdd_pts = [(rdl["a"][0] + 0.15, snap((t[1] + t[3]) / 2))]
-    # Cdl's and the left select cap's bottom plates (vss) down to Cbyp's
+    # vss plates on the left
     c.box("Metal5", cdl["bot"][0] + 2.0, cbl["bot"][3] - 0.5, cdl["bot"][0] + 6.0, cdl["bot"][1] + 0.5)
     cs = side[-1]["csel"]
     c.box("Metal5", cdl["bot"][2] - 0.5, cs["bot"][1], cs["bot"][0] + 0.5, cs["bot"][1] + 3.0)
 
-    # Rb1 (vbt to vb) across the top, Rb2 (vb to vss) folded back above it; vb at their right ends,
-    # down to Cvb's top plate clear of Cnbs
+    # Rb1 across the top, Rb2 folded above it, vb down to Cvb
     d1, d2 = dev["XRb1"], dev["XRb2"]
     w1, l1 = size_um(d1, "w"), size_um(d1, "l")
     w2, l2 = size_um(d2, "w"), size_um(d2, "l")
@@ -494,11 +469,11 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.stack(xj, ytopr, xj + 1.8, y2 + w2, "Metal1", "Metal5")
     c.stack(xj, ytopr, xj + 1.8, y2 + w2, "Metal5", "TopMetal1", draw_bottom=False)
     c.box("TopMetal1", xj, cvb["top"][3] - 1.8, xj + 1.8, y2 + w2)
-    t = r2["a"]                                            # Rb2's far end (vss): down to the select cap
+    t = r2["a"]                                            # Rb2's vss end
     cs = side[-1]["csel"]
     c.stack(t[0], y2, t[0] + 1.8, y2 + w2, "Metal1", "Metal5")
     c.box("Metal5", t[0], cs["bot"][3] - 0.5, t[0] + 1.8, y2 + w2)
-    # vbt: the gate block's vbt track out to Rb1's near end
+    # vbt to Rb1
     a, b = gt["span"][("p", "vbt")]
     yt_ = tr_p["vbt"]
     t = r1["a"]
@@ -510,7 +485,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     xdf = snap(max(cvb["bot"][2], cnb["bot"][2]) + 2.6 + 3.0)
     cdf = cap(c, kit, w, l, xdf, yb0)
     c.box("Metal5", cdf["bot"][0] + 2.0, cfr["bot"][3] - 0.5, cdf["bot"][0] + 8.0, cdf["bot"][1] + 0.5)
-    # vdf: up the right channel on Metal3, over above Cbypr, into Cdf's top plate
+    # vdf into Cdf
     xv3 = snap(rx1 + 1.05)
     yq = snap(cbr["bot"][3] + 1.3)
     c.box("Metal3", xv3 - 0.2, fol["yvdf"][0], xv3 + 0.2, yq + 0.2)
@@ -527,7 +502,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.box("TopMetal1", cdf["top"][2] - 1.0, t[1] - 1.6, t[2], t[3])
     vdd_pts.append((snap((rdf["b"][0] + rdf["b"][2]) / 2), rdf["b"][3]))
 
-    # --- vdd along the top on Metal4: Rdl's and Rdf's vdd ends, the sink switch's PMOS track
+    # vdd line on Metal4
     yvdd = snap(ytopr + size_um(dev["XRb1"], "w") + 1.4 + size_um(dev["XRb2"], "w") + 1.6)
     xa_ = snap(vdd_pts[0][0])
     xb_ = snap(vdd_pts[1][0])
@@ -547,7 +522,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     pad(c, xq, yq, "Metal2", "Metal4")
     c.box("Metal4", xq - 0.2, yq, xq + 0.2, yvdd)
     c.label("Metal4", snap((xa_ + xb_) / 2), yvdd, "vdd")
-    # the weak pulls above the vdd line: their gates' track down onto it, their ptap onto Rb2's vss end
+    # weak pulls above the vdd line
     x0p = snap(gt["xl"] - 1.6 - nl * 0.8 - 1.2 - len(PINS_UP) * 0.8 - 2.0)
     pl = columns(c, kit, dev, PULL_COLS, {}, snap(x0p - 61.0), snap(yvdd + 1.5), "lna_detector")
     a, b = pl["span"][("g", "vdd")]
@@ -562,8 +537,7 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     c.stack(xs_ - 0.9, pl["ybot"], xs_ + 0.9, pl["yt"], "Metal1", "Metal5")
     c.box("Metal5", xs_ - 0.9, y2, xs_ + 0.9, pl["yt"])
     c.box("Metal5", min(xs_ - 0.9, t[0]), y2, max(xs_ + 0.9, t[0] + 1.8), y2 + w2)
-    # tm, tap, en out of the gate block on Metal3, left of the connectors, through the pulls' row (tm and
-    # tap onto their tracks there) to the top edge; nbias up its own connector
+    # tm, tap, en and nbias to the top edge
     ytop_pins = snap(pl["ytop"] + 1.5)
     for k, net in enumerate(PINS_UP):
         a, b = gt["span"][("g", net)]
@@ -581,5 +555,4 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
     x_, y1, y2 = cn["nbias"]
     c.box("Metal3", x_ - 0.2, y2, x_ + 0.2, ytop_pins)
     c.label("Metal3", x_, snap(ytop_pins - 0.4), "nbias")
-    return gt, dict(ccr=ccr, cdl=cdl, cvb=cvb, cdf=cdf, cnb=cnb, rdf=rdf, rdl=rdl, vdd_pts=vdd_pts, ytopr=ytopr,
-                    vdd_line=(xa_ - 0.5, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5))
+    return gt, dict(cvb=cvb, vdd_line=(xa_ - 0.5, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5))

@@ -1,13 +1,10 @@
-"""Drawing helpers for Dawlet's layout on IHP SG13G2 (klayout.db): the kit's PCells placed by name,
-explicit Manhattan wires, via stacks, port labels, and the block netlists read for device sizes.
-Every size is in um on the 5 nm grid; the kit's rules quoted are from its KLayout deck
-(libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)."""
+"""Drawing helpers: the kit's PCells, boxes, via stacks, labels and the block netlists, in um."""
 
 import re
 
 import klayout.db as db
 
-# GDS layers (layer, datatype) of the kit's layer map (libs.tech/klayout/tech/sg13g2.map).
+# (layer, datatype) of the kit's layer map
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
@@ -16,21 +13,15 @@ LAYER = {
     "prBoundary": (189, 4),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-# cut between METALS[i] and METALS[i+1]: (layer, size, space, enclosure below, enclosure above).
-# Via1/Vn: 0.19 square, 0.22 apart (0.29 in arrays, used always), 0.05 end caps taken all round;
-# TopVia1: 0.42, 0.42 apart, Metal5 0.1, TopMetal1 0.42; TopVia2: 0.9, 1.06 apart, 0.5 and 0.5.
+# cut above METALS[i]: layer, size, space (the array value), enclosure below, above
 CUT = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05),
        ("Via3", 0.19, 0.29, 0.05, 0.05), ("Via4", 0.19, 0.29, 0.05, 0.05),
        ("TopVia1", 0.42, 0.42, 0.10, 0.42), ("TopVia2", 0.90, 1.06, 0.50, 0.50)]
-# Narrowest wire of each metal (M1.a, Mn.a, TM1.a, TM2.a) and smallest pad of a lone via level
-# (Mn.d: 0.144 um2 of Metal2 to Metal5).
-MIN_W = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
-         "TopMetal1": 1.64, "TopMetal2": 2.0}
 GRID = 0.005
 
 
 def snap(v):
-    """Nearest point of the 5 nm manufacturing grid (um)."""
+    """Nearest point of the 5 nm grid."""
     return round(round(v / GRID) * GRID, 3)
 
 
@@ -39,16 +30,15 @@ def dbu(v):
 
 
 class Cell:
-    """One cell being drawn: boxes, wires, via stacks, PCell instances and labels, in um."""
+    """A cell being drawn."""
 
     def __init__(self, layout, name):
         self.ly = layout
         self.cell = layout.create_cell(name)
         self.name = name
 
-    def li(self, layer, purpose=None):
-        l, d = LAYER[layer]
-        return self.ly.layer(l, d if purpose is None else purpose)
+    def li(self, layer):
+        return self.ly.layer(*LAYER[layer])
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
@@ -58,20 +48,8 @@ class Cell:
         self.cell.shapes(self.li(layer)).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
         return (snap(x1), snap(y1), snap(x2), snap(y2))
 
-    def wire(self, layer, width, pts):
-        """A Manhattan path of one width on one metal, square ends (each segment extended by
-        half the width, so corners fill)."""
-        if width < MIN_W.get(layer, 0) - 1e-9:
-            raise ValueError(f"{self.name}: {layer} wire {width} um is under the minimum width")
-        h = width / 2
-        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
-            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
-                raise ValueError(f"{self.name}: {layer} segment {xa},{ya} to {xb},{yb} is not Manhattan")
-            self.box(layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
-
     def cuts(self, k, x1, y1, x2, y2):
-        """Fill the box with cut k (between METALS[k] and METALS[k+1]), centred, at the
-        enclosure of both metals; the box must be drawn on both metals."""
+        """The box filled with cut k, centred; both metals must cover the box."""
         layer, s, sp, e1, e2 = CUT[k]
         e = max(e1, e2)
         w, h = x2 - x1 - 2 * e, y2 - y1 - 2 * e
@@ -86,8 +64,7 @@ class Cell:
                 self.box(layer, x, y, x + s, y + s)
 
     def stack(self, x1, y1, x2, y2, bottom, top, draw_bottom=True):
-        """A via stack over one box: every metal from bottom to top drawn over the box and every
-        cut level between them filled."""
+        """Every metal from bottom to top over the box, and every cut between."""
         b, t = METALS.index(bottom), METALS.index(top)
         for k in range(b, t + 1):
             if k > b or draw_bottom:
@@ -96,13 +73,12 @@ class Cell:
             self.cuts(k, x1, y1, x2, y2)
 
     def place(self, sub, x, y, rot=0, mirror=False):
-        """Place a cell (a PCell variant or a block) with its origin at x, y."""
+        """A PCell variant or a block with its origin at x, y."""
         t = db.DCplxTrans(1.0, rot, mirror, x, y)
         self.cell.insert(db.DCellInstArray(sub.cell_index() if hasattr(sub, "cell_index") else sub.cell.cell_index(), t))
-        return t
 
     def label(self, layer, x, y, text):
-        """A port or probe label: text on the metal's own layer (purpose 25) over a drawn shape."""
+        """A label on the metal's text purpose (25), over a drawn shape."""
         l, _ = LAYER[layer]
         self.cell.shapes(self.ly.layer(l, 25)).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
@@ -111,7 +87,7 @@ class Cell:
 
 
 class Kit:
-    """The kit's PCells (library SG13_dev), one variant per parameter set, each checked."""
+    """The kit's PCells (SG13_dev), one variant per parameter set."""
 
     def __init__(self, layout):
         self.ly = layout
@@ -120,7 +96,8 @@ class Kit:
             raise RuntimeError("library SG13_dev not found: run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
 
     def pcell(self, name, expect=None, **params):
-        # Sizes go in as strings with their unit ('3.3u'): a bare number is read in metres.
+        """A PCell checked against its expected size; sizes as strings with a unit ('3.3u'), since a
+        bare number is read in metres."""
         key = (name, tuple(sorted(params.items())))
         if key not in self.cache:
             c = self.ly.create_cell(name, "SG13_dev", params)
@@ -138,18 +115,16 @@ class Kit:
 
 
 def um(v):
-    """A size in um as the PCells want it ('3.3u')."""
+    """A size as the PCells want it ('3.3u')."""
     return f"{snap(v):g}u"
 
-
-# ---- block netlists --------------------------------------------------------------------------
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _NUM = re.compile(r"(?<![A-Za-z_])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?![A-Za-z_0-9])", re.I)
 
 
 def _expr(text, params):
-    """Evaluate a SPICE value or {expression} with the given parameters (SI units)."""
+    """A SPICE value or {expression}, in SI units."""
     t = text.strip()
     if t.startswith("{") and t.endswith("}"):
         t = t[1:-1]
@@ -158,8 +133,8 @@ def _expr(text, params):
 
 
 def read_subckt(path, name):
-    """Devices of one .subckt: {instance: (nodes, model, {param: value in SI})}, and its ports.
-    Every device line must parse: a line that does not is an error, never skipped."""
+    """A .subckt's ports and devices {instance: (nodes, model, {param: SI value})}; an unread line
+    is an error."""
     lines = []
     for raw in open(path):
         s = raw.rstrip("\n")
@@ -198,7 +173,7 @@ def read_subckt(path, name):
             model = pos[-1]
             if model == "cparasitic":
                 raise ValueError(f"{path}: {pos[0]} is an estimated wire load; the core is drawn and "
-                                 "extracted, so the block netlists hold none (design review R25)")
+                                 "extracted, so the block netlists hold none")
             vals = {k: _expr(v, params) for k, v in kv.items()}
             devices[pos[0]] = (pos[1:-1], model, vals)
         else:
@@ -212,20 +187,16 @@ def size_um(dev, key):
     return snap(dev[2][key] * 1e6)
 
 
-# ---- MOS straps --------------------------------------------------------------------------------
-
 class Mos:
-    """A kit nmos/pmos PCell with its first strip's active corner at (x, y), fingers vertical.
-    Strip i (0..ng) holds the source (even) or drain (odd) contacts; gate finger i lies between
-    strips i and i+1 (pitch 0.38 um + l, as the PCell draws them)."""
+    """A kit nmos or pmos, first strip's active corner at (x, y), fingers vertical; strip i is a
+    source (even) or a drain (odd), gate i lies between strips i and i + 1."""
 
     def __init__(self, c, kit, kind, w, l, ng, x, y, name=""):
-        self.c, self.kind, self.l, self.ng, self.x, self.y = c, kind, snap(l), int(ng), snap(x), snap(y)
+        self.c, self.l, self.ng, self.x, self.y = c, snap(l), int(ng), snap(x), snap(y)
         self.wf = snap(w / ng)
         if self.wf < 0.3 and ng > 1 or self.wf < 0.15:
             raise ValueError(f"{name}: finger {self.wf} um too narrow for contacts")
-        # A finger under 0.3 um is drawn as a dog bone: 0.3 um square contact pads at both strips, the
-        # channel centred on them, the gate 0.07 um clear of the pads (strip pitch l + 0.44 um).
+        # under 0.3 um the PCell draws a dog bone: 0.3 um contact pads, strip pitch l + 0.44 um
         self.bone = self.wf < 0.3
         self.g0 = 0.37 if self.bone else 0.34
         self.p = snap((0.44 if self.bone else 0.38) + self.l)
@@ -249,16 +220,13 @@ class Mos:
         return [i for i in range(self.ng + 1) if i % 2 == parity]
 
     def strip_m1(self, i, y1, y2):
-        """Metal1 on strip i, 0.26 um wide (room for a via), from y1 to y2."""
+        """Metal1 on strip i, 0.26 um wide."""
         xc = self.sx(i)
         self.c.box("Metal1", xc - 0.13, y1, xc + 0.13, y2)
 
     def strip_vias(self, i, y1, y2, top="Metal3", w=0.21):
-        """A column of vias on strip i from Metal1 up to top, between y1 and y2, each metal w wide
-        (0.21 um: side enclosure 0.01, end caps 0.05 or more: V1.c, V1.c1, Vn.c, Vn.c1). The strip's
-        Metal1 grows from the PCell's 0.16 um only as far as the vias need: wider strips bring
-        drain and source closer and add to their coupling (extracted: 0.26 um strips gave M1 68 fF
-        from source to drain)."""
+        """A column of vias on strip i from Metal1 up to top, each metal only w wide: wider strips
+        add drain-source coupling."""
         xc = self.sx(i)
         x1, x2 = xc - w / 2, xc + w / 2
         t = METALS.index(top)
@@ -274,10 +242,8 @@ class Mos:
                 self.c.box(layer, xc - 0.095, oy + j * (s + sp), xc + 0.095, oy + j * (s + sp) + s)
 
     def gate_bar(self, side="top", strap=0.0):
-        """Every finger strapped: a GatPoly bar across the fingers' ends (0.07 from Activ, Gat.d),
-        a contact above each finger (0.23 from Activ, Cnt.e 0.14), a Metal1 bus over the contacts
-        (0.18 from the strips, M1.b). strap > 0 adds a Metal2 bus that high over it, joined by a row
-        of Via1. Returns the Metal1 bus box (and the Metal2 one if any)."""
+        """Every finger strapped by a poly bar, a contact each and a Metal1 bus; strap > 0 adds a
+        Metal2 bus that high. Returns the Metal1 and Metal2 bus boxes."""
         s = 1 if side == "top" else -1
         e = self.top if side == "top" else self.y
         half = max(self.l / 2, 0.08)
@@ -300,8 +266,7 @@ class Mos:
 
 
 def ring(c, kit, x1, y1, x2, y2, wr=0.78, tap="ptap1"):
-    """A tap ring of four kit ptap1 (or ntap1) cells, outer edges x1..x2, y1..y2, with Metal1
-    drawn over the whole ring so that the pieces' Metal1 joins."""
+    """A ring of four tap cells, outer edges x1..x2, y1..y2, with Metal1 joining them."""
     wx, hy = snap(x2 - x1), snap(y2 - y1 - 2 * wr)
     for yy in (y1, y2 - wr):
         c.place(kit.pcell(tap, expect=(wx, wr), w=um(wx), l=um(wr)), x1, yy)
@@ -315,8 +280,7 @@ def ring(c, kit, x1, y1, x2, y2, wr=0.78, tap="ptap1"):
 
 
 def cap(c, kit, w, l, x, y):
-    """A kit cmim with its MIM's lower-left corner at (x, y). Returns the MIM box, the TopMetal1 top
-    plate (PLUS) and the Metal5 bottom plate (MINUS, 0.6 um round the MIM, MIM.c)."""
+    """A kit cmim, MIM's lower-left corner at (x, y); returns the MIM, top (PLUS) and bottom plates."""
     pc = kit.pcell("cmim", expect=(w + 1.2, l + 1.2), w=um(w), l=um(l))
     c.place(pc, x, y)
 
@@ -330,9 +294,8 @@ def cap(c, kit, w, l, x, y):
 
 
 def res(c, kit, w, l, x, y, rot=0):
-    """A kit rppd with its body's lower-left corner at (x, y), the body along y (rot=0: x..x+w,
-    y..y+l) or along x (rot=90: x..x+l, y..y+w). Returns the two Metal1 terminals, 'a' at the lower
-    or left end and 'b' at the upper or right end, and the outline with its pSD."""
+    """A kit rppd, body's lower-left corner at (x, y), along y (rot 0) or x (rot 90); returns the
+    terminals a (lower or left) and b, and the outline with its pSD."""
     pc = kit.pcell("rppd", expect=(w + 0.4, l + 1.22), w=um(w), l=um(l))
     if rot == 0:
         c.place(pc, x, y)
@@ -346,13 +309,12 @@ def res(c, kit, w, l, x, y, rot=0):
 
 
 def pad(c, x, y, bottom, top, w=0.4, h=0.4):
-    """A small via stack centred at (x, y), every metal pad w x h (0.4 um: Mn.d's 0.144 um2)."""
+    """A small via stack centred at (x, y); 0.4 um pads meet the minimum metal area."""
     c.stack(x - w / 2, y - h / 2, x + w / 2, y + h / 2, bottom, top)
-    return (x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
 def strip_to(m, i, y, w=0.26):
-    """Strip i's Metal1 carried from the active's nearer edge to y, w wide outside the active."""
+    """Strip i's Metal1 carried out to y."""
     xc = m.sx(i)
     if y < m.y:
         m.c.box("Metal1", xc - w / 2, y, xc + w / 2, m.y + 0.1)

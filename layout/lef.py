@@ -1,17 +1,4 @@
-"""The LEF abstract of Dawlet's drawn core, for an integrator: reads build/gds/dawlet_core.gds and
-writes build/lef/dawlet_core.lef (generated, never committed).
-
-    $PYTHON_EXE layout/lef.py [GDS [LEF]]
-
-MACRO dawlet_core, CLASS BLOCK. ORIGIN and SIZE come from the cell's extent: the GDS keeps its own
-coordinates (the stage's origin, not the lower-left corner), and ORIGIN moves the lower-left corner to
-0 0 as the LEF reference reads it (geometry shifted by ORIGIN before placement).
-A PIN for each port of circuit/dawlet_core.sp: its PORT is the metal under the port's label in the top
-cell, on the label's own layer (the merged piece of that layer the label stands on, flattened through
-the blocks). Labels that name no port (the benches' probes, xdet/fg ...) are not pins.
-OBS: every other metal of the cell, layer by layer, so that all metal lies under a PIN or an OBS.
-Layer names are the kit's tech LEF's (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef); GDS numbers are
-layout/kit.py's, from the kit's layer map (drawing /0 and pin /2 are both metal; text is /25)."""
+"""The LEF abstract of the drawn core: a PIN per port under its top-cell label, all other metal as OBS."""
 
 import os
 import sys
@@ -25,10 +12,8 @@ import klayout.db as db  # noqa: E402
 from kit import LAYER, METALS  # noqa: E402
 
 CELL = "dawlet_core"
-TEXT = 25                       # label purpose of the metals (the kit's NAME .../PIN)
-METAL_DT = (0, 2)               # drawing and pin purposes: both are metal on the mask
-# Direction of each signal port (rfin, tin, iref, en, tm, tap are driven from outside; lg, g, src and drn
-# join the off-core spirals and bias feed, so they carry current both ways); vdd and vss are supplies.
+TEXT = 25                       # label purpose
+METAL_DT = (0, 2)               # drawing and pin: both on the mask
 DIRECTION = {"rfin": "INPUT", "tin": "INPUT", "iref": "INPUT", "en": "INPUT", "tm": "INPUT", "tap": "INPUT",
              "rfout": "OUTPUT", "vdet": "OUTPUT", "vdetref": "OUTPUT",
              "lg": "INOUT", "g": "INOUT", "src": "INOUT", "drn": "INOUT",
@@ -37,7 +22,7 @@ USE = {"vdd": "POWER", "vss": "GROUND"}
 
 
 def ports(path, name):
-    """The port order of .subckt name in a SPICE file (continuation lines joined)."""
+    """The port order of a .subckt."""
     text = open(path).read().replace("\n+", " ")
     for line in text.splitlines():
         tok = line.split()
@@ -47,7 +32,7 @@ def ports(path, name):
 
 
 def metal(ly, cell, name):
-    """All of one metal in the cell, flattened through the hierarchy and merged."""
+    """One metal, flattened and merged."""
     r = db.Region()
     for dt in METAL_DT:
         li = ly.find_layer(LAYER[name][0], dt)
@@ -57,7 +42,7 @@ def metal(ly, cell, name):
 
 
 def labels(ly, cell):
-    """The top cell's own labels on the metals: [(text, metal, point in dbu)]."""
+    """The top cell's labels on metal: [(text, metal, point in dbu)]."""
     out = []
     for name in METALS:
         li = ly.find_layer(LAYER[name][0], TEXT)
@@ -70,7 +55,7 @@ def labels(ly, cell):
 
 
 def rects(region):
-    """A Manhattan region as rectangles (horizontal slabs of each merged polygon)."""
+    """A Manhattan region as horizontal slabs."""
     out = []
     for p in region.merged().each():
         if not p.is_box() and not p.is_rectilinear():
@@ -97,7 +82,7 @@ def main(gds, lef):
     pins = {n: {} for n in names}                  # port: {metal: region}
     for text, m, pt in labels(ly, cell):
         if text not in pins:
-            continue                               # a bench's probe, not a port
+            continue                               # a probe
         probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
         piece = metals[m].interacting(probe)
         if piece.is_empty():
@@ -106,7 +91,7 @@ def main(gds, lef):
     missing = [n for n in names if not pins[n]]
     if missing:
         raise SystemExit(f"{gds}: ports without a label on metal in {CELL}: {' '.join(missing)}")
-    # Two ports on one piece of metal would be a short: refuse it rather than write two pins over it.
+    # two ports on one piece of metal: a short
     for m in METALS:
         owned = [(n, pins[n][m].merged()) for n in names if m in pins[n]]
         for i, (a, ra) in enumerate(owned):
@@ -123,7 +108,7 @@ def main(gds, lef):
     w.append("UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n")
     w.append(f"MACRO {CELL}")
     w.append("  CLASS BLOCK ;")
-    w.append(f"  ORIGIN {f(-bb.left)} {f(-bb.bottom)} ;")
+    w.append(f"  ORIGIN {f(-bb.left)} {f(-bb.bottom)} ;")          # lower-left corner to 0 0
     w.append(f"  FOREIGN {CELL} 0 0 ;")
     w.append(f"  SIZE {f(bb.width())} BY {f(bb.height())} ;")
     w.append("  SYMMETRY X Y ;")

@@ -1,8 +1,4 @@
-"""Picture of the drawn core for the datasheet: build/gds/dawlet_core.gds rendered with the kit's layer
-colours into docs/layout.png (small: cuts, implants and markers hidden).
-
-    $PYTHON_EXE layout/plot.py            (after layout/core.py has written the GDS)
-"""
+"""The drawn core as doc/layout.png, in the kit's layer colours."""
 
 import os
 import sys
@@ -11,9 +7,9 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "dawlet_core.gds")
-PNG = os.path.join(ROOT, "docs", "layout.png")
+PNG = os.path.join(ROOT, "doc", "layout.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-SHOWN = {1, 5, 8, 10, 30, 31, 36, 50, 67, 126, 134}      # Activ, GatPoly, metals, NWell, MIM
+SHOWN = {1, 5, 8, 10, 30, 31, 36, 50, 67, 126, 134}      # Activ, GatPoly, NWell, MIM, metals
 SIZE = 900
 
 

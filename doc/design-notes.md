@@ -344,3 +344,42 @@ models), at tt unless a corner is named, from the runs named with them.
 - Cause: `signoff sim ... | tee` returns tee's status, and only .ci/run installed the packages.
 - Fix: make installs requirements.txt on first use (build/python-deps.stamp), and the typical
   characterisation fails the make when a bench prints no value.
+
+## Sizing records moved out of the block files
+
+Reasons and figures that the circuit, bench and layout files carried as history, kept here when the
+files were cut to labels. Each names its run; "2026-12-25" runs are hand runs or benches on the schematic
+unless the extracted core is named.
+
+- circuit/lna_stage.sp: Rd 2 kOhm was tried against the chosen 1.5 kOhm on the extracted stage: 0.2 dB more S21, but |S11| at ff_cold 0.069; 1 kOhm gave 0.4 dB less S21 (runs of 2026-12-25).
+- circuit/lna_stage.sp: the decoupling's damped branches: with them, package mu 1.045 at 0.89 GHz, and 0.07 dB of S21 lost with the ideal ground (runs of 2026-12-25; the package note has the same figures).
+- circuit/lna_stage.sp: M1's sizing rationale as it stood: 396 um at 5.5 mA (14 uA/um); wT Ls = 50 ohm asked for Ls about 0.95 nH (the first cut; Ls is 1.11 nH since the extracted-stage retune); W sets Ct about 0.6 pF; the match Re Zin = gm Ls/Ct plus the series R of Lg, Ls and the gate, Ct resonated by Lg + Ls (about 8 nH).
+- circuit/lna_pdsw.sp: with vcg left at vdd in power-down, M1's leakage alone was 0.88 uA at ff, 1.32 V, 85 C.
+- circuit/lna_pdsw.sp (and the weak pulls in lna_detector.sp): the 0.15 um by 60 um pull-downs draw 0.23 uA (ss, 85 C, 1.08 V) to 0.69 uA (ff, -40 C, 1.32 V) from a driver holding the pin high (dc runs of 2026-12-25).
+- circuit/lna_bias.sp: the replica's finger count: with MB1 at 2 fingers and MB3 at 1, M1's current spread 8.8 % (one sigma, 16 samples at tt); with 4 and 2 fingers 6.8 %, where the first cut's diode spread 5.6 % (power bench).
+- circuit/lna_bias.sp: the loop's unity-gain frequency, 6.4 to 12.6 MHz over the four corners (ac, a voltage source between d and MPb's gate, gain on A1's differential input; schematic, 2026-12-25); the other poles (d: gm(MB2) against the pair's gate and MB1's drain; m) lie near 0.5 GHz. The bias bench's 10 % step of iref shows no overshoot.
+- circuit/lna_bias.sp: A1's systematic offset d - e, -0.2 to 1.7 mV over the corners (-2.3 to +0.3 % of the replica's current); M1 draws 5.13 to 5.69 mA over the four corners, where the first cut's supply (M1 and a 20 uA follower) drew 5.10 to 5.68 mA (power bench, schematic).
+- circuit/lna_bias.sp: the pin at 0.40 to 0.48 V, 0.60 V or more under vdd at every corner (bias bench); A1's input common mode 0.40 to 0.71 V, the PMOS pair's Vsg about 0.45 V at 20 uA and its tail's 0.12 to 0.15 V fitting under the 0.60 to 0.68 V of Vgs(M2) at every corner; vc 0.51 to 0.63 V, putting f0 and f 0.17 to 0.25 V up (operating points at the four corners).
+- circuit/lna_bias.sp: MNt: a 16 um copy leaked 0.2 uA in power-down at ff, 1.32 V, 85 C (the power-down note has it); the wide mirrors leaked 1.15 uA from vdd in all at that corner before vcg went to vss (pins bench).
+- circuit/lna_bias.sp: A1's 40 uA tail slews the bias network (Cy, Cnb and, through Rfeed, M1's gate with Cblk: about 7.5 pF to 0.55 V) in about 0.1 us at turn-on.
+- circuit/lna_inject.sp: the injected level moves 0.007 to 0.023 dB from the lower to the upper test level over the four corners (testmode bench, schematic; the switch's 25 to 80 ohm in series with the coupler's 0.67 kOhm, second order in R/X).
+- circuit/lna_inject.sp: the bootstrapped NMOS gate follows 0.95 of na's swing at tt (AC run; Rg about 20 kOhm against the switch's 70 fF of gate capacitance); at the upper level (about 0.43 V peak on na) the channel swings from about -0.15 to +0.7 V; a channel at vss kept the PMOS off (0.1 % of the conductance at the peaks).
+- circuit/lna_inject.sp: the NMOS switch reads 23 to 36 ohm over the cycle at tt, up to 80 ohm at the positive peaks at ss_cold; the coupler couples 0.033 at tt from tin, DC block and switch in series.
+- circuit/lna_detector.sp: measured on 2026-12-25 (testmode bench and hand runs at tt): the taps' transfers to the follower's gate 0.676 and 0.679, 73 dB from rfout to the gate with the input tap chosen (the detector note has these), time constant 10.7 ns at tt and 9.8 ns at ff_cold; test mode draws about 0.39 mA (two followers at 0.18 mA and the divider, tt).
+- circuit/lna_detector.sp: a select line held high through a PMOS from the core's vdd carried -10 dB of rfin onto the switches' gates (seen on 2026-12-25); the follower's 8 fF of Cgd put -20 dB of rfin onto its gate with the output tap chosen until its drain moved to vdf; Rdf (about 0.6 kOhm, 0.2 V at 0.35 mA; 0.6 V of Vds left at ss_cold) into Cdf (2.4 pF, 27 ohm) takes 27 dB off, and the gate's leak from vdd falls to -50 dB of rfin.
+- circuit/lna_detector.sp: the follower (24 um in 4 fingers at L 0.13 um, about 180 uA) keeps its detected shift per v^2 (about 1.9 /V) within 2 % from 10 to 80 mV of gate swing (lone follower, transient sweep, 2026-12-25); L 0.26 um gave the same law with twice the gate capacitance.
+- circuit/lna_detector.sp: vb at 0.73 vdd left the sink's drain at 0.19 V at ss_cold, 1.08 V, too close to its 0.16 V of saturation; at 0.8 vdd it sits at 0.28 V, with the follower's Vds above 0.5 V at every corner.
+- benches/supply.inc: the bench's reference (160 um by 4 um PMOS pair) delivers 99.9 to 100.9 uA into the pin's 0.40 to 0.48 V at the four corners (power bench, iref_ua).
+- benches/bias.sp: the step comes at 2 us since the function bench's turn_on_ns is 1.3 us or less; the 0.3 us windows end 1.2 us after the step, some 8 time constants of the slowest part (Rfeed into M1's gate and Cblk).
+- benches/compression.sp: hold time: a hand run held -5 dBm for 500 ns (gain moved 0.04 dB in all, under 0.005 dB after 300 ns); held 600 ns, every level's gain moved 0.002 dB or less and p1db_in_dbm 0.005 dB (runs of 2026-12-25 at tt, schematic: settle_db 0.0019 at 300 ns, 0.0004 at 600 ns).
+- benches/compression.sp: levels: a hand run of 2026-12-25 at tt gave 1.1 dB of compression at -10 dBm and 3.4 dB at -5 dBm.
+- benches/compression.sp: step: with a 5 ps largest step (82 points a cycle), against 2.5 ps every level's gain moves 0.005 dB or less, and the lowest level's, 13.291 dB, is S21 at 2.44 GHz (13.292 dB, sparam on the schematic); 10 ps reads 0.024 dB low in a fifth less time, 20 ps 0.16 dB low with a false expansion (hand runs of 2026-12-25 at tt, 40 ns holds).
+- benches/function.sp: at 2 us the supply current is within 0.03 % of its final value (runs of 2026-12-25); trtol=1 with a 100 ps largest step reads 13.70 dB at tt against 13.60 dB with trtol 7 and 20 ps, and 13.48 dB at 5 ps over a shorter settling.
+- benches/testmode.sp: the comment on ainj said the input tap's upper step was "170 uV or more at every corner"; the sign-off run gives 137 uV at ff_cold, the lowest of the four corners, and ff devices with bcs passives at 85 C give about 105 uV, against the test procedure's floor of 100 uV (the note "Detector: input-tap step under 100 uV" still quotes 170 to 319 uV). The output tap's gate swing is about 55 mV at the upper level at tt.
+- benches/testmode.sp: step and tolerance history: against trtol 7 (and a 5 ps limit) a 10 ps limit moved the readings by under 0.5 % and the gain by 0.01 dB at tt in half the time; 20 ps against 10 ps on the extracted core at tt moves the readings by 0.02 to 0.2 % and the gain by 0.013 dB in 15 % less time (hand runs of 2026-12-25; the R28 note has these).
+- benches/isolation.sp: why a deck of its own rather than the testmode bench's last run (the R28 note has it): the row testmode_isolation and the layout fault aimed at it rerun in seconds.
+- benches/power.sp: the function bench's turn_on_ns was quoted there as 1.24 us or less at every corner, the function bench as 1.3 us or less.
+- layout/kit.py (Mos.strip_vias): via strips are only 0.21 um wide because 0.26 um strips gave M1 68 fF from source to drain in extraction.
+- layout/stage.py: the source bus (4 um high, Metal1 to TopMetal2, 62 um long, exit from its middle) is short and wide for the extracted stage's match (R26).
+- layout/detector.py: the grounded Metal4 shields over tsum and over fg's riser and bus came with R26.
+- layout/blocks.py: Rch1 (115 um) is drawn as three rppd of a third each in series: LVS merges series resistors, and one body would stand three times taller than the bank.
