@@ -65,7 +65,7 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - The injection switch passes a signal centred on 0 V and compresses
      - serious
      - Switch channel at a defined DC level, injection compression 0.05 dB or less
-     - own row testmode_injection: 0.0171 dB worst (ff_cold)
+     - own row testmode_injection: 0.0164 dB worst (ff_cold)
    * - R9
      - Gain, compression and tap span do not close at Q 10
      - moderate
@@ -239,7 +239,8 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - moderate
      - The bench's current tolerance raised from 1 fA to 0.1 pA: the off tap's outer node and the
        extraction's floating resistor bodies are held by 1e15 Ohm or leakage alone
-     - ss_cold samples 1 to 16 of the release run with no fallback
+     - the release run: none of the testmode bench's 68 runs fell back, the 16 samples at ss_cold
+       included
    * - R41
      - The input tap's step falls to about 105 uV at ff with the best passives at 85 C (floor 100 uV);
        a comment claimed 170 uV at every corner

@@ -183,7 +183,7 @@ def test_greenhouse_against_a_partial_inductance_sum_written_here(kit_itf):
 
 def test_mohan_cross_check_of_the_turns(kit_itf):
     """Mohan's modified Wheeler against Greenhouse for the turns alone (no leads, no underpass):
-    within 10 %, the difference printed for docs/review.md (the review read Ls +8.2 %, Lg +4.2 %)."""
+    within 10 %, the difference printed (the review read Ls +8.2 %, Lg +4.2 %)."""
     stk = spiral.stack(kit_itf)
     cases = {"case": geom(load_case())}
     cases.update(table()["spiral"])

@@ -13,7 +13,7 @@ multiplied:
 so that the kit's model sees each finger as Magic wrote it. Not ng = n with the sums: the kit scales
 a device's outer fringe capacitance by 1/ng (cfrw = 2e-16/ng, sg13g2_moslv_parm.lib), so one device of
 120 fingers has 0.33 of the gate capacitance that 120 one-finger devices have (316 against 473 fF at
-2.44 GHz, 396 um at 0.55 V; run of 2026-12-25, docs/design-notes.md). The kit's mismatch draw for
+2.44 GHz, 396 um at 0.55 V; design notes, reduced extraction). The kit's mismatch draw for
 m copies scales with the total area m w l, as for the fingers' sum. Every other line (capacitors of the wiring, rppd, cap_cmim, the
 floating-net resistors) is copied unchanged: all of Magic's capacitance is kept.
 

@@ -1,13 +1,16 @@
 # Dawlet
 
-Dawlet is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a
-low-power radio: an inductively degenerated cascode stage with a current-mirror bias from the
-bench's 100 uA reference, a power-down switch, and a production test mode that reads the
-amplifier's gain as a DC voltage through a square-law detector. It runs from 1.08 to 1.32 V
-(1.2 V nominal), -40 to 85 C. The core (every MOS, rppd and cap_cmim) is hand-written SPICE at
-transistor level, drawn by a script with the kit's PCells (layout/core.py) and signed off on its
-extracted netlist; the gate, source and load spirals sit outside the core as lumped 2-pi models
-generated from their geometry and the kit's layer stack, as do the RF pads.
+Dawlet is a 2.4 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a low-power
+radio. It is an inductively degenerated cascode stage biased by a current mirror from the bench's
+100 uA reference, with a power-down switch and a production test mode that reads the amplifier's gain
+as a DC voltage through a square-law detector. It runs from 1.08 to 1.32 V (1.2 V nominal) and from
+-40 to 85 C. The core holds every MOS, rppd and cap_cmim. It is hand-written SPICE at transistor level,
+drawn by a script with the kit's PCells (layout/core.py) and signed off on its extracted netlist. The
+gate, source and load spirals and the RF pads sit outside the core as lumped 2-pi models, generated
+from their geometry and the kit's layer stack.
+
+A differential version, dawlet_diff, with one centre-tapped load spiral, is planned. Its limits are
+locked (signoff/dawlet_diff.limits.toml) and nothing of it is built yet (signoff/pending).
 
 ## Block diagram
 
@@ -31,88 +34,25 @@ generated from their geometry and the kit's layer stack, as do the RF pads.
 | en, tm, tap | CMOS mode pins: en=0 power-down; en=1 tm=0 amplifier; en=1 tm=1 test mode, tap=0 input tap, tap=1 output tap |
 | iref | bias reference current from the bench, 100 uA |
 | vdd, vss | supply 1.2 V nominal, and ground |
-| vssls | ground of the source inductor Ls: a pad and bond wire of its own, joined to vss off the macro (design review R16) |
+| vssls | ground of the source inductor Ls, with a pad and bond wire of its own, joined to vss off the macro |
 
-A floating mode pin has a state through a weak pull: en floating is power-down, tm and tap floating
-are amplifier mode and the input tap (design review R19). iref sits 0.60 V or more under vdd at every
+A floating mode pin has a defined state through a weak pull. A floating en gives power-down, and
+floating tm and tap give amplifier mode and the input tap. iref sits 0.60 V or more under vdd at every
 corner, so a source from the same supply can deliver it.
 
-Ports that differ from the architecture's table of blocks: lna_stage, lna_bias and lna_pdsw share vcg,
-the cascode gates' supply that lna_pdsw takes to vss in power-down (so that M2 stacks off M1's
-leakage, R18); lna_inject and lna_detector take en, since every test-mode leg is gated by en as well
-as tm (R18); the macro dawlet has the pin vssls (R16). dawlet_core's ports are as planned. One bench
-beside the architecture's: isolation, an AC run that the architecture puts at the end of the testmode
-bench, in a deck of its own, so that the row testmode_isolation and the layout fault aimed at it rerun
-in seconds; testmode no longer prints isolation_db. The power-down current is the pins bench's alone
-(every tm, tap state); the power bench reads the amplifier on.
-
-## Layout
-
-![the drawn core](docs/layout.png)
-
-The core is drawn by layout/core.py (klayout.db and the kit's PCells; a subcell per block) into
-build/gds/dawlet_core.gds, which is never committed. Its area is 302.70 x 322.20 um = 97,530 um²
-(reported, no limit; the architecture's estimate was about 250 x 250 um). `signoff run
-signoff/dawlet_core.toml` runs the kit's DRC deck, LVS against circuit/dawlet_core.sp, Magic's
-capacitance extraction and the row core_s21 on the full extracted netlist. The macro's rows
-(signoff/dawlet.toml) run on a reduced copy of that extraction, tools/pex_reduce.py, which joins the
-fingers of each extracted multi-finger device into one instance of m copies (design review R28);
-at tt it gives the full extraction's figures (S21 12.828 dB both; test-mode gain error 0.0779 dB
-both, signoff sim of 2026-12-25). The core run of 2026-12-25 (`signoff run --release signoff/dawlet_core.toml`,
-SIGNOFF PASS): DRC without errors in the kit's deck, LVS matched, the LEF abstract judged, core_s21 on the full extraction
-12.72 dB at tt, 11.50 at ss_hot, 13.42 at ss_cold, 13.87 dB at ff_cold (limit 10 dB).
-docs/layout.png is made by `make layout-png` (layout/plot.py) from the GDS.
-
-## Model
-
-model/dawlet.va (Verilog-A, compiled by OpenVAF; continuous-time only) is Dawlet for a system
-designer, written as its equations: the amplifier as a unilateral two-port at 2.44 GHz (each port's
-admittance as a conductance with a capacitance or an inductance, the transfer y21 with its phase),
-the output current saturating as a hyperbolic tangent, and the detector's law, vdet - vdetref =
-k v^2 for v the peak swing at the chosen tap's node, with the filter's time constant. The model
-bench, model/fit.py (`signoff run` runs it at every corner as the command bench `model`), takes the
-parameters from runs of the blocks at that corner, on the drawn core's extraction as signed off:
-the core alone at its seven RF ports (its Y matrix at 2.44 GHz, each port held at its DC level in
-the macro), each spiral model and the pad model alone, the stage's amplitude sweep in its embedding
-(only the gain's fall is taken), and the detector alone with the tap nodes held by sources. It then
-runs the model and compares its S21 with the whole macro's. Each run leaves the fitted `.model` line
-in build/signoff/dawlet/spec/model/CORNER/model_card.inc.
-
-Figures (the model bench in `signoff run --release signoff/dawlet.toml` of 2026-12-25, the model
-fitted on the extracted core):
-
-- S21 error against the transistors: 5e-7 dB or less (locked row model, 0.5 dB). The blocks'
-  small-signal runs join exactly, so this row checks the joining and the model's equations rather
-  than an approximation; the model leaves out S12 (-27.3 to -29.2 dB on the transistors).
-- Input P1dB from the model: -13.0 dBm (ff_cold), -11.0 (tt), -10.9 (ss_cold), -9.5 (ss_hot) (stretch
-  row p1db, -18 dBm or more; the architecture's target, -16 dBm, is met too); the stage's own sweep
-  gives -13.1, -11.0, -10.9 and -9.6 dBm. The transistor-level compression record (`make compression`,
-  tt, schematic, run of 2026-12-25 16:22 UTC): -10.40 dBm of input P1dB at 13.29 dB of small-signal
-  gain (the schematic's S21 at tt is 13.29 dB, the extracted core's 12.83 dB). As a second method
-  for the sweep, the model bench's sweep run by hand on the schematic at tt gives -10.51 dBm at
-  13.29 dB (2026-12-25): the two benches, their levels and holds apart, agree within 0.11 dB.
-- Detector: k 0.72 (ss_hot) to 0.89 (ss_cold) V/V^2 at the tapped node; the two taps within 0.011 dB
-  of each other; the law from 30 to 60 mV 6.004 to 6.014 dB (square law: 6.02 dB); time constant
-  8.9 to 10.5 ns.
-
-The model fault (ld_diameter_mistyped, below) shows that the parameters come from the circuit: a slip
-in Ld's geometry drops the model's own S21 to 4.2 to 5.7 dB.
-
-## Views for an integrator
-
-- the model, model/dawlet.va, with its parameters per corner as above (`make model` compiles it);
-- the LEF abstract of the drawn core, build/lef/dawlet_core.lef (`make lef`, layout/lef.py; never
-  committed): CLASS BLOCK, 302.70 x 322.20 um, each port a PIN on the metal it is labelled on in
-  layout/core.py, all other metal under OBS; signoff/dawlet_core.toml's lef check judges it;
-- the macro's S-parameters at each corner, build/touchstone/dawlet_CORNER.s2p (`make touchstone`:
-  the sparam bench on the extracted core; never committed);
-- the datasheet, docs/datasheet.md (`make datasheet`, tools/datasheet.py, from the last runs).
+Some ports differ from the architecture's table of blocks. lna_stage, lna_bias and lna_pdsw share vcg,
+the cascode gates' supply, which lna_pdsw takes to vss in power-down so that M2 stacks off M1's leakage.
+lna_inject and lna_detector take en, because every test-mode leg is gated by en as well as tm. The
+macro has the pin vssls. There is one bench beside the architecture's: isolation, an AC run in a deck of
+its own, so that the row testmode_isolation and the layout fault aimed at it rerun in seconds. The
+power-down current is read by the pins bench in every tm, tap state, and the power bench reads the
+amplifier on.
 
 ## Results
 
-The table below is the last whole sign-off run; the benches print more (s11_db at 2.44 GHz,
-isolation_db, turn_on_ns, each spiral's L and Q), collected with the design review's findings in
-docs/review.md.
+The table below is the last whole sign-off run. The benches print more (s11_db at 2.44 GHz,
+isolation_db, turn_on_ns, each spiral's L and Q), and the design review's findings are kept with the
+test or run behind each in doc/design_review.rst.
 
 <!-- results: begin -->
 Generated by tools/results.py (`make results`) from `signoff run --release signoff/dawlet.toml` of 2026-12-25, whose verdict was SIGNOFF PASS. Source says what each row ran on: "extracted" is the drawn core's extracted netlist (capacitance; the project's reduced copy, tools/pex_reduce.py) with the spirals and pads as 2-pi models; "spiral models" are the inductors bench's rows on the models alone; "model" rows are the model bench's, the Verilog-A model fitted from block runs on the netlist named beside it. Worst is the worst corner's figure; Least and Greatest span the corners the row runs at. Open items: signoff/pending.
@@ -124,8 +64,8 @@ Generated by tools/results.py (`make results`) from `signoff run --release signo
 | highest noise figure across 2.40 to 2.48 GHz, from .noise with a 290 K source | at most 4.5 | 2.3866 | dB | ss_hot | 1.1394 | 2.3866 | met | extracted |
 | highest S11 across 2.40 to 2.48 GHz | at most -8 | -21.328 | dB | ff_cold | -29.557 | -21.328 | met | extracted |
 | lowest Edwards-Sinsky mu from 0.1 to 10 GHz | at least 1 | 1.0429 |  | ss_hot | 1.0429 | 1.0525 | met | extracted |
-| test-mode gain (two levels, both taps, detector read as DC) against S21 at 2.44 GHz | at most 1.5 | 0.14364 | dB | ff_cold | 0.048033 | 0.14364 | met | extracted |
-| the same, over fixed-seed mismatch samples of taps and detector | at most 1.5 | 0.13889 | dB | tt sample 16 | 0.01803 | 0.13889 | met | extracted |
+| test-mode gain (two levels, both taps, detector read as DC) against S21 at 2.44 GHz | at most 1.5 | 0.14363 | dB | ff_cold | 0.048033 | 0.14363 | met | extracted |
+| the same, over fixed-seed mismatch samples of taps and detector | at most 1.5 | 0.13889 | dB | tt sample 16 | 0.018249 | 0.13889 | met | extracted |
 | power from the supply, amplifier on, test mode off (the specification allows the schematic) | at most 11 | 7.0503 | mW | tt | 7.0503 | 7.0503 | met | extracted |
 | whole macro in a transient: enabled through its pin, a 2.44 GHz tone through 50 ohm, gain from the output swing | at least 12 | 12.762 | dB | tt | 12.762 | 12.762 | met | extracted |
 | the same transient at every corner | at least 10 | 11.542 | dB | ss_hot | 11.542 | 13.884 | met | extracted |
@@ -157,83 +97,174 @@ Generated by tools/results.py (`make results`) from `signoff run --release signo
 | lowest S21 across the band in the same package grid (R6: the degeneration loop is longer than Ls) | at least 10 | 8.9421 | dB | ss_hot lsup=2n lvss=0.5n | 8.9421 | 13.89 | missed (stretch) | extracted |
 | highest S11 across the band in the same package grid (R6) | at most -8 | -13.735 | dB | ff_cold lsup=2n lvss=0.5n | -30.215 | -13.735 | met (stretch) | extracted |
 | rfout's leak onto the detector's gate with the input tap chosen, rfout driven alone (R2) | at least 60 | 64.135 | dB | ss_hot | 64.135 | 69.464 | met | extracted |
-| tin-to-rfin transfer at the upper test level against the lower level's (R8) | at least -0.05, at most 0.05 | 0.01708 | dB | ff_cold | 0.0097274 | 0.01708 | met | extracted |
-| the input tap's step at the upper level (R3) | at least 100 | 137.37 | uV | ff_cold | 137.37 | 255.42 | met | extracted |
-| the detector's time constant with the tester's meter, read from the output tap's upper step (R7) | at most 50 | 10.718 | ns | ss_hot | 9.4316 | 10.718 | met | extracted |
+| tin-to-rfin transfer at the upper test level against the lower level's (R8) | at least -0.05, at most 0.05 | 0.016387 | dB | ff_cold | 0.0097284 | 0.016387 | met | extracted |
+| the input tap's step at the upper level (R3) | at least 100 | 137.36 | uV | ff_cold | 137.36 | 255.41 | met | extracted |
+| the detector's time constant with the tester's meter, read from the output tap's upper step (R7) | at most 50 | 10.718 | ns | ss_hot | 9.4315 | 10.718 | met | extracted |
 | time from a level's start to its reading window, in the detector's time constants (R7) | at least 10 | 11.472 |  | ss_hot | 11.472 | 13.036 | met | extracted |
-| test-mode gain against S21 over 16 fixed-seed mismatch samples of taps and detector, at ss_hot, ss_cold and ff_cold | at most 1.5 | 0.20599 | dB | ff_cold sample 7 | 0.0065755 | 0.20599 | met | extracted |
+| test-mode gain against S21 over 16 fixed-seed mismatch samples of taps and detector, at ss_hot, ss_cold and ff_cold | at most 1.5 | 0.20615 | dB | ff_cold sample 7 | 0.006507 | 0.20615 | met | extracted |
 <!-- results: end -->
+
+## Layout
+
+![the drawn core](doc/layout.png)
+
+layout/core.py draws the core with klayout.db and the kit's PCells, a subcell per block, into
+build/gds/dawlet_core.gds, which is never committed. The core measures 302.70 x 322.20 um (97,530 um²;
+reported, no limit). `signoff run signoff/dawlet_core.toml` runs the kit's DRC deck, LVS against
+circuit/dawlet_core.sp, Magic's capacitance extraction, the LEF abstract and the row core_s21 on the
+full extraction. The macro's rows (signoff/dawlet.toml) run on a reduced copy of that extraction,
+tools/pex_reduce.py, which joins the fingers of each extracted multi-finger device into one instance
+of m copies. At tt the reduced copy gives the full extraction's figures (S21 12.828 dB both, test-mode
+gain error 0.0779 dB both; signoff sim of 2026-12-25). The core run of 2026-12-25 (`signoff run
+--release signoff/dawlet_core.toml`, SIGNOFF PASS) found no DRC error in the kit's deck, matched LVS,
+passed the LEF abstract and gave core_s21 12.72 dB at tt, 11.50 at ss_hot, 13.42 at ss_cold and 13.87
+at ff_cold on the full extraction (limit 10 dB). doc/layout.png is made from the GDS by `make
+layout-png` (layout/plot.py).
+
+Two of the kit's rules are measured again by layout/rules.py, because the kit's deck, as signoff runs
+it, does not cover them completely.
+
+- LU.b (every part of an N+ area outside an N-well within 20 um of a substrate tie). The kit's deck
+  flags only an N+ area with no part within 20 um of a tie, so an area that starts near a tie and runs
+  past 20 um passes.
+- The space beside a wide line (M1.e/f, Mn.e/f, TM2.bR). The kit's deck flags a narrow line beside a
+  wide one but reads a pair of wide lines as clean (two 1 um Metal2 lines 0.22 um apart, two 12 um
+  Metal5 plates 0.4 um apart, two 6 um TopMetal2 lines 3 um apart over 60 um).
+
+On the drawn core (`make rules`, 2026-12-25), every part of the 52 N+ areas outside the N-well
+(1102 um²) lies within 17.74 um of one of the 11 substrate ties (519 um²). No wide-line space is
+violated on Metal1 to Metal5 and TopMetal2 (418, 284, 98, 70, 45 and 9 shapes). The closest pair with
+a wide line is 0.30 um apart on Metal2, Metal4 and Metal5, against the 0.24 um rule. signoff does not
+measure the two rows of signoff/dawlet_core.toml, since their command bench reads no netlist, so they
+stand in signoff/pending with a 'tool:' reason, and `make rules` in make test fails on any violation.
+
+## Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at seven crossings that the
+specification's ranges allow beside the locked corners: ss at 1.08 V and -40 C with the best passives,
+ff at 85 C at 1.08 V and at 1.32 V, ss with the best passives and ff with the worst at 1.2 V and 27 C,
+and tt at 1.08 V and 85 C and at 1.32 V and -40 C. `make crossings` runs them on the extracted core
+outside CI, and tools/crossings.py writes the record, doc/crossings.md. In the run of 2026-12-25 no
+binding row was missed and no block stopped working. The input tap's step is closest to its floor,
+105 uV at ff, 1.08 V, 85 C with the best passives against the procedure's 100 uV. The spirals' Q
+stretch rows miss there as they do at ss_hot, and S21 at tt, 1.08 V, 85 C is 11.95 dB, under the
+12 dB that the specification sets at the typical corner (1.2 V, 27 C), where it is met.
+
+## Model
+
+model/dawlet.va (Verilog-A, compiled by OpenVAF, continuous-time only) is Dawlet for a system
+designer, written as its equations. The amplifier is a unilateral two-port at 2.44 GHz whose output
+current saturates as a hyperbolic tangent. The detector follows vdet - vdetref = k v^2, where v is the
+peak swing at the chosen tap's node, with the filter's time constant. The model bench, model/fit.py,
+runs at every corner as the command bench `model` and takes the parameters from runs of the blocks at
+that corner on the extraction as signed off. It runs the core alone at its seven RF ports (each held at
+its DC level in the macro), each spiral and the pad model alone, the stage's amplitude sweep in its
+embedding and the detector alone with the tap nodes held by sources. It then runs the model and
+compares its S21 with the whole macro's. Each run leaves the fitted `.model` line in
+build/signoff/dawlet/spec/model/CORNER/model_card.inc.
+
+Figures from the model bench in `signoff run --release signoff/dawlet.toml` of 2026-12-25 (model fitted
+on the extracted core):
+
+- The S21 error against the transistors is 5e-7 dB or less (locked row model, 0.5 dB). The blocks'
+  small-signal runs join exactly, so this row checks the joining and the model's equations rather than
+  an approximation. The model leaves out S12, which is -27.3 to -29.2 dB on the transistors.
+- The input P1dB from the model is -13.0 dBm at ff_cold, -11.0 at tt, -10.9 at ss_cold and -9.5 at
+  ss_hot (stretch row p1db, -18 dBm or more). The transistor-level compression record (`make
+  compression`, tt, schematic, run of 2026-12-25 16:22 UTC) gives -10.40 dBm at 13.29 dB of
+  small-signal gain, and the model bench's sweep run by hand on the schematic at tt gives -10.51 dBm.
+- The detector's k is 0.72 (ss_hot) to 0.89 (ss_cold) V/V^2 at the tapped node, the two taps agree
+  within 0.011 dB, the law from 30 to 60 mV reads 6.004 to 6.014 dB against the square law's 6.02 dB,
+  and the time constant is 8.9 to 10.5 ns.
+
+The model's S21 across the band and its compression above P1dB are not yet right (design review R34),
+which is later work.
+
+## Views for an integrator
+
+- the model, model/dawlet.va, with its parameters per corner as above (`make model` compiles it)
+- the LEF abstract of the drawn core, build/lef/dawlet_core.lef (`make lef`, layout/lef.py, never
+  committed), judged by the lef check of signoff/dawlet_core.toml
+- the macro's S-parameters at each corner, build/touchstone/dawlet_CORNER.s2p (`make touchstone`, never
+  committed)
+- the datasheet, doc/datasheet.md (`make datasheet`, tools/datasheet.py, from the last runs)
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the development machines; it judges
-every locked row of the specification at every corner. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the list of
-open items, signoff/pending, with its reason; CI prints that list. Two configurations:
+The project needs `signoff`, the sign-off tool installed on the development machines. It judges every
+locked row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed stands on the list of open items,
+signoff/pending, with its reason. CI prints that list.
 
-- signoff/dawlet.toml (includes the locked limits, signoff/dawlet.limits.toml): every row of the
-  macro on the drawn core's extracted netlist at every corner, the model bench, and four planted
-  faults, each a patch under tests/faults/ that signoff applies to a copy and rebuilds before it runs
-  the row the fault must fail: pdsw_enable_inverted (the power-down switch's gates driven by en
-  instead of its inverse; s21_typ), bias_replica_one_finger (the replica drawn with two fingers in
-  place of four; power), rfout_over_input_tap (a layout slip that LVS passes: rfout's route laid
-  beside the input tap's inner node; testmode_isolation), each rebuilt by `make -B gds extracted`,
-  and the model fault ld_diameter_mistyped (Ld's outer diameter typed 172.5 um for 272.5 um in
-  tools/geometry.toml, rebuilt by `make -B models`; model_s21, the model's own S21, read by the
-  model bench's small-signal half, model_two_port).
-- signoff/dawlet_core.toml (includes signoff/dawlet_core.limits.toml): the drawn core's DRC with the
-  kit's deck, LVS, Magic's capacitance extraction, the LEF abstract (the lef check) and the row
-  core_s21 at every corner.
+- signoff/dawlet.toml includes the locked limits (signoff/dawlet.limits.toml). It runs every row of
+  the macro on the drawn core's extraction at every corner, the model bench, and four planted faults.
+  Each fault is a patch under tests/faults/ that signoff applies to a copy and rebuilds before it runs
+  the row the fault must fail. pdsw_enable_inverted drives the power-down switch's gates with en
+  instead of its inverse (s21_typ). bias_replica_one_finger draws the replica with two fingers in
+  place of four (power). rfout_over_input_tap lays rfout's route beside the input tap's inner node, a
+  slip that LVS passes (testmode_isolation). ld_diameter_mistyped types Ld's outer diameter as
+  172.5 um for 272.5 um in tools/geometry.toml (model_s21, the model's own S21).
+- signoff/dawlet_core.toml includes signoff/dawlet_core.limits.toml and runs the drawn core's DRC,
+  LVS, extraction, LEF abstract, the row core_s21 at every corner, and the rule bench with its rows
+  lu_b_violations and wide_space_violations.
 
-Release (`signoff run --release` on each configuration, 2026-12-25): signoff/dawlet.toml SIGNOFF PASS
-(all 32 rows met at every corner on the extracted core, the model's included, in 1276 s; the four
-faults caught in 11 s); signoff/dawlet_core.toml SIGNOFF PASS (DRC, LVS, extraction, the LEF
-abstract and core_s21). What stays open is the project's own and gates no sign-off row: signoff/pending
-holds spiral_ladder_l_inf (R14's bound on the spiral models' skin ladder, unmet after analysis: 1.46
-times the trace's internal inductance against a bound of 1), and the table above prints the stretch
-rows missed (Q of Lg and Ls at ss_hot and of Ld at every corner but ff_cold; package_s21 8.94 dB at
-ss_hot with vss through 0.5 nH).
+The release runs of 2026-12-25 on this machine's 8 cores gave these verdicts.
 
-CI time (design review R28): the release runs above, on this machine's 8 cores, took 1276 s for the
-macro's rows, 11 s for its faults and under a minute for the drawn core's run; .ci/run adds building,
-extracting and pytest, about a minute, so CI comes to about 23 minutes. Its CPU time was not measured
-for this commit: .ci/run on a clean clone of the drawn-core landing took 162 min of CPU (21 min 16 s),
-and the model bench adds four runs of about 5 min each, about 182 min in all, or about 91 min on a
-2-core machine, within CI's 120 min (an estimate: no 2-core machine was run). Most of it is the
-testmode bench's 68 two-tap transients, at 2 min or more each.
+- `signoff run --release signoff/dawlet.toml`: SIGNOFF PASS, all 32 rows met at every corner on the
+  extracted core, the model's included, in 1227 s, and the four faults caught in 12 s (20 min 39 s of
+  wall time, 154 min of CPU).
+- `signoff run signoff/dawlet_core.toml`: SIGNOFF OPEN. DRC, LVS, the extraction, the LEF abstract and
+  core_s21 pass (11.50 dB at ss_hot on the full extraction). The two rule rows are open with their
+  'tool:' reason, and `make rules` measures them. With `--release` the same run ends in SIGNOFF FAIL,
+  since a release allows no open item.
+
+What else stays open is listed in signoff/pending with its figure. It holds spiral_ladder_l_inf (the
+spiral models' skin ladder, 1.46 times the trace's internal inductance against a bound of 1, unmet
+after analysis), the review's repairs that are later work, and the differential version. The table
+above also prints the stretch rows missed: the Q of Lg and Ls at ss_hot, the Q of Ld at every corner
+but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
+
+## CI
+
+.ci/run installs the Python packages, builds the models, the drawn core, its extraction and LEF, runs
+pytest and `make rules`, then `signoff run` on both configurations. Its time is nearly all the macro's
+sign-off run. The release run above took 20 min 39 s on 8 cores and 154 min of CPU, the core's run
+14 s (1 min of CPU), pytest 19 s and the rule script 5 s, so .ci/run comes to about 22 minutes on 8
+cores and about 157 min of CPU, or about 80 minutes on a 2-core machine, within CI's 120 minutes. No
+2-core machine was run. Most of the CPU time is the testmode bench's 68 two-tap transients.
 
 ## Commands
 
-    make          build the spiral and pad models, then run the typical characterisation
-                  (every bench once at tt; figures in build/char/)
-    make test     build from source (models, the drawn core, its extraction and LEF), run pytest,
-                  then `signoff run` on each configuration in signoff/
-    make gds      draw the core: build/gds/dawlet_core.gds (layout/core.py)
+    make          install the Python packages on first use, build the spiral and pad models, then
+                  run every bench once at tt (figures in build/char/; a bench with no value fails)
+    make test     build from source (models, the drawn core, its extraction and LEF), run pytest and
+                  the rule script, then `signoff run` on each configuration in signoff/
+    make gds      draw the core, build/gds/dawlet_core.gds (layout/core.py)
     make extracted  extract it (signoff extract) and write the reduced copy the macro's rows run on
+    make rules    LU.b and the wide-line spaces on the core (layout/rules.py)
     make lef      the core's LEF abstract, build/lef/dawlet_core.lef (layout/lef.py)
     make model    compile the Verilog-A model, build/model/dawlet.osdi (OpenVAF)
     make touchstone  the macro's S-parameters at each corner, build/touchstone/dawlet_CORNER.s2p
     make compression  the transistor-level compression record at tt on the schematic (about 17 min)
-    make datasheet  docs/datasheet.md and its plots from the last runs (tools/datasheet.py)
-    make layout-png  docs/layout.png from the GDS
+    make crossings  each block's shortest bench at the seven crossings, doc/crossings.md
+    make datasheet  doc/datasheet.md and its plots from the last runs (tools/datasheet.py)
+    make layout-png  doc/layout.png from the GDS
+    make results  the table above from the last `signoff run signoff/dawlet.toml` (tools/results.py)
 
-`make results` rewrites the table above from the last `signoff run` (tools/results.py).
-`.ci/run` installs what the project uses (numpy, scikit-rf, matplotlib and pytest from PyPI) and
-runs `make test`.
-
-What the machine must have: ngspice 45 (with the kit's OSDI models), OpenVAF, the IHP SG13G2 kit
-under $PDK_ROOT (default /opt/pdk), signoff, KLayout (with its Python module in $PYTHON_EXE for the
-picture and the LEF), Magic and Netgen, python3 with pip, make and patch.
+`.ci/run` installs what the project uses (numpy, scikit-rf, matplotlib and pytest from PyPI) and runs
+`make test`. The machine must have ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit
+under $PDK_ROOT (default /opt/pdk), signoff, KLayout with its Python module in $PYTHON_EXE, Magic,
+Netgen, python3 with pip, make and patch.
 
 ## Where things are
 
 | folder | what |
 |---|---|
-| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet_offcore.sp (the spirals and pads around it), dawlet.sp (the macro: both) |
-| benches/ | plain ngspice decks: sparam, package, noise, testmode, isolation, power, function, inductors, bias, pins, and compression (a record, run by `make compression`); common.inc (the kit's typical models and the macro), supply.inc (supply through a bond wire, the bias reference through a source with a real compliance), amp_mode.inc and meter.inc |
-| model/ | dawlet.va (the Verilog-A model) and fit.py (the model bench: block runs, fit, model runs) |
-| layout/ | the drawn core: core.py (the top cell), stage.py, detector.py and blocks.py (lna_bias, lna_pdsw, lna_inject), columns.py (columns of small MOS), kit.py (the kit's PCells, wires, labels, netlist reading), paths.py, plot.py (docs/layout.png), lef.py (the LEF abstract) |
-| tools/ | spiral.py and pad.py (2-pi generators; geometry in geometry.toml), extract.py (L and Q from Touchstone), reduce.py (S-parameter figures), testproc.py (the production test procedure), pex_reduce.py (the reduced extraction), compression.py (the compression record's reduction), results.py (the table above), datasheet.py (docs/datasheet.md) |
-| signoff/ | dawlet.toml (the macro's rows), dawlet_core.toml (the drawn core: DRC, LVS, LEF, core_s21), their locked limits dawlet.limits.toml and dawlet_core.limits.toml (copies of the lock), pending (open items) |
+| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet_offcore.sp (the spirals and pads around it), dawlet.sp (the macro) |
+| benches/ | plain ngspice decks: sparam, package, noise, testmode, isolation, power, function, inductors, bias, pins, and compression (a record, run by `make compression`); common.inc, supply.inc, amp_mode.inc and meter.inc |
+| model/ | dawlet.va (the Verilog-A model) and fit.py (the model bench) |
+| layout/ | core.py (the top cell), stage.py, detector.py, blocks.py, columns.py, kit.py, paths.py; rules.py (the two measured rules), plot.py, lef.py |
+| tools/ | spiral.py and pad.py (2-pi generators, geometry in geometry.toml), extract.py (L and Q), reduce.py (S-parameter figures), testproc.py (the production test procedure), pex_reduce.py (the reduced extraction), compression.py, crossings.py, results.py, datasheet.py |
+| signoff/ | dawlet.toml, dawlet_core.toml, the locked limits (dawlet, dawlet_core, dawlet_diff), pending |
 | tests/ | pytest; cases/ (the project's own inputs), faults/ (planted bugs that signoff applies to a copy) |
-| docs/ | datasheet.md (generated, with its plots), review.md (the design review's findings and the runs that show them), design-notes.md (failures met: cause, fix), layout.png |
+| doc/ | datasheet.md (generated, with its plots), design_review.rst (the review table), design-notes.md (failures met, with cause and fix), crossings.md (generated), layout.png |

@@ -199,7 +199,7 @@ models), at tt unless a corner is named, from the runs named with them.
 - Cause: the wide mirrors (the replica, its references, M1) leak at Vgs of zero at that corner.
 - Fix: vcg to vss in power-down turns M2, MB2 and MB3 off, which stacks off M1's, MB1's and MNr's
   leakage; MPoff holds A1's tail mirror off; MNt narrowed to 4 um. 0.47 to 0.56 uA over the tm and
-  tap states at that corner (pins bench, schematic; the recorded run is in docs/review.md, R18).
+  tap states at that corner (pins bench, schematic; the crossings record has the same corner, fast_hot_high).
 
 ## Injection switch: a dead zone in the transmission gate (R23)
 - Seen: dc sweep of the on-resistance at ss_cold, 1.08 V, gates at the rails (40 um NMOS with 80 um
