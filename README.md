@@ -227,11 +227,13 @@ but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
 ## CI
 
 .ci/run installs the Python packages, builds the models, the drawn core, its extraction and LEF, runs
-pytest and `make rules`, then `signoff run` on both configurations. Its time is nearly all the macro's
-sign-off run. The release run above took 20 min 39 s on 8 cores and 154 min of CPU, the core's run
-14 s (1 min of CPU), pytest 19 s and the rule script 5 s, so .ci/run comes to about 22 minutes on 8
-cores and about 157 min of CPU, or about 80 minutes on a 2-core machine, within CI's 120 minutes. No
-2-core machine was run. Most of the CPU time is the testmode bench's 68 two-tap transients.
+pytest and `make rules`, then `signoff run` on both configurations. On a clean clone of 0812a6f with an
+empty HOME, on this machine's 8 cores, it passed in 24 min 2 s of wall time and 158.6 min of CPU
+(9448 s user, 67 s system; run started 2026-12-25 23:47 UTC). Pytest gave 242 passed and 1 listed miss, the macro's
+sign-off SIGNOFF PASS (32 rows in 1393 s, 4 faults in 10 s), and the core's SIGNOFF OPEN on the two
+rule rows. One other simulation held a core during that run. At that CPU time a 2-core machine would
+take about 80 minutes, within CI's 120 minutes, but no 2-core machine was run. Most of the time is the
+testmode bench's 68 two-tap transients.
 
 ## Commands
 
