@@ -229,7 +229,7 @@ but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
 .ci/run installs the Python packages, builds the models, the drawn core, its extraction and LEF, runs
 pytest and `make rules`, then `signoff run` on both configurations. On a clean clone of 0812a6f with an
 empty HOME, on this machine's 8 cores, it passed in 24 min 2 s of wall time and 158.6 min of CPU
-(9448 s user, 67 s system; run started 2026-12-25 23:47 UTC). Pytest gave 242 passed and 1 listed miss, the macro's
+(9448 s user, 67 s system; run started 2026-12-25 23:41 UTC). Pytest gave 242 passed and 1 listed miss, the macro's
 sign-off SIGNOFF PASS (32 rows in 1393 s, 4 faults in 10 s), and the core's SIGNOFF OPEN on the two
 rule rows. One other simulation held a core during that run. At that CPU time a 2-core machine would
 take about 80 minutes, within CI's 120 minutes, but no 2-core machine was run. Most of the time is the
