@@ -220,7 +220,10 @@ def test_a_missing_garbled_or_truncated_file_fails(tmp_path):
     layout.write(str(whole))
     truncated = tmp_path / "truncated.gds"
     truncated.write_bytes(whole.read_bytes()[:200])
-    for path in (str(tmp_path / "missing.gds"), os.path.join(CASES, "rules", "garbled.gds"), str(truncated)):
+    garbled = tmp_path / "garbled.gds"
+    with open(os.path.join(CASES, "rules", "garbled_stream.txt"), "rb") as fh:
+        garbled.write_bytes(fh.read())
+    for path in (str(tmp_path / "missing.gds"), str(garbled), str(truncated)):
         result = run(path)
         assert result.returncode != 0 and "violations" not in result.stdout
         assert result.stderr.startswith("rules: ")

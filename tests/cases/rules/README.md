@@ -2,4 +2,5 @@
 
 Written by hand for the tests; every other layout the tests use is drawn in memory.
 
-- garbled.gds: text where a GDS stream is expected; reading it must fail.
+- garbled_stream.txt: text where a GDS stream is expected, copied by the test to a .gds name; reading it
+  must fail.
