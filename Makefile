@@ -28,7 +28,7 @@ $(PYDEPS): requirements.txt
 	@touch $@
 
 # SPIRAL AND PAD MODELS
-SPIRALS := lg ls ld
+SPIRALS := lg ls ld lgd lsd ldd
 models: $(SPIRALS:%=$(MODELS)/%.sp) $(MODELS)/pad.sp | $(PYDEPS)
 
 $(MODELS)/pad.sp: tools/pad.py tools/spiral.py $(GEOM) | $(PYDEPS)

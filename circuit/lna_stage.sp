@@ -1,8 +1,8 @@
 * lna_stage: inductively degenerated cascode stage
-.subckt lna_stage lg g src drn rfout vcg vdd vss
+.subckt lna_stage lg g src drn rfout vcg vdd vss ng1=120
 * diffusion strip widths: end, shared
 .param z1=0.34u z2=0.38u
-.param wf1=3.3u ng1=120
+.param wf1=3.3u
 
 * INPUT DEVICE
 * minimum L for fT

@@ -153,7 +153,9 @@ def read_subckt(path, name):
         if low.startswith(".subckt"):
             tok = s.split()
             if tok[1] == name:
-                inside, ports = True, tok[2:]
+                inside, ports = True, [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
+                for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", " ".join(tok[2:])):
+                    params[k] = _expr(v, params)
             continue
         if low.startswith(".ends"):
             if inside:

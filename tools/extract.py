@@ -10,11 +10,30 @@
         interpolated; printed only when the sweep crosses it
 (the lecture chapter "High frequency passive devices", parameter extraction of the pi circuit).
 
+The centre-tapped spiral (--diff), a two-port between its ends a and b with the tap at AC ground
+(the same chapter, the 3-terminal inductor's "Model parameter extraction" and "Single-ended vs.
+diff.-mode inductance"), Z = Y^-1:
+  Z_dd    = Z11 + Z22 - Z12 - Z21, the impedance between the ends
+  L_dd    = Im(Z_dd) / omega and Q_dd = Im(Z_dd) / Re(Z_dd) at 2.44 GHz (interpolated linearly)
+  L_a, L_b = Im(Z11) / omega, Im(Z22) / omega; M = -Im(Z12 + Z21) / (2 omega), each averaged over
+          0.5 to 1 GHz (a current into b runs against the differential current, hence the sign);
+          k = M / sqrt(L_a L_b); L_dd = L_a + L_b + 2 M
+  SRF_dd  = where Im(Z_dd) turns from positive to negative, read as the zero of Im(1/Z_dd), which
+          passes through it smoothly where Im(Z_dd) changes sign through a pole
+A negative M (a half wired the wrong way, so that L_dd falls below L_a + L_b) is an error, as is a
+k of 1 or more. Whatever sits in series with the tap (a tap lead) is in both L_a and L_b and off M;
+L_dd does not see it.
+
   extract.py FILE.s2p [--name lg]    prints l_nh, l_f0_nh, q and srf_ghz (as lg_l_nh ... with
                                      --name); srf_ghz only where the sweep crosses it
+  extract.py FILE.s2p --diff [--name ld]
+                                     prints l_half_nh (the mean of L_a and L_b), m_nh, k, l_dd_nh,
+                                     q_dd and srf_ghz (the differential one, where crossed)
   extract.py --bench                 reads lg.s2p, ls.s2p, ld.s2p from $SIGNOFF_DIR (default: the
                                      current folder), the inductors bench's post script; there
                                      every spiral's srf_ghz is required
+  extract.py --bench diff            the same for the differential macro's inductors bench: lg.s2p
+                                     and ls.s2p as above, ld.s2p (the centre-tapped load) as --diff
 Lines are "name = number". Exits 2 with a message (never a traceback) on a file it cannot read:
 missing, not UTF-8 text (UTF-16, cp1252), not Touchstone, not S-parameters (the option line is read
 here: Y, Z, H and G files are refused, since scikit-rf 2.3 mis-scales version-1 Y data by R), a
@@ -38,7 +57,8 @@ import numpy as np
 F_LO, F_HI = 0.5e9, 1.0e9
 F_Q = 2.44e9
 Q_MAX = 1e4
-BENCH_FILES = ("lg", "ls", "ld")
+BENCH_SETS = {"single": (("lg", False), ("ls", False), ("ld", False)),
+              "diff": (("lg", False), ("ls", False), ("ld", True))}
 UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 
 
@@ -164,14 +184,68 @@ def extract(f, y, name=""):
     return out
 
 
-def report(path, name, need_srf=False):
+def extract_diff(f, y, name=""):
+    """Dictionary of l_half_nh, m_nh, k, l_dd_nh, q_dd and (if crossed) srf_ghz of a centre-tapped
+    spiral: port 1 at a, port 2 at b, the tap grounded."""
+    w = 2 * np.pi * f
+    sel = (f >= F_LO * (1 - 1e-9)) & (f <= F_HI * (1 + 1e-9))
+    if not np.any(sel):
+        raise ExtractError(f"{name}: no point from 0.5 to 1 GHz (sweep {f[0]:.4g} to {f[-1]:.4g} Hz)")
+    if not (f[0] <= F_Q <= f[-1]):
+        raise ExtractError(f"{name}: the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz) does not cover 2.44 GHz")
+    det = y[:, 0, 0] * y[:, 1, 1] - y[:, 0, 1] * y[:, 1, 0]
+    if np.any(det == 0):
+        raise ExtractError(f"{name}: Y is singular at some frequency: no Z-parameters")
+    z = np.linalg.inv(y)
+    if not np.all(np.isfinite(z)):
+        raise ExtractError(f"{name}: Z-parameters are not finite (Y near singular)")
+    la = np.mean(z[sel, 0, 0].imag / w[sel])
+    lb = np.mean(z[sel, 1, 1].imag / w[sel])
+    m = np.mean(-(z[sel, 0, 1] + z[sel, 1, 0]).imag / (2 * w[sel]))
+    if not (la > 0 and lb > 0):
+        raise ExtractError(f"{name}: Im(Z11)/omega = {la:g} H, Im(Z22)/omega = {lb:g} H from 0.5 to "
+                           "1 GHz: not an inductor on both halves")
+    k = m / math.sqrt(la * lb)
+    if m <= 0:
+        raise ExtractError(f"{name}: the halves' mutual inductance is negative (M = {m*1e9:.4g} nH, "
+                           f"k = {k:.4g}): L_dd falls below L_a + L_b, a half is wired the wrong way")
+    if k >= 1:
+        raise ExtractError(f"{name}: k = {k:.4g} from 0.5 to 1 GHz: a coupling of 1 or more is "
+                           "not a pair of inductors")
+    zdd = z[:, 0, 0] + z[:, 1, 1] - z[:, 0, 1] - z[:, 1, 0]
+    zq = np.interp(F_Q, f, zdd.real) + 1j * np.interp(F_Q, f, zdd.imag)
+    if zq.real <= abs(zq.imag) / Q_MAX:
+        if zq.real < -abs(zq.imag) / Q_MAX:
+            raise ExtractError(f"{name}: Re(Z_dd) at 2.44 GHz is negative ({zq.real:g} ohm): "
+                               "an active network, not an inductor")
+        q = math.inf
+    else:
+        q = zq.imag / zq.real
+    if not zq.imag > 0:
+        raise ExtractError(f"{name}: Im(Z_dd) at 2.44 GHz is not positive ({zq.imag:g} ohm): "
+                           "the differential mode is not inductive there")
+    out = {"l_half_nh": 0.5 * (la + lb) * 1e9, "m_nh": m * 1e9, "k": k,
+           "l_dd_nh": zq.imag / (2 * np.pi * F_Q) * 1e9, "q_dd": q}
+    with np.errstate(divide="ignore", invalid="ignore"):
+        im = (1.0 / zdd).imag
+    cross = np.nonzero((im[:-1] < 0) & (im[1:] >= 0))[0]
+    if cross.size:
+        i = cross[0]
+        out["srf_ghz"] = (f[i] + (f[i + 1] - f[i]) * (-im[i]) / (im[i + 1] - im[i])) * 1e-9
+    return out
+
+
+def report(path, name, need_srf=False, diff=False):
     f, y = read(path)
-    res = extract(f, y, name or path)
+    res = (extract_diff if diff else extract)(f, y, path)
     if need_srf and "srf_ghz" not in res:
         raise ExtractError(f"{path}: no self-resonance up to {f[-1]*1e-9:.4g} GHz: "
                            "extend the sweep")
-    if math.isinf(res["q"]):
-        note = (f"{path}: Q unbounded: Re(Y11) at 2.44 GHz is under |Im(Y11)|/{Q_MAX:g}, "
+    q = res["q_dd" if diff else "q"]
+    if math.isinf(q):
+        part = "Re(Z_dd)" if diff else "Re(Y11)"
+        ref = "|Im(Z_dd)|" if diff else "|Im(Y11)|"
+        note = (f"{path}: Q unbounded: {part} at 2.44 GHz is under {ref}/{Q_MAX:g}, "
                 "a lossless inductor")
         if need_srf:
             raise ExtractError(note + ": the bench needs a finite Q")
@@ -184,19 +258,26 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("file", nargs="?", help="2-port Touchstone file")
     ap.add_argument("--name", default="", help="prefix of the printed names")
-    ap.add_argument("--bench", action="store_true",
-                    help="read lg.s2p, ls.s2p, ld.s2p from $SIGNOFF_DIR (default: .)")
+    ap.add_argument("--diff", action="store_true",
+                    help="a centre-tapped spiral: port 1 at a, port 2 at b, the tap grounded")
+    ap.add_argument("--bench", nargs="?", const="single", metavar="SET",
+                    help="read lg.s2p, ls.s2p, ld.s2p from $SIGNOFF_DIR (default: .); SET diff "
+                         "reads ld.s2p as a centre-tapped spiral")
     a = ap.parse_args(argv)
     try:
         if a.bench:
             if a.file:
                 raise ExtractError("--bench takes no file")
+            if a.diff:
+                raise ExtractError("--diff reads one file; --bench diff reads the set")
+            if a.bench not in BENCH_SETS:
+                raise ExtractError(f"--bench {a.bench}: the sets are {', '.join(BENCH_SETS)}")
             folder = os.environ.get("SIGNOFF_DIR") or "."
             lines = []
-            for n in BENCH_FILES:
-                lines += report(os.path.join(folder, f"{n}.s2p"), n, need_srf=True)
+            for n, diff in BENCH_SETS[a.bench]:
+                lines += report(os.path.join(folder, f"{n}.s2p"), n, need_srf=True, diff=diff)
         elif a.file:
-            lines = report(a.file, a.name)
+            lines = report(a.file, a.name, diff=a.diff)
         else:
             raise ExtractError("give a Touchstone file or --bench")
     except ExtractError as exc:

@@ -36,6 +36,11 @@ Rules (every one is an error with its reason on stderr, a non-zero exit and no f
     the 0.15 dB share of the error budget) and within 0.50 dB on the input tap (its lower step is about
     30 uV, where 1 uV of meter error alone is 0.15 dB).
 
+The differential macro (--diff) is read the same way with its mixed-mode parameters: the taps are pairs,
+the detector is a source-coupled square-law cell, and the gain is Sdd21 - 20 log|1+Sdd11|. Its
+testmode_sp.txt holds sdd21_re sdd21_im (sdd11_re sdd11_im optional) and the figure is sdd21_db; its
+detector's range is its own (DIFF_STEP_MAX_V).
+
 Input, in one folder (the testmode bench writes both; lines "name = number", as ngspice's print writes;
 blank lines and lines starting with '*' or '#' are skipped; UTF-8 or ASCII text only):
   testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2 (volts, vdet - vdetref)
@@ -56,11 +61,13 @@ import sys
 READINGS = ("in_off", "in_lo", "in_up", "in_off2", "out_off", "out_lo", "out_up", "out_off2")
 SPARAMS = ("s21_re", "s21_im")
 SPARAMS_OPTIONAL = ("s11_re", "s11_im")
+DIFF_NAMES = {"s21_re": "sdd21_re", "s21_im": "sdd21_im", "s11_re": "sdd11_re", "s11_im": "sdd11_im"}
 LAW_DB = 10 * math.log10(4)                    # 6.0206 dB: the upper level is 6 dB above the lower
 LAW_TOL_DB = {"in": 0.50, "out": 0.10}         # looser on the input tap, tight on the output tap
 FLOOR_V = {"lo": 25e-6, "up": 100e-6}          # R3: 100 uV at the upper level; the lower is a quarter
 FLOOR_MARGIN = 1e-9                            # relative: a step at its floor passes
 STEP_MAX_V = 16e-3                             # the detector's range: 80 mV of gate swing (docstring)
+DIFF_STEP_MAX_V = 16e-3                        # the pair's square law within 0.1 dB: 17.8 mV at ss_cold
 READING_MAX_V = 1.5                            # a reading in volts lies between the rails
 DRIFT_MAX = 0.01                               # |off2 - off| over the tap's upper step
 S21_MAX = 100.0
@@ -126,23 +133,27 @@ def number(values, name, where, errors, limit=None):
     return x
 
 
-def judge(readings, sparams, rfile="readings", sfile="sp"):
-    """Apply the rules. Returns (figures, errors): figures is an ordered list of (name, value), empty
-    when errors holds any reason."""
+def judge(readings, sparams, rfile="readings", sfile="sp", diff=False):
+    """Apply the rules (diff: the differential macro's names and detector range). Returns (figures,
+    errors): figures is an ordered list of (name, value), empty when errors holds any reason."""
     errors = []
+    names = DIFF_NAMES if diff else {k: k for k in SPARAMS + SPARAMS_OPTIONAL}
+    s21_name, s11_name = ("Sdd21", "Sdd11") if diff else ("S21", "S11")
+    step_max = DIFF_STEP_MAX_V if diff else STEP_MAX_V
     r = {k: number(readings, k, rfile, errors, READING_MAX_V) for k in READINGS}
-    s = {k: number(sparams, k, sfile, errors) for k in SPARAMS}
+    s = {k: number(sparams, names[k], sfile, errors) for k in SPARAMS}
     s11 = None
-    if any(k in sparams for k in SPARAMS_OPTIONAL):
-        s11 = {k: number(sparams, k, sfile, errors) for k in SPARAMS_OPTIONAL}
+    if any(names[k] in sparams for k in SPARAMS_OPTIONAL):
+        s11 = {k: number(sparams, names[k], sfile, errors) for k in SPARAMS_OPTIONAL}
     if errors:
         return [], errors
     s21_mag = math.hypot(s["s21_re"], s["s21_im"])
     if not 0 < s21_mag <= S21_MAX:
-        errors.append(f"out of range: |S21| = {s21_mag:g} in {sfile}: wanted above 0 and at most {S21_MAX:g}")
+        errors.append(f"out of range: |{s21_name}| = {s21_mag:g} in {sfile}: wanted above 0 and at most "
+                      f"{S21_MAX:g}")
     if s11 is not None and not math.hypot(s11["s11_re"], s11["s11_im"]) < 1:
-        errors.append(f"out of range: |S11| = {math.hypot(s11['s11_re'], s11['s11_im']):g} in {sfile}: "
-                      "wanted under 1")
+        errors.append(f"out of range: |{s11_name}| = {math.hypot(s11['s11_re'], s11['s11_im']):g} in "
+                      f"{sfile}: wanted under 1")
 
     steps, drift = {}, {}
     for tap in ("in", "out"):
@@ -164,9 +175,9 @@ def judge(readings, sparams, rfile="readings", sfile="sp"):
             elif step < FLOOR_V[level] * (1 - FLOOR_MARGIN):
                 errors.append(f"step under its floor: {what}: {step * 1e6:.3f} uV, "
                               f"floor {FLOOR_V[level] * 1e6:.0f} uV")
-            elif step > STEP_MAX_V:
+            elif step > step_max:
                 errors.append(f"step beyond the detector's range: {what}: {step * 1e3:.4g} mV, at most "
-                              f"{STEP_MAX_V * 1e3:g} mV (80 mV of gate swing; a tap read in mV?)")
+                              f"{step_max * 1e3:g} mV (the end of its square law; a tap read in mV?)")
     law = {}
     for tap in ("in", "out"):
         lo, up = steps[tap, "lo"], steps[tap, "up"]
@@ -184,7 +195,7 @@ def judge(readings, sparams, rfile="readings", sfile="sp"):
     s21_db = 20 * math.log10(s21_mag)
     figures = [
         ("testmode_gain_db", gain),
-        ("s21_db", s21_db),
+        ("sdd21_db" if diff else "s21_db", s21_db),
         ("gain_error_db", abs(gain - s21_db)),
         ("step_in_lo_uv", steps["in", "lo"] * 1e6),
         ("step_in_up_uv", steps["in", "up"] * 1e6),
@@ -205,6 +216,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--dir", help="folder with testmode_readings.txt and testmode_sp.txt "
                                   "(default: $SIGNOFF_DIR)")
+    ap.add_argument("--diff", action="store_true", help="the differential macro (dawlet_diff)")
     args = ap.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -218,7 +230,7 @@ def main(argv=None):
     except Unreadable as e:
         print(f"testproc: error: {e}", file=sys.stderr)
         return 2
-    figures, errors = judge(readings, sparams, rfile, sfile)
+    figures, errors = judge(readings, sparams, rfile, sfile, args.diff)
     if errors:
         for e in errors:
             print(f"testproc: error: {e}", file=sys.stderr)
