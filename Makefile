@@ -8,6 +8,8 @@ RHO_SUB  ?= 50
 MODELS   := build/models
 CONFIG   := signoff/dawlet.toml
 BENCHES  := sparam package noise power function testmode isolation inductors bias pins
+DIFF_CONFIG  := signoff/dawlet_diff.toml
+DIFF_BENCHES := sparam noise power function testmode inductors bias pins
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -102,8 +104,8 @@ datasheet:
 	$(PYTHON) tools/datasheet.py --run build/signoff/dawlet --core-run build/signoff/dawlet_core --char build/char
 
 # TYPICAL CHARACTERISATION
-# Every bench once at tt into build/char/. signoff sim exits 1 for a missed row too, so a bench fails
-# the make only when it prints no value.
+# Every bench once at tt into build/char/ (dawlet_diff's without its mismatch samples). signoff sim
+# exits 1 for a missed row too, so a bench fails the make only when it prints no value.
 characterise: models extracted
 	@mkdir -p build/char
 	@status=0; for b in $(BENCHES); do \
@@ -112,6 +114,13 @@ characterise: models extracted
 	    cat build/char/$$b.txt; \
 	    if ! grep -q "^$$b tt: [a-z0-9_]*=" build/char/$$b.txt || grep -qi "not measured\|gave no value" build/char/$$b.txt; then \
 	        echo "characterise: $$b gave no value at tt (build/char/$$b.txt)"; status=1; fi; \
+	done; \
+	for b in $(DIFF_BENCHES); do \
+	    echo "== dawlet_diff $$b (tt, schematic core)"; \
+	    signoff sim $(DIFF_CONFIG) $$b --corner tt --samples 0 > build/char/diff_$$b.txt 2>&1; \
+	    cat build/char/diff_$$b.txt; \
+	    if ! grep -q "^$$b tt: [a-z0-9_]*=" build/char/diff_$$b.txt || grep -qi "not measured\|gave no value" build/char/diff_$$b.txt; then \
+	        echo "characterise: dawlet_diff $$b gave no value at tt (build/char/diff_$$b.txt)"; status=1; fi; \
 	done; exit $$status
 
 # substrate: sparam, noise and inductors at 37.5 and 62.5 ohm cm, the models put back at 50 after
@@ -129,6 +138,8 @@ substrate:
 
 results:
 	$(PYTHON) tools/results.py --run build/signoff/dawlet --readme README.md
+	$(PYTHON) tools/results.py --run build/signoff/dawlet_diff --config signoff/dawlet_diff.toml --readme README.md \
+	    --marker "results dawlet_diff"
 
 # crossings: each block's shortest bench once at the seven crossings, on the extracted core, into
 # doc/crossings.md; about 10 minutes. The scratch configuration in build/ adds the crossings as corners.

@@ -361,3 +361,18 @@ def test_toy_deck_through_ngspice(tmp_path):
     assert fig["sdd21_im"] == pytest.approx(dd[i0, 1, 0].imag, rel=1e-5)
     assert fig["mu_min"] == pytest.approx(min(es_mu(dd).min(), es_mu(cc).min()), rel=1e-5)
     assert fig["sdc21_db"] < -200
+
+
+def control_lines(path):
+    """The .control block's commands, comments dropped."""
+    with open(path) as fh:
+        text = fh.read()
+    block = text[text.index(".control"):text.index(".endc")]
+    return [line.strip() for line in block.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_the_bench_writes_the_table_as_the_toy_deck_does():
+    """The toy deck's run stands for the bench's only while both write the table the same way."""
+    bench = control_lines(os.path.join(ROOT, "benches", "diff", "sparam.sp"))
+    toy = control_lines(os.path.join(ROOT, "tests", "cases", "mixed", "toy.sp"))
+    assert bench == toy

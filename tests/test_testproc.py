@@ -18,10 +18,10 @@ TESTPROC = os.path.join(ROOT, "tools", "testproc.py")
 CASES = os.path.join(ROOT, "tests", "cases", "testproc")
 
 
-def run(case=None, env_dir=None):
+def run(case=None, env_dir=None, extra=()):
     """Run testproc on a case folder (by --dir, or by $SIGNOFF_DIR when env_dir is given)."""
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    args = [sys.executable, TESTPROC]
+    args = [sys.executable, TESTPROC, *extra]
     if case is not None:
         args += ["--dir", os.path.join(CASES, case)]
     if env_dir is not None:
@@ -50,6 +50,30 @@ def test_clean_square_law_gives_the_gain():
     assert fig["smallest_step_uv"] == pytest.approx(50, abs=1e-6)
     # |1.02 - 0.01j| = 1.020049
     assert fig["match_term_db"] == pytest.approx(0.17242, abs=1e-4)
+
+
+def test_the_differential_macro_reads_its_mixed_mode_parameters():
+    proc, fig = run("diff_clean", extra=["--diff"])
+    assert proc.returncode == 0, proc.stderr
+    assert "s21_db" not in fig
+    assert fig["sdd21_db"] == pytest.approx(14.18964, abs=1e-4)
+    assert fig["testmode_gain_db"] == pytest.approx(13.97940, abs=1e-4)
+    assert fig["gain_error_db"] == pytest.approx(14.18964 - 13.97940, abs=2e-4)
+    assert fig["match_term_db"] == pytest.approx(0.17242, abs=1e-4)
+
+
+def test_the_differential_macro_refuses_the_single_macros_file():
+    proc, fig = run("diff_single_names", extra=["--diff"])
+    assert proc.returncode == 2
+    assert fig == {}
+    assert "missing reading: sdd21_re" in proc.stderr and "missing reading: sdd21_im" in proc.stderr
+
+
+def test_the_single_macro_refuses_the_differential_file():
+    proc, fig = run("diff_clean")
+    assert proc.returncode == 2
+    assert fig == {}
+    assert "missing reading: s21_re" in proc.stderr
 
 
 def test_laws_inside_their_tolerances_pass():

@@ -162,29 +162,39 @@ def real(value, name, lo=None, hi=None, lo_open=True):
     return x
 
 
-def check_geometry(geom, where="spiral"):
-    """Validated geometry (um): n (whole turns), d, w, s, lead_a, lead_b ([length, width])."""
+def turns_and_leads(geom, where, leads, min_turns=1):
+    """n (whole turns), d, w, s and the named leads ([length, width], default none) of a geometry
+    table, each checked; GeometryError names a missing, unknown or bad value."""
     if not isinstance(geom, dict):
         raise GeometryError(f"{where}: a table of n, d, w, s is needed")
     for key in ("n", "d", "w", "s"):
         if key not in geom:
             raise GeometryError(f"{where}: {key} is missing")
-    unknown = set(geom) - {"n", "d", "w", "s", "lead_a", "lead_b"}
+    unknown = set(geom) - {"n", "d", "w", "s", *leads}
     if unknown:
         raise GeometryError(f"{where}: unknown keys {sorted(unknown)}")
     n = real(geom["n"], f"{where}.n", 0.0, N_MAX)
     if n != int(n):
         raise GeometryError(f"{where}.n = {geom['n']!r}: whole turns are needed")
+    if n < min_turns:
+        raise GeometryError(f"{where}.n = {geom['n']!r}: a centre-tapped spiral needs at least "
+                            f"{min_turns} turns")
     g = {"n": int(n)}
     for key, (lo, hi) in LIMITS_UM.items():
         g[key] = real(geom[key], f"{where}.{key}", lo, hi, lo_open=False)
-    for key in ("lead_a", "lead_b"):
+    for key in leads:
         lead = geom.get(key, [0.0, g["w"]])
         if not isinstance(lead, list) or len(lead) != 2:
             raise GeometryError(f"{where}.{key} = {lead!r}: [length, width] in um is needed")
         length = real(lead[0], f"{where}.{key}[0] (length)", 0.0, 2000.0, lo_open=False)
         width = real(lead[1], f"{where}.{key}[1] (width)", *LIMITS_UM["w"], lo_open=False)
         g[key] = [length, width]
+    return g
+
+
+def check_geometry(geom, where="spiral"):
+    """Validated geometry (um): n (whole turns), d, w, s, lead_a, lead_b ([length, width])."""
+    g = turns_and_leads(geom, where, ("lead_a", "lead_b"))
     p = g["w"] + g["s"]
     inner = g["d"] - g["w"] - (2 * g["n"] - 1) * p      # the last segment's centre-line length
     if inner < p:
@@ -649,29 +659,7 @@ NEUMANN_BREAKS = (0.0, 1e-5, 1e-4, 1e-3, 1e-2, 0.05, 0.2, 0.5, 0.8, 0.95, 0.99, 
 def check_ct_geometry(geom, where="ctspiral"):
     """Validated centre-tapped geometry (um): n (whole turns, at least 2), d, w, s, leads (both
     ends) and lead_tap, each [length, width]."""
-    if not isinstance(geom, dict):
-        raise GeometryError(f"{where}: a table of n, d, w, s is needed")
-    for key in ("n", "d", "w", "s"):
-        if key not in geom:
-            raise GeometryError(f"{where}: {key} is missing")
-    unknown = set(geom) - set(CT_KEYS)
-    if unknown:
-        raise GeometryError(f"{where}: unknown keys {sorted(unknown)}")
-    n = real(geom["n"], f"{where}.n", 0.0, N_MAX)
-    if n != int(n):
-        raise GeometryError(f"{where}.n = {geom['n']!r}: whole turns are needed")
-    if n < 2:
-        raise GeometryError(f"{where}.n = {geom['n']!r}: a centre-tapped spiral needs at least 2 turns")
-    g = {"n": int(n)}
-    for key, (lo, hi) in LIMITS_UM.items():
-        g[key] = real(geom[key], f"{where}.{key}", lo, hi, lo_open=False)
-    for key in ("leads", "lead_tap"):
-        lead = geom.get(key, [0.0, g["w"]])
-        if not isinstance(lead, list) or len(lead) != 2:
-            raise GeometryError(f"{where}.{key} = {lead!r}: [length, width] in um is needed")
-        length = real(lead[0], f"{where}.{key}[0] (length)", 0.0, 2000.0, lo_open=False)
-        width = real(lead[1], f"{where}.{key}[1] (width)", *LIMITS_UM["w"], lo_open=False)
-        g[key] = [length, width]
+    g = turns_and_leads(geom, where, CT_KEYS[4:], min_turns=2)
     p = g["w"] + g["s"]
     inner = ((g["d"] - g["w"]) / 2 - (g["n"] - 1) * p) * TAN8     # innermost half side
     if inner < p:

@@ -26,6 +26,8 @@ Bsin osin 0 v=(v(rfout_p)-v(rfout_n))*sin(2*pi*2.44e9*time)
 Bcos ocos 0 v=(v(rfout_p)-v(rfout_n))*cos(2*pi*2.44e9*time)
 
 .option method=gear
+* Power-down at ss_cold: the leakage-held tap and gate nodes need over 100 Newton steps.
+.option itl1=500
 * trtol=1 holds the truncation error tight under the tone, with 100 ps the largest step.
 .option trtol=1
 .control

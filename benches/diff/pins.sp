@@ -33,6 +33,8 @@ Vctap ctap 0 pwl(0 1 1 1)
 
 .csparam vddc={vdd}
 .option method=gear
+* Power-down at ss_cold: the leakage-held tap and gate nodes need over 100 Newton steps.
+.option itl1=500
 .control
 save i(vsup) v(vdd) v(en) v(tm) v(tap) v(g_p) v(g_n) v(xcore.xdet.vb) v(xcore.xdet.seli) v(xcore.xdet.selo)
 * Currents from the transients: a failed operating point silently becomes a transient one.

@@ -345,6 +345,61 @@ models), at tt unless a corner is named, from the runs named with them.
 - Fix: make installs requirements.txt on first use (build/python-deps.stamp), and the typical
   characterisation fails the make when a bench prints no value.
 
+## Differential version: dawlet's stage at 3.7 mA a side lost the gain (D1)
+- Seen: the review's estimate, checked by a DC sweep of M1 alone (tt, Vds 0.6 V, 3.3 um fingers at
+  L 0.13 um; hand run of 2026-12-26):
+
+  | fingers | current | density | Vgs | gm | omega_T against dawlet |
+  |---|---|---|---|---|---|
+  | 120 | 5.5 mA | 13.9 uA/um | 0.551 V | 63.9 mS | 1 |
+  | 120 | 3.7 mA | 9.3 uA/um | 0.519 V | 48.3 mS | 0.76 |
+  | 80 | 3.7 mA | 14.0 uA/um | 0.552 V | 42.9 mS | 1.01 |
+
+- Cause: at 3.7 mA on 120 fingers the density falls, and gm with it, while Cgs stays.
+- Fix: lna_stage takes its fingers as a parameter (ng1, default 120, so dawlet is drawn and extracted
+  as before); the differential core uses 80 a side. The replica is unchanged: at the same Vgs each side
+  draws 3.77 mA (power bench, tt). The first cut gives Sdd21 14.57 dB at ss_hot
+  and 15.80 dB at tt (sparam at the four corners, schematic, 2026-12-26).
+
+## Differential input match: Re Zdd 115 Ohm with dawlet's source spiral
+- Seen: with spiral_ls on each side and Lg near 9.8 nH, the best Sdd11 at 2.44 GHz was -21.6 dB,
+  Re Zdd about 115 Ohm (hand runs of the sparam deck, placeholder load, 2026-12-26).
+- Cause: the larger gate spiral's series resistance (about 9 Ohm a side at 2.44 GHz) adds to
+  omega_T Ls, which the smaller device leaves unchanged.
+- Fix: a source spiral of its own, lsd (d 140 um, 0.90 nH at 2.44 GHz), with lgd retuned to d 306 um
+  (8.87 nH): Sdd11 -35.7 dB at tt and -23.7 dB at ss_hot (sparam, schematic, 2026-12-26).
+
+## Centre-tapped spiral: two sections a half made the model active
+- Seen: a first model with two 2-pi sections a half and a full set of K elements between the four
+  inductors gave a network that delivered power for n of 4 or more with narrow traces (the
+  generator's checks, 2026-12-26).
+- Cause: each skin section takes inductance off its main inductor (1.46 times the trace's internal
+  inductance, the spiral_ladder_l_inf item), so a tightly coupled set of small main inductors has a
+  coupling matrix that is not positive definite.
+- Fix: one section a half with the tap as its middle node and one K between the halves; the
+  generator refuses a geometry whose coupling would still make the matrix indefinite.
+
+## Differential testmode: the output taps' first reading was 368 uV off
+- Seen: benches/diff/testmode.sp at tt, 2026-12-26: the output taps' off reading moved by 366 uV
+  between the first and the last window, and the test procedure refused the drift; the supply drew
+  1.5 mA more in the first window than in the input taps' run.
+- Cause: after a transient, the next analysis's operating point kept the coupled load's last state.
+  An operating point printed after the input taps' transient had both drains at 1.2 mV and 1.2 V
+  across one half of the load; the same point from a fresh start had the drains at 1.187 V.
+- Fix: `reset` before each later transient, with the tolerances and the mode pins set again. The
+  mismatch draws survive a reset (a two-device check with the kit's mismatch library: equal currents
+  before and after). The single macro's bench has no coupled inductors and is unchanged.
+
+## Differential detector: the pair rectified the common mode
+- Seen: in the detector's own harness (build/, 2026-12-26) a pair with a 1.1 mA tail gave a
+  common-mode step of 0.089 of the differential one.
+- Cause: the common source follows the common mode only while the pair's gm is large against the
+  filter resistor's load; with a smaller tail the source lags and the pair rectifies.
+- Fix: tails of 0.7 mA (the pair and its reference, from nbias at M1's density) and a 0.41 kOhm filter
+  resistor. The four corners give cm_step_ratio 0.089 to 0.107 with vssls through 0.5 nH (testmode,
+  schematic, 2026-12-26). Test mode draws about 1.45 mA, against the single detector's 0.39 mA; the
+  power row is in amplifier mode.
+
 ## Sizing records moved out of the block files
 
 Reasons and figures that the circuit, bench and layout files carried as history, kept here when the

@@ -26,3 +26,5 @@ lines give the case's steps and the figures worked out by hand; the test checks 
 | big_reading | out_up = 6.9 (beyond the rails) | "out of range: out_up", exit 1 |
 | six_readings | the earlier bench's six readings, no off-again readings | "missing reading: in_off2" and "out_off2", exit 2 |
 | s21_nan | s21_re = nan | "s21_re", "is not a finite number", exit 2 |
+| diff_clean | clean's readings with the differential macro's Sdd21 and Sdd11 (testproc --diff) | gain 13.9794 dB, sdd21_db 14.1896 dB, error 0.2102 dB, exit 0 |
+| diff_single_names | the single macro's S21 file given to testproc --diff | "missing reading: sdd21_re", exit 2 |
