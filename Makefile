@@ -9,7 +9,7 @@ MODELS   := build/models
 CONFIG   := signoff/dawlet.toml
 BENCHES  := sparam package noise power function testmode isolation inductors bias pins
 DIFF_CONFIG  := signoff/dawlet_diff.toml
-DIFF_BENCHES := sparam noise power function testmode inductors bias pins
+DIFF_BENCHES := sparam package noise power function testmode inductors bias pins
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 PYTHON_EXE ?= /opt/eda/bin/python

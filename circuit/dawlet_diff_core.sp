@@ -5,6 +5,7 @@
 .include lna_feed.sp
 .include lna_inject.sp
 .include lna_detector_diff.sp
+.include lna_damp.sp
 
 .subckt dawlet_diff_core rfin_p rfin_n lg_p lg_n g_p g_n src_p src_n drn_p drn_n rfout_p rfout_n
 + tin_p tin_n vdet vdetref en tm tap iref vdd vss
@@ -23,6 +24,9 @@ Xfeed en nbias g_n vdd vss lna_feed
 Xinjp tin_p rfin_p en tm vdd vss lna_inject
 Xinjn tin_n rfin_n en tm vdd vss lna_inject
 Xdet rfin_p rfin_n rfout_p rfout_n vdet vdetref en tm tap nbias vdd vss lna_detector_diff
+
+* SUPPLY DAMPING
+Xdamp vdd vss lna_damp
 
 * ESTIMATED WIRE LOADS
 * dawlet's extracted net capacitance, stage nets scaled to 80 fingers

@@ -3,8 +3,10 @@ Dawlet design review
 
 We keep one row per finding of the design reviews: R1 to R12 from the review of the plan, the
 second review's case, R13 to R23 from the review of the first landing, R24 to R28 from the review of
-the drawn-core plan and R29 to R42 from the review of the drawn core and the model. D1 to D4, from
-the review of the differential plan, arrive with the differential version.
+the drawn-core plan and R29 to R42 from the review of the drawn core and the model. D1 to D4 are
+from the review of the differential plan; their figures come from ``signoff run
+signoff/dawlet_diff.toml`` of 2026-12-26 on the differential core's schematic (junction areas and
+estimated wire loads; the core is not drawn yet).
 
 Figures come from the release run of ``signoff run --release signoff/dawlet.toml`` of 2026-12-25 on
 the extracted core (reduced extraction, spirals and pads as 2-pi models) unless the row names another
@@ -252,3 +254,32 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - serious
      - make installs requirements.txt on first use; a bench with no value fails the make
      - ``make`` with the packages absent
+   * - D1
+     - dawlet's stage at 3.7 mA a side: density 9.3 uA/um, omega_T 0.76 of dawlet's, Sdd21 about
+       11.2 dB at tt
+     - serious
+     - lna_stage's fingers a parameter (default 120, dawlet unchanged); 80 a side at 14.0 uA/um;
+       Lg retuned (lgd, 8.87 nH, self-resonance 9.09 GHz or more) with a source spiral of its own
+     - sparam: Sdd21 15.80 dB at tt, 14.40 dB across the band at ss_hot; power: 3.77 mA a side;
+       the gm against current table in the design notes
+   * - D2
+     - A single-sided injection puts vc = vd/2 on the taps, which the pair rectifies: +1.5 to +2 dB
+     - serious
+     - Balanced injection, tin_p and tin_n in antiphase, one lna_inject a side; the pair's common
+       source follows the common mode (0.7 mA tails); abs(Sdd11) under 0.07 at 2.44 GHz
+     - testmode: cm_step_ratio 0.089 to 0.107 (vssls through 0.5 nH); gain error 0.32 dB worst at
+       the corners, 0.44 dB over the mismatch samples; sdd11_typ row, -23.7 dB at ss_hot
+   * - D3
+     - The pair's step is a quarter of the follower's: 34 to 64 uV on the input tap (floor 100 uV)
+     - serious
+     - The balanced drive doubles vd at the same swing a switch
+     - testmode_step 169 uV worst (ff_cold); testmode_injection 0.025 dB worst
+   * - D4
+     - The differential benches push CI past its 30 minutes
+     - minor
+     - One testmode run timed first (3 min 8 s at tt on the schematic, one thread); the filter
+       stays near 10 ns (9.5 to 11.4 ns), the settle windows are the settle row's 10 time constants
+       at ss_hot; a third transient, a common-mode one, runs only to the first level's window; no row
+       left CI
+     - the sign-off run: 1861 s of spec on 8 cores (236 min of CPU); .ci/run's time in the README
+

@@ -140,12 +140,15 @@ log|1 + Sdd11|, in the same steps as the single macro.
 | vdet, vdetref, en, tm, tap, iref, vdd, vss, vssls | as dawlet's |
 
 The ports are the architecture's. The macro adds lna_feed, a block of three devices beside lna_bias
-and lna_pdsw, rather than a second gate port on either, so that dawlet's blocks stay as drawn. The
+and lna_pdsw, rather than a second gate port on either, and lna_damp, so that dawlet's blocks stay as
+drawn. The
 benches are under benches/diff/: sparam (a four-port run reduced to mixed mode by tools/mixed.py,
 which also writes dawlet_diff.s4p), noise and function (through the bench's ideal balun, each side
 behind 50 Ohm), testmode (with vssls through 0.5 nH, and cm_step_ratio from a third transient that
-injects in common mode), power, bias, pins and inductors. The balun is a bench element, as the
-tester's or the board's is.
+injects in common mode), power, bias, pins, package (the sparam run with vss, vssls and the supply
+through bond wires, a grid at every corner) and inductors. The balun is a bench element, as the
+tester's or the board's is. Two stages' decoupling rang with the package's wires in the common mode,
+so the differential core has a block of damped decoupling of its own, lna_damp.
 
 <!-- results dawlet_diff: begin -->
 <!-- results dawlet_diff: end -->
@@ -311,7 +314,7 @@ Netgen, python3 with pip, make and patch.
 
 | folder | what |
 |---|---|
-| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet_offcore.sp (the spirals and pads around it), dawlet.sp (the macro); for dawlet_diff, lna_feed and lna_detector_diff, dawlet_diff_core.sp, dawlet_diff_offcore.sp and dawlet_diff.sp |
+| circuit/ | one block a file: lna_stage, lna_bias, lna_pdsw, lna_inject, lna_detector; dawlet_core.sp (the core), dawlet_offcore.sp (the spirals and pads around it), dawlet.sp (the macro); for dawlet_diff, lna_feed, lna_detector_diff and lna_damp, dawlet_diff_core.sp, dawlet_diff_offcore.sp and dawlet_diff.sp |
 | benches/ | plain ngspice decks: sparam, package, noise, testmode, isolation, power, function, inductors, bias, pins, and compression (a record, run by `make compression`); common.inc, supply.inc, amp_mode.inc and meter.inc; diff/ holds dawlet_diff's |
 | model/ | dawlet.va (the Verilog-A model) and fit.py (the model bench) |
 | layout/ | core.py (the top cell), stage.py, detector.py, blocks.py, columns.py, kit.py, paths.py; rules.py (the two measured rules), plot.py, lef.py |

@@ -400,6 +400,18 @@ models), at tt unless a corner is named, from the runs named with them.
   schematic, 2026-12-26). Test mode draws about 1.45 mA, against the single detector's 0.39 mA; the
   power row is in amplifier mode.
 
+## Differential package: the common mode's mu fell to -1.03 near 0.45 GHz
+- Seen: the package bench of dawlet_diff (sparam in a package, vss and vssls each through lvss, the
+  supply through lsup; 2026-12-26): mu of the common mode -0.92 to -1.03 at 0.42 to 0.58 GHz with lvss
+  0.5 nH and lsup 1 or 2 nH, at every corner; the differential mode stayed at 1.04 or more.
+- Cause: the two stages' decoupling (65 pF, a third of it damped) rings with the supply and ground
+  wires near 0.45 GHz, and the pair's common-mode current closes the loop through vss's wire. With vss
+  bonded straight to the board, or vssls's wire alone at 0.5 nH, mu held.
+- Fix: lna_damp, four more damped branches (5.4 pF each, 38 Ohm rppd: about 10 Ohm across 21.6 pF,
+  sqrt(L/C) of the ring) in the differential core; lna_stage, shared with dawlet, is unchanged. A
+  hand run with an ideal 20 pF and 5 Ohm did not damp it, 10 Ohm did. mu is 1.04 or more over the
+  whole grid at the four corners.
+
 ## Sizing records moved out of the block files
 
 Reasons and figures that the circuit, bench and layout files carried as history, kept here when the
