@@ -273,7 +273,7 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - The pair's step is a quarter of the follower's: 34 to 64 uV on the input tap (floor 100 uV)
      - serious
      - The balanced drive doubles vd at the same swing a switch
-     - testmode_step 169 uV worst (ff_cold); testmode_injection 0.025 dB worst
+     - testmode_step 169 uV worst (ff_cold); testmode_injection 0.024 dB worst
    * - D4
      - The differential benches push CI past its 30 minutes
      - minor
@@ -281,5 +281,6 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
        stays near 10 ns (9.5 to 11.4 ns), the settle windows are the settle row's 10 time constants
        at ss_hot; a third transient, a common-mode one, runs only to the first level's window; no row
        left CI
-     - the sign-off run: 1861 s of spec on 8 cores (236 min of CPU); .ci/run's time in the README
+     - the sign-off run: 1878 s of spec on 8 cores (31 min 18 s of wall time, 242 min of CPU);
+       .ci/run's time in the README
 
