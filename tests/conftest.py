@@ -56,3 +56,20 @@ def run_ngspice(deck, folder, names):
             pytest.fail(f"ngspice printed no {name}:\n{log}")
         out[name] = float(m.group(1))
     return out
+
+
+def run_tool(script, *args, env=None):
+    """Run a tool in tools/ as a subprocess from the project's root."""
+    return subprocess.run([sys.executable, os.path.join(TOOLS, script), *args], capture_output=True,
+                          text=True, env=env, cwd=ROOT)
+
+
+def parse_figures(stdout):
+    """{name: float} from "name = number" lines; any other line fails the calling test."""
+    out = {}
+    for ln in stdout.splitlines():
+        name, eq, val = ln.partition(" = ")
+        assert eq, f"not a 'name = number' line: {ln!r}"
+        out[name] = float(val)
+    return out
+

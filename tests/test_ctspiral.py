@@ -25,7 +25,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, run_ngspice
+from conftest import CASES, ROOT, parse_figures, run_ngspice, run_tool
 
 import extract
 import spiral
@@ -59,17 +59,10 @@ def table():
 
 
 def run(*args, env=None):
-    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
+    return run_tool("extract.py", *args, env=env)
 
 
-def parse(stdout):
-    out = {}
-    for ln in stdout.splitlines():
-        name, eq, val = ln.partition(" = ")
-        assert eq, f"not a 'name = number' line: {ln!r}"
-        out[name] = float(val)
-    return out
+parse = parse_figures
 
 
 def law(rsh, t, f=F0):

@@ -24,7 +24,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, parse_figures, run_tool
 
 import extract
 
@@ -42,17 +42,10 @@ def case(name):
 
 
 def run(*args, env=None):
-    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
+    return run_tool("extract.py", *args, env=env)
 
 
-def parse(stdout):
-    out = {}
-    for ln in stdout.splitlines():
-        name, eq, val = ln.partition(" = ")
-        assert eq, f"not a 'name = number' line: {ln!r}"
-        out[name] = float(val)
-    return out
+parse = parse_figures
 
 
 def test_case_files_are_what_the_generator_writes(tmp_path):

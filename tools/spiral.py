@@ -290,14 +290,15 @@ def inner_diameter(n, d, w, s):
     return d - 2 * n * w - 2 * (n - 1) * s
 
 
-def wheeler_l(n, d, w, s):
-    """Modified Wheeler formula (Mohan et al. 1999, Section II-A, Table I, square): the cross-check."""
+def wheeler_l(n, d, w, s, k1=2.34, k2=2.75):
+    """Modified Wheeler formula (Mohan et al. 1999, Section II-A, Table I; square K1, K2 by default):
+    the cross-check."""
     din = inner_diameter(n, d, w, s)
     if din <= 0:
         raise ValueError(f"spiral does not fit: inner diameter {din*1e6:.1f} um")
     davg = 0.5 * (d + din)
     fill = (d - din) / (d + din)
-    return 2.34 * MU0 * n * n * davg / (1 + 2.75 * fill)
+    return k1 * MU0 * n * n * davg / (1 + k2 * fill)
 
 
 def bar_l(length, w, t):
@@ -678,12 +679,7 @@ def check_ct_geometry(geom, where="ctspiral"):
 def wheeler_octagon_l(n, d, w, s):
     """Modified Wheeler formula for an octagonal spiral (Mohan et al. 1999, Table I: K1 = 2.25,
     K2 = 3.55): the cross-check of L_dd."""
-    din = inner_diameter(n, d, w, s)
-    if din <= 0:
-        raise ValueError(f"spiral does not fit: inner diameter {din*1e6:.1f} um")
-    davg = 0.5 * (d + din)
-    fill = (d - din) / (d + din)
-    return 2.25 * MU0 * n * n * davg / (1 + 3.55 * fill)
+    return wheeler_l(n, d, w, s, k1=2.25, k2=3.55)
 
 
 def ct_segments(g, stk):
