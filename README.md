@@ -324,13 +324,15 @@ but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
 ## CI
 
 .ci/run installs the Python packages, builds the models, the drawn core, its extraction and LEF, runs
-pytest and `make rules`, then `signoff run` on both configurations. On a clean clone of 0812a6f with an
-empty HOME, on this machine's 8 cores, it passed in 24 min 2 s of wall time and 158.6 min of CPU
-(9448 s user, 67 s system; run started 2026-12-25 23:41 UTC). Pytest gave 242 passed and 1 listed miss, the macro's
-sign-off SIGNOFF PASS (32 rows in 1393 s, 4 faults in 10 s), and the core's SIGNOFF OPEN on the two
-rule rows. One other simulation held a core during that run. At that CPU time a 2-core machine would
-take about 80 minutes, within CI's 120 minutes, but no 2-core machine was run. Most of the time is the
-testmode bench's 68 two-tap transients.
+pytest and `make rules`, then `signoff run` on the three configurations. On a clean clone of 1ececdb
+with an empty HOME, on this machine's 8 cores, it passed in 53 min 19 s of wall time and 405 min of
+CPU (24153 s user, 161 s system; run started 2026-12-26 03:34 UTC). Pytest gave 326 passed and 1
+listed miss, the macro's sign-off SIGNOFF PASS (32 rows in 1291 s, 4 faults in 11 s), the core's
+SIGNOFF OPEN on the two rule rows, and the differential macro's SIGNOFF PASS (27 rows in 1837 s). No
+other simulation ran during it. dawlet_diff's rows take about 31 minutes of that on 8 cores, most of
+it the testmode bench's 68 runs of two tap transients and a common-mode one (about 3 minutes each on
+one thread); no row was left out to save time. A 2-core machine would take about 3.4 hours at that CPU
+time, past CI's 120 minutes; none was run.
 
 ## Commands
 
