@@ -143,5 +143,18 @@ let d123 = (d12 + d3 + abs(d12 - d3))/2
 let settle_uv = 1e6*(d123 + $settle_in + abs(d123 - $settle_in))/2
 print out_off out_lo out_up out_off2 >> testmode_readings.txt
 print rfout_lo rfout_up amp_compression_db tau_ns settle_taus settle_uv
+* READING NOISE
+* Sparse: KLU breaks .noise. Each tap's density of vdet - vdetref, for tools/testproc.py --noise.
+option sparse
+save all
+alter vtm dc = $&vddc
+alter vtap dc = 0
+noise v(vdet,vdetref) vp1 dec 20 10 3G
+setplot previous
+wrdata testmode_noise_in.txt onoise_spectrum
+alter vtap dc = $&vddc
+noise v(vdet,vdetref) vp1 dec 20 10 3G
+setplot previous
+wrdata testmode_noise_out.txt onoise_spectrum
 .endc
 .end

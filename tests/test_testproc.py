@@ -11,7 +11,10 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
+
+import testproc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTPROC = os.path.join(ROOT, "tools", "testproc.py")
@@ -186,3 +189,76 @@ def test_every_case_folder_is_tested():
     for name in os.listdir(CASES):
         if os.path.isdir(os.path.join(CASES, name)):
             assert f'"{name}"' in text, name
+
+
+# ---- the reading's noise model (testproc --noise) -------------------------------------------------
+
+def window_means(f, phase, wins, shift=0.0):
+    """Each window's mean of cos(2 pi f t + phase), worked out in closed form."""
+    w = 2 * math.pi * f
+    return [(math.sin(w * (b + shift) + phase) - math.sin(w * (a + shift) + phase)) / (w * (b - a))
+            for a, b in wins]
+
+
+@pytest.mark.parametrize("level", ["lo", "up"])
+@pytest.mark.parametrize("repeats", [1, 3])
+def test_step_transfer_is_the_readings_own(level, repeats):
+    """|H(f)|^2 against the step read off a tone in the time domain: the mean square of the step over
+    the tone's phase is |H|^2 / 2. A swapped weight, a window out of place or a wrong kernel fails."""
+    wins, period = testproc.windows()
+    weights = testproc.STEP_WEIGHTS[level]
+    for f in (0.37e6, 1.9e6, 7.3e6, 41e6):
+        squares = []
+        for phase in np.linspace(0, 2 * math.pi, 48, endpoint=False):
+            step = 0.0
+            for k in range(repeats):
+                means = window_means(f, phase, wins, k * period)
+                step += sum(w * m for w, m in zip(weights, means)) / repeats
+            squares.append(step * step)
+        want = 2 * float(np.mean(squares))
+        got = float(testproc.step_transfer(np.array([f]), level, repeats)[0])
+        assert got == pytest.approx(want, rel=1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("repeats", [1, 2, 5])
+def test_a_white_density_gives_the_closed_form(repeats):
+    """White noise of one-sided density e^2 averaged over T has variance e^2 / (2 T); the averaged upper
+    step weighs its windows 1/N (upper), -1/(3N) and -2/(3N) (first and last off), -1/N (the others)."""
+    e = 20e-9
+    f = np.array([10.0, 1e6, 3e9])
+    span = testproc.WINDOW / testproc.F0
+    n = repeats
+    weights2 = (2 * n - 1 + 5 / 9) / n ** 2
+    want = e * math.sqrt(weights2 / (2 * span))
+    for level in ("lo", "up"):
+        got = testproc.reading_noise(f, np.full(3, e), level, repeats)
+        assert got == pytest.approx(want, rel=5e-3)
+
+
+def test_noise_option_prints_the_readings_noise():
+    proc, fig = run("noise_white", extra=["--noise"])
+    assert proc.returncode == 0, proc.stderr
+    span = testproc.WINDOW / testproc.F0
+    n = testproc.REPEATS
+    rms = math.sqrt((2 * n - 1 + 5 / 9) / n ** 2 / (2 * span))
+    assert fig["noise_in_up_uv"] == pytest.approx(20e-9 * rms * 1e6, rel=5e-3)
+    assert fig["noise_in_lo_uv"] == pytest.approx(20e-9 * rms * 1e6, rel=5e-3)
+    assert fig["noise_out_up_uv"] == pytest.approx(40e-9 * rms * 1e6, rel=5e-3)
+    # the case's steps: 200 uV (input tap) and 5 mV (output tap), upper level
+    assert fig["noise_in_up_pct"] == pytest.approx(100 * 20e-9 * rms / 200e-6, rel=5e-3)
+    want = 10 / math.log(10) * math.hypot(20e-9 * rms / 200e-6, 40e-9 * rms / 5e-3)
+    assert fig["gain_rms_db"] == pytest.approx(want, rel=5e-3)
+    assert fig["testmode_gain_db"] == pytest.approx(13.97940, abs=1e-4)
+
+
+@pytest.mark.parametrize("case,reason", [
+    ("noise_garbled", "testmode_noise_out.txt:2: not two numbers"),
+    ("noise_falling", "the frequencies must be positive and rise"),
+    ("clean", "cannot read"),
+])
+def test_noise_option_refuses_an_unreadable_density(case, reason):
+    proc, fig = run(case, extra=["--noise"])
+    assert proc.returncode == 2, (proc.returncode, proc.stderr)
+    assert fig == {}
+    assert reason in proc.stderr
+    assert "Traceback" not in proc.stderr

@@ -41,15 +41,30 @@ the detector is a source-coupled square-law cell, and the gain is Sdd21 - 20 log
 testmode_sp.txt holds sdd21_re sdd21_im (sdd11_re sdd11_im optional) and the figure is sdd21_db; its
 detector's range is its own (DIFF_STEP_MAX_V).
 
+The tester's reading (LEAD, SETTLE, WINDOW, REPEATS below): the first off window opens LEAD cycles of
+F0 after the tap is set; every interval then lasts SETTLE + WINDOW cycles and is read over its last
+WINDOW cycles. The noise model (--noise) takes the one-sided density of vdet - vdetref from .noise at
+the test-mode operating point, for each tap, and weights it by this reading: a step is a linear
+functional of the waveform (a window's mean less two others' weighted means), so its variance is the
+density's integral against |H(f)|^2, H the functional's transfer (a window of length T at centre t is
+sinc(f T) exp(-j 2 pi f t)); REPEATS repeats of one period P average as the Dirichlet kernel
+sin(pi f N P) / (N sin(pi f P)). It prints the rms of each step, the input tap's upper step's rms over
+that step, and the gain's rms error, 10 log10(e) times the root sum of squares of the two upper steps'
+relative rms errors (the two taps are read at different times, so their noise is independent).
+
 Input, in one folder (the testmode bench writes both; lines "name = number", as ngspice's print writes;
 blank lines and lines starting with '*' or '#' are skipped; UTF-8 or ASCII text only):
   testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2 (volts, vdet - vdetref)
   testmode_sp.txt        s21_re s21_im (S21 at 2.44 GHz, amplifier mode; s11_re s11_im optional)
 The folder is --dir, else $SIGNOFF_DIR (as the bench's post script).
 
+With --noise, also testmode_noise_in.txt and testmode_noise_out.txt: the density of vdet - vdetref
+(V/rtHz) against frequency (Hz) with each tap chosen, two columns, as ngspice's wrdata writes them.
+
 Output, "name = number": testmode_gain_db, s21_db, gain_error_db = |testmode_gain_db - s21_db|, the four
 steps in uV (drift-corrected), smallest_step_uv, drift_in_uv, drift_out_uv (off2 - off), law_in_db,
-law_out_db, and match_term_db = 20 log10|1 + S11| when S11 is given.
+law_out_db, and match_term_db = 20 log10|1 + S11| when S11 is given; with --noise, noise_in_lo_uv,
+noise_in_up_uv, noise_out_lo_uv, noise_out_up_uv, noise_in_up_pct and gain_rms_db.
 Exit status: 0 pass; 1 a reading outside the rules; 2 an input that cannot be read.
 """
 import argparse
@@ -57,6 +72,8 @@ import math
 import os
 import re
 import sys
+
+import numpy as np
 
 READINGS = ("in_off", "in_lo", "in_up", "in_off2", "out_off", "out_lo", "out_up", "out_off2")
 SPARAMS = ("s21_re", "s21_im")
@@ -75,6 +92,14 @@ BASELINE = {"lo": 1 / 3, "up": 2 / 3}          # where each level's window sits 
 TAP_NAME = {"in": "input tap", "out": "output tap"}
 LEVEL_NAME = {"lo": "lower level", "up": "upper level"}
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+# THE READING
+F0 = 2.44e9                                    # the tester's tone
+LEAD, SETTLE, WINDOW = 10, 300, 40             # cycles of F0
+REPEATS = 1
+# a step's weights on the windows off, lower, upper, off again: the level less the interpolated baseline
+STEP_WEIGHTS = {"lo": (-2 / 3, 1.0, 0.0, -1 / 3), "up": (-1 / 3, 0.0, 1.0, -2 / 3)}
+NOISE_FILES = {"in": "testmode_noise_in.txt", "out": "testmode_noise_out.txt"}
 
 
 class Unreadable(Exception):
@@ -212,11 +237,96 @@ def judge(readings, sparams, rfile="readings", sfile="sp", diff=False):
     return figures, []
 
 
+def windows(lead=LEAD, settle=SETTLE, window=WINDOW):
+    """The reading's first four windows as (start, end) in seconds (off, lower, upper, off again), and
+    the period of one repeat (three intervals)."""
+    wins, t = [(lead, lead + window)], lead + window
+    for _ in range(3):
+        wins.append((t + settle, t + settle + window))
+        t += settle + window
+    return [(a / F0, b / F0) for a, b in wins], 3 * (settle + window) / F0
+
+
+def step_transfer(f, level, repeats=REPEATS, **timing):
+    """|H(f)|^2 of a step averaged over `repeats` repeats (level "lo" or "up"), at frequencies f (Hz)."""
+    wins, period = windows(**timing)
+    h = np.zeros(len(f), dtype=complex)
+    for weight, (a, b) in zip(STEP_WEIGHTS[level], wins):
+        if weight:
+            h += weight * np.sinc(f * (b - a)) * np.exp(-1j * np.pi * f * (a + b))
+    x = np.pi * f * period
+    s = np.sin(x)
+    near = np.abs(s) < 1e-9
+    kernel = np.where(near, 1.0, np.sin(repeats * x) / (repeats * np.where(near, 1.0, s)))
+    return np.abs(h) ** 2 * kernel ** 2
+
+
+def reading_noise(freq, density, level, repeats=REPEATS, **timing):
+    """rms (V) of a step averaged over `repeats` repeats, for the one-sided density `density` (V/rtHz)
+    of vdet - vdetref at the increasing frequencies `freq` (Hz), interpolated on log-log axes (flat
+    below the first point). The grid is 1/16 of the reading's inverse length and ends at 100 window
+    rates or at the last point: beyond, the window passes under 0.1 % of a white density's power."""
+    wins, period = windows(**timing)
+    span = wins[0][1] - wins[0][0]
+    length = wins[3][1] + (repeats - 1) * period
+    top = min(freq[-1], 100 / span)
+    f = np.arange(1, int(top * 16 * length) + 2) / (16 * length)
+    f = f[f <= top]
+    log_s = np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2))
+    return math.sqrt(np.trapezoid(np.exp(log_s) * step_transfer(f, level, repeats, **timing), f))
+
+
+def read_density(path):
+    """Two columns, frequency (Hz) and density (V/rtHz), as wrdata writes one vector. Frequencies must
+    rise and be positive, densities finite and not negative; Unreadable otherwise."""
+    try:
+        with open(path, "rb") as fh:
+            raw = fh.read()
+    except OSError as e:
+        raise Unreadable(f"cannot read {path}: {e.strerror}") from e
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise Unreadable(f"{path}: not UTF-8 text") from e
+    rows = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2 or not all(NUMBER.match(p) for p in parts):
+            raise Unreadable(f"{path}:{n}: not two numbers: {line.strip()!r}")
+        rows.append((float(parts[0]), float(parts[1])))
+    if len(rows) < 2:
+        raise Unreadable(f"{path}: {len(rows)} points: a density needs two or more")
+    f, d = np.array(rows).T
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise Unreadable(f"{path}: the frequencies must be positive and rise")
+    if np.any(d < 0):
+        raise Unreadable(f"{path}: a negative density")
+    return f, d
+
+
+def noise_figures(folder, steps):
+    """The noise model's figures for the reading, from the two densities in folder and the steps (V)."""
+    rms = {}
+    for tap, name in NOISE_FILES.items():
+        f, d = read_density(os.path.join(folder, name))
+        for level in ("lo", "up"):
+            rms[tap, level] = reading_noise(f, d, level)
+    rel = [rms[tap, "up"] / steps[tap, "up"] for tap in ("in", "out")]
+    return [(f"noise_{tap}_{level}_uv", rms[tap, level] * 1e6) for tap, level in rms] + [
+        ("noise_in_up_pct", 100 * rel[0]),
+        ("gain_rms_db", 10 / math.log(10) * math.hypot(*rel)),
+    ]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--dir", help="folder with testmode_readings.txt and testmode_sp.txt "
                                   "(default: $SIGNOFF_DIR)")
     ap.add_argument("--diff", action="store_true", help="the differential macro (dawlet_diff)")
+    ap.add_argument("--noise", action="store_true", help="also the reading's noise, from the densities "
+                                                         "testmode_noise_in.txt and testmode_noise_out.txt")
     args = ap.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -236,6 +346,15 @@ def main(argv=None):
             print(f"testproc: error: {e}", file=sys.stderr)
         unreadable = all(e.startswith(("missing reading", "unreadable reading")) for e in errors)
         return 2 if unreadable else 1
+    if args.noise:
+        values = dict(figures)
+        steps = {(tap, level): values[f"step_{tap}_{level}_uv"] * 1e-6 for tap in ("in", "out")
+                 for level in ("lo", "up")}
+        try:
+            figures += noise_figures(folder, steps)
+        except Unreadable as e:
+            print(f"testproc: error: {e}", file=sys.stderr)
+            return 2
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -175,5 +175,18 @@ meas tran cm_off avg vd from=$&w1a to=$&w1b
 meas tran cm_up  avg vd from=$&w2a to=$&w2b
 let cm_step_ratio = (cm_up - cm_off)/($step_dm - $off_dm)
 print cm_step_ratio
+* READING NOISE
+* Sparse: KLU breaks .noise. Each tap's density of vdet - vdetref, for tools/testproc.py --noise.
+option sparse
+save all
+alter vtm dc = $&vddc
+alter vtap dc = 0
+noise v(vdet,vdetref) vp1 dec 20 10 3G
+setplot previous
+wrdata testmode_noise_in.txt onoise_spectrum
+alter vtap dc = $&vddc
+noise v(vdet,vdetref) vp1 dec 20 10 3G
+setplot previous
+wrdata testmode_noise_out.txt onoise_spectrum
 .endc
 .end

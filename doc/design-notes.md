@@ -450,3 +450,18 @@ unless the extracted core is named.
 - layout/stage.py: the source bus (4 um high, Metal1 to TopMetal2, 62 um long, exit from its middle) is short and wide for the extracted stage's match (R26).
 - layout/detector.py: the grounded Metal4 shields over tsum and over fg's riser and bus came with R26.
 - layout/blocks.py: Rch1 (115 um) is drawn as three rppd of a third each in series: LVS merges series resistors, and one body would stand three times taller than the bank.
+
+## Test mode: the detector's own noise decides a single reading (both macros)
+- Seen: the testmode bench's new .noise densities of vdet - vdetref at the test-mode operating point,
+  weighted by the tester's reading (testproc --noise), gave the gain's rms error as 2.47 dB (tt),
+  2.31 (ss_hot), 1.52 (ss_cold) and 2.73 dB (ff_cold) on dawlet's extracted core, the input tap's upper
+  step's rms 35 to 63 % of the step; dawlet_diff's schematic 0.75 to 1.35 dB (17 to 31 %). The noisy
+  check (tools/noisycheck.py, the gate resistors' thermal noise put in, one fixed seed a corner) was
+  refused at every corner on both macros: drift 10 to 27 uV against a 1 % bound of about 2 uV, the
+  input tap's law 0.6 to 1.6 dB off (signoff sim of 2026-12-26, every corner, no mismatch samples).
+- Cause: the follower gates are biased through 19.4 kOhm rppd whose thermal noise reaches the gates
+  flat to about 27 MHz (a gate's only capacitance is Cc and its own), and the 40-cycle windows pass
+  that band; the two gate resistors give 91 of the 97 uV rms a step carries at tt, the followers' and
+  sinks' flicker most of the rest. The budget had no share for the detector's noise, and the drift
+  bound came from the noiseless bench.
+- Fix: later in this note set.

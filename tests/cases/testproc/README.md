@@ -28,3 +28,6 @@ lines give the case's steps and the figures worked out by hand; the test checks 
 | s21_nan | s21_re = nan | "s21_re", "is not a finite number", exit 2 |
 | diff_clean | clean's readings with the differential macro's Sdd21 and Sdd11 (testproc --diff) | gain 13.9794 dB, sdd21_db 14.1896 dB, error 0.2102 dB, exit 0 |
 | diff_single_names | the single macro's S21 file given to testproc --diff | "missing reading: sdd21_re", exit 2 |
+| noise_white | clean's readings with white densities of 20 nV/rtHz (input tap) and 40 nV/rtHz (output tap), three points each (testproc --noise) | each step's rms from the closed form for white noise, the gain's rms error from the steps, exit 0 |
+| noise_garbled | the output tap's density with a unit after a number | "not two numbers", exit 2 |
+| noise_falling | the input tap's density with falling frequencies | "the frequencies must be positive and rise", exit 2 |
