@@ -29,7 +29,7 @@ Vctap ctap 0 pwl(0 1 1 1)
 .csparam vddc={vdd}
 .option method=gear
 .control
-save i(vsup) v(vdd) v(en) v(tm) v(tap) v(g) v(xcore.xdet.vb) v(xcore.xdet.seli) v(xcore.xdet.selo)
+save i(vsup) v(vdd) v(en) v(tm) v(tap) v(g) v(xcore.xdet.vb) v(xcore.xdet.selib) v(xcore.xdet.selob)
 * Currents from the transients: a failed operating point silently becomes a transient one.
 * EN LET GO
 * amplifier on, then released
@@ -62,12 +62,13 @@ alter @vctm[pwl] = [ 0 1 1 1 ]
 alter vtap dc = $&vddc
 alter @vctap[pwl] = [ 0 1 0.2u 1 0.201u 0 ]
 tran 1n 1u 0 5n
-meas tran seli_t avg v(xcore.xdet.seli) from=0.5u to=1u
-meas tran selo_t avg v(xcore.xdet.selo) from=0.5u to=1u
+meas tran seli_t avg v(xcore.xdet.selib) from=0.5u to=1u
+meas tran selo_t avg v(xcore.xdet.selob) from=0.5u to=1u
 meas tran vdd_t avg v(vdd) from=0.5u to=1u
 meas tran v_tap avg v(tap) from=0.5u to=1u
-let tap_open_seli = seli_t/vdd_t
-let tap_open_selo = selo_t/vdd_t
+* select lines low for the chosen tap: the figures are the chosen state, 1 on
+let tap_open_seli = 1 - seli_t/vdd_t
+let tap_open_selo = 1 - selo_t/vdd_t
 let tap_open_pin_mv = v_tap*1e3
 print tap_open_seli tap_open_selo tap_open_pin_mv
 alter @vctap[pwl] = [ 0 1 1 1 ]

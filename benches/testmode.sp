@@ -10,9 +10,10 @@ Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * TESTER'S TONE
 * Tones in series, each starting on a whole cycle: off, ainj, 2 ainj (6 dB), then cancelled, off again.
-* The input tap's upper step is 137 uV at ff_cold and about 105 uV at ff, bcs, 85 C: floor 100 uV.
-* windows: off, lower, upper, off
-.param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.25
+* ainj 0.3 V: the input tap's upper step is 158 uV at ff_cold, against the floor of 100 uV.
+* The tester reads 400-cycle windows 1024 times (tools/testproc.py): a settled level reads the same
+* over 40 cycles once, since transient devices are silent. Windows: off, lower, upper, off.
+.param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.3
 .param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset} t4c={nlead+4*nwin+3*nset}
 Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {t1c/f0})
 Vtup tup tlo dc 0 sin(0 {ainj} {f0} {t2c/f0})

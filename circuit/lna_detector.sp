@@ -21,39 +21,51 @@ XMi1p ton   tonb  vdl   vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 * tapb = !tap
 XMi2n tapb  tap   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi2p tapb  tap   vdl vdl sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* seli = NOR(tonb, tap)
-XMa1n seli  tonb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMa2n seli  tap   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMa1p nai   tonb  vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMa2p seli  tap   nai vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* selo = NOR(tonb, tapb)
-XMb1n selo  tonb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb2n selo  tapb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb1p nao   tonb  vdl vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb2p selo  tapb  nao vdl sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Select lines RF-grounded, or RF would pass from one switch of a tap to the next, past the shunt.
-XCseli  seli  vss cap_cmim w=8u l=8u
-XCselo  selo  vss cap_cmim w=8u l=8u
+* selib = NAND(ton, tapb), low chooses the input tap
+XMa1n selib ton   nai vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa2n nai   tapb  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa1p selib ton   vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa2p selib tapb  vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* selob = NAND(ton, tap)
+XMb1n selob ton   nao vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2n nao   tap   vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb1p selob ton   vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2p selob tap   vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1 pF each: an off tap's switch gates couple its RF onto the line, and the inner gate into fg.
+XCseli  selib vss cap_cmim w=26u l=26u
+XCselo  selob vss cap_cmim w=26u l=26u
+
+* FOLLOWER GATE BIAS
+* vb near vdd, test mode only
+XMpb  vbt  tonb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRvb  vbt  vb   vss rppd w=0.5u l=38u
+XCvb  vb   vss  cap_cmim w=40u l=40u ; RF ground for the holds
+XMvb0 vb   tonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* follower off out of test mode
+XMfg0 fg   tonb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TAPS
-* Taps and tap switches are separate instances for matching: m= copies share one mismatch draw.
+* Taps and switches are separate instances for matching: m= copies share one mismatch draw.
+* The chosen tap's nodes and fg are one node at vb, held from the tap's outer end: a resistor
+* on fg itself would have to be several kOhm to spare the RF, and its noise fell in the reading.
 * input tap, 0.22 pF
 XCti  rfin ti1 cap_cmim w=12u l=12u
-* series-shunt-series, channel at 0 V
-XMs1i ti1 seli  ti2  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMs2i ti2 seli  vdl  vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMs3i ti2 seli  tsum vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* series-shunt-series, channel at vb
+XMs1i ti1 selib ti2 vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMs2i ti2 selib vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs3i ti2 selib fg  vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* hold, about 1 kOhm with the switch
+XMhi  hi  selib ti1 vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRhi  vb  hi  vss rppd w=0.5u l=1u
 * output tap, the same
 XCto  rfout to1 cap_cmim w=12u l=12u
-XMs1o to1 selo  to2  vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMs2o to2 selo  vdl  vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMs3o to2 selo  tsum vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* tsum held at 0 V
-XRts  tsum vss vss rppd w=0.5u l=19u
+XMs1o to1 selob to2 vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMs2o to2 selob vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs3o to2 selob fg  vdl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMho  ho  selob to1 vdl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRho  vb  ho  vss rppd w=0.5u l=1u
 
 * FOLLOWER
-XCc   tsum fg cap_cmim w=14u l=14u
-XRb   vb   fg vss rppd w=0.5u l=38u
 * square law, minimum L
 XMf   vdf  fg  sf  vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 * Drains on vdf, a filtered vdd: through Cgd, vdd's 2.44 GHz reached the gate from either tap.
@@ -61,29 +73,19 @@ XRdf  vdd  vdf vss rppd w=4u l=8.6u
 XCdf  vdf  vss cap_cmim w=40u l=40u
 * source RF ground
 XCbyp sf   vss cap_cmim w=36u l=36u
-* sink: twice MB1, from nbias
-XMk   sf   nbs vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 as=3.498p ad=2.508p ps=21.92u pd=14.72u
+* sink from nbias, long for low flicker
+XMk   sf   nbs vss vss sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u
 * filter into the meter
 XRf   sf   vdet vss rppd w=4u l=1.5u
 XCf   vdet vss cap_cmim w=36u l=36u
 
 * REFERENCE FOLLOWER
-* Ccr in the taps' place
-XCcr  fgr  vss cap_cmim w=14u l=14u
-XRbr  vb   fgr vss rppd w=0.5u l=38u
-XMfr  vdf  fgr sfr vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* gate on vb, no gate resistor
+XMfr  vdf  vb   sfr vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 XCbypr sfr vss cap_cmim w=36u l=36u
-XMkr  sfr  nbs vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 as=3.498p ad=2.508p ps=21.92u pd=14.72u
+XMkr  sfr  nbs  vss vss sg13_lv_nmos w=13u l=1u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u
 XRfr  sfr  vdetref vss rppd w=4u l=1.5u
 XCfr  vdetref vss cap_cmim w=36u l=36u
-
-* GATE BIAS
-* vb at about 0.8 vdd keeps the sinks saturated at ss_cold.
-* divider switched by tonb
-XMpb  vbt  tonb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRb1  vbt  vb  vss rppd w=0.5u l=14u
-XRb2  vb   vss vss rppd w=0.5u l=62u
-XCvb  vb   vss cap_cmim w=26u l=26u
 
 * SINK ENABLE
 * nbs: nbias in test mode

@@ -3,10 +3,10 @@ Dawlet design review
 
 We keep one row per finding of the design reviews: R1 to R12 from the review of the plan, the
 second review's case, R13 to R23 from the review of the first landing, R24 to R28 from the review of
-the drawn-core plan and R29 to R42 from the review of the drawn core and the model. D1 to D4 are
-from the review of the differential plan; their figures come from ``signoff run
-signoff/dawlet_diff.toml`` of 2026-12-26 on the differential core's schematic (junction areas and
-estimated wire loads; the core is not drawn yet).
+the drawn-core plan and R29 to R42 from the review of the drawn core and the model; T1 is the report
+on the test mode's reading noise. D1 to D4 are from the review of the differential plan; their
+figures come from ``signoff run signoff/dawlet_diff.toml`` of 2026-12-26 on the differential core's
+schematic (junction areas and estimated wire loads; the core is not drawn yet).
 
 Figures come from the release run of ``signoff run --release signoff/dawlet.toml`` of 2026-12-25 on
 the extracted core (reduced extraction, spirals and pads as 2-pi models) unless the row names another
@@ -247,13 +247,19 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - The input tap's step falls to about 105 uV at ff with the best passives at 85 C (floor 100 uV);
        a comment claimed 170 uV at every corner
      - moderate
-     - The comment corrected; the margin is later work
+     - The comment corrected; T1's levels, 1.6 dB higher, give 120 uV worst (crossings of
+       2026-12-26); a stated margin is later work
      - testmode_step row; the crossings record
    * - R42
      - On a machine without numpy or scikit-rf, ``make`` prints "not measured" rows and exits 0
      - serious
      - make installs requirements.txt on first use; a bench with no value fails the make
      - ``make`` with the packages absent
+   * - T1
+     - Detector noise: one gain reading 1.5 to 2.7 dB rms from S21; good parts refused
+     - serious
+     - Gates held quiet at the taps; 400-cycle windows read 1024 times; rules widened by 4 sigma
+     - testmode_noise_* and testmode_noisy rows, both macros
    * - D1
      - dawlet's stage at 3.7 mA a side: density 9.3 uA/um, omega_T 0.76 of dawlet's, Sdd21 about
        11.2 dB at tt

@@ -265,7 +265,7 @@ def core(ly, st, de, bi, pd, ij):
         c.box("TopMetal2", *b)
         c.label("TopMetal2", snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2), n)
     # Probes: a copy of each probed shape in the top cell, where the extraction keeps its label.
-    layers = dict(fg="Metal2", vb="TopMetal1", seli="Metal3", selo="Metal3", y="TopMetal1")
+    layers = dict(fg="Metal2", vb="TopMetal1", selib="Metal3", selob="Metal3", y="TopMetal1")
     for blk, d, off in (("xdet", de, dd), ("xbias", bi, db_)):
         for n, b in d.ports["probes"].items():
             b = mv(b, off)

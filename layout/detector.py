@@ -2,148 +2,157 @@
 
 from kit import Cell, Mos, cap, pad, read_subckt, res, ring, size_um, snap, strip_to
 from paths import circuit
-from columns import columns, mos_of
+from columns import columns, mos_of, stack
+
+TAP_MOS = (("XMs1", "pmos", 2), ("XMs2", "nmos", 1), ("XMs3", "pmos", 2), ("XMh", "pmos", 1))
 
 
 def tap_half(ly, kit, dev, sfx="i"):
-    """The input tap and its switches left of the axis; the output tap is this cell mirrored.
+    """The input tap, its switches and its hold left of the axis; the output tap is this cell mirrored.
     Returns the cell and its joining points."""
     c = Cell(ly, "lna_detector_tap")
-    n1, n2, n3, ct = "XMs1" + sfx, "XMs2" + sfx, "XMs3" + sfx, "XCt" + sfx
-    w1, l1, g1 = mos_of(dev, n1)
-    w2, l2, g2 = mos_of(dev, n2)
-    w3, l3, g3 = mos_of(dev, n3)
-    if g1 != 1 or g3 != 1 or g2 != 2:
-        raise ValueError("lna_detector: the tap is drawn for one-finger series switches and a two-finger shunt")
-    # Ms3 at the axis, the shunt in its own NWell, Ms1 outside
-    wd3 = 0.38 + l3 + 0.3
-    wd2 = 2 * (0.38 + l2) + 0.3
-    wd1 = 0.38 + l1 + 0.3
+    for n, kind, ng in TAP_MOS:
+        if dev[n + sfx][1] != "sg13_lv_" + kind or mos_of(dev, n + sfx)[2] != ng:
+            raise ValueError("lna_detector: the tap is drawn for two-finger PMOS series switches, a one-finger "
+                             "NMOS shunt and a one-finger PMOS hold")
+    (w1, l1, _), (w2, l2, _), (w3, l3, _), (wh, lh, _) = (mos_of(dev, n + sfx) for n, _, _ in TAP_MOS)
+    wd1, wd2 = snap(2 * (0.38 + l1) + 0.3), snap(0.38 + l2 + 0.3)
+    wd3, wdh = snap(2 * (0.38 + l3) + 0.3), snap(0.38 + lh + 0.3)
+    # Ms3 at the axis, the shunt between two wells, Ms1 and the hold outside
     x3 = snap(-1.5 - wd3)
-    nw1 = snap(x3 - 1.5)                          # NWell 1.5 um from N+
-    x2 = snap(nw1 - 0.31 - wd2)
-    nw0 = snap(x2 - 0.31)
-    x1 = snap(nw0 - 1.5 - wd1)
-    m3 = Mos(c, kit, "nmos", w3, l3, 1, x3, 0.0, n3)
-    m2 = Mos(c, kit, "pmos", w2, l2, 2, x2, 0.0, n2)
-    m1 = Mos(c, kit, "nmos", w1, l1, 1, x1, 0.0, n1)
-    top = max(m1.top, m2.top, m3.top)
+    x2 = snap(x3 - 0.31 - 1.5 - wd2)                      # N+ 1.5 um from either well
+    x1 = snap(x2 - 1.5 - 0.31 - wd1)
+    xh = snap(x1 - 0.7 - wdh)                              # pSD apart by 0.31 um
+    m3 = Mos(c, kit, "pmos", w3, l3, 2, x3, 0.0, "XMs3" + sfx)
+    m2 = Mos(c, kit, "nmos", w2, l2, 1, x2, 0.0, "XMs2" + sfx)
+    m1 = Mos(c, kit, "pmos", w1, l1, 2, x1, 0.0, "XMs1" + sfx)
+    mh = Mos(c, kit, "pmos", wh, lh, 1, xh, 0.0, "XMh" + sfx)
+    top = max(m.top for m in (m1, m2, m3, mh))
     # select line
-    for m in (m1, m2, m3):
+    for m in (mh, m1, m2, m3):
         m.gate_bar("top")
     ys = snap(top + 0.18)
-    c.box("Metal1", x1 + 0.1, ys, x3 + wd3 - 0.1, ys + 0.26)
-    c.box("Metal2", x1 + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8)
-    for x in (m1.gx(0), m2.gx(0), m2.gx(1), m3.gx(0)):
-        c.box("Via1", x - 0.095, ys + 0.035, x + 0.095, ys + 0.225)
-    # ti2 on Metal2 under the row
-    yt = -1.0
-    for m, i in ((m1, 1), (m2, 1), (m3, 0)):
-        strip_to(m, i, yt - 0.2)
-        c.box("Via1", m.sx(i) - 0.095, yt - 0.095, m.sx(i) + 0.095, yt + 0.095)
-    c.box("Metal2", m1.sx(1) - 0.13, yt - 0.2, m3.sx(0) + 0.13, yt + 0.2)
-    # vdl: the shunt's outer strips into an ntap
-    nt = kit.pcell("ntap1", expect=(1.48, 1.48), w="1u", l="1u")
-    ntx, nty = snap(m2.sx(1) - 0.5), -3.6
-    c.place(nt, ntx, nty)
-    c.box("NWell", nw0, nty - 0.24, nw1, top + 0.31)
-    for i in (0, 2):
-        strip_to(m2, i, nty + 0.5)
-    c.box("Metal1", ntx + 0.08, nty + 0.02, ntx + 0.92, nty + 0.98)
-    yv = snap(nty + 0.5)
-    pad(c, ntx + 0.5, yv, "Metal1", "Metal2")
+    c.box("Metal1", xh + 0.1, ys, x3 + wd3 - 0.1, ys + 0.26)
+    c.box("Metal2", xh + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8)
+    for m in (mh, m1, m2, m3):
+        for j in range(m.ng):
+            x = m.gx(j)
+            c.box("Via1", x - 0.095, ys + 0.035, x + 0.095, ys + 0.225)
+    # fg, ti2 and ti1 under the row
+    yf, yt, yi = -1.0, -1.8, -2.6
+    for m, i, y in ((m3, 0, yf), (m3, 2, yf), (m3, 1, yt), (m2, 1, yt), (m1, 0, yt), (m1, 2, yt),
+                    (m1, 1, yi), (mh, 1, yi)):
+        strip_to(m, i, y - 0.2)
+        c.box("Via1", m.sx(i) - 0.095, y - 0.095, m.sx(i) + 0.095, y + 0.095)
+    c.box("Metal2", m3.sx(0) - 0.13, yf - 0.2, 0.0, yf + 0.2)
+    c.box("Metal2", m1.sx(0) - 0.13, yt - 0.2, m3.sx(1) + 0.13, yt + 0.2)
+    # hold resistor beside the well
+    d = dev["XRh" + sfx]
+    rw, rl = size_um(d, "w"), size_um(d, "l")
+    xr = snap(xh - 0.31 - 1.0 - rw)
+    r = res(c, kit, rw, rl, xr, snap(yf - rl - 0.28))
+    strip_to(mh, 0, yf - 0.2)
+    c.box("Metal1", r["b"][0], yf - 0.2, mh.sx(0) + 0.13, yf + 0.2)
     # ti1 into the tap's bottom plate
-    yi = -1.8
-    strip_to(m1, 0, yi - 0.2)
-    pad(c, m1.sx(0), yi, "Metal1", "Metal5")
-    d = dev[ct]
+    xs = snap(xr - 1.0)
+    c.box("Metal2", xs - 0.2, yi - 0.2, m1.sx(1) + 0.13, yi + 0.2)
+    pad(c, xs, yi, "Metal2", "Metal5")
+    d = dev["XCt" + sfx]
     cw, cl = size_um(d, "w"), size_um(d, "l")
-    cx1 = snap(x1 - 0.6 - 1.4)
-    t = cap(c, kit, cw, cl, snap(cx1 - cw), snap(yi - 2.2))
-    c.box("Metal5", t["bot"][2] - 0.5, yi - 0.2, m1.sx(0) + 0.2, yi + 0.2)
-    # tsum stub to the axis
-    ym = -2.2
-    strip_to(m3, 1, ym - 0.2)
-    c.box("Via1", m3.sx(1) - 0.095, ym - 0.095, m3.sx(1) + 0.095, ym + 0.095)
-    c.box("Metal2", m3.sx(1) - 0.13, ym - 0.2, 0.0, ym + 0.2)
-    xo = snap(t["bot"][0] - 1.0)
-    c.box("Metal2", xo, yv - 0.2, ntx + 0.7, yv + 0.2)
-    return c, dict(sel=(x1 + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8), vdl=(xo, yv), vdl_pad=(ntx + 0.5, yv), tsum_y=ym,
-                   cap=t, x_ends=(x1, x3 + wd3))
+    t = cap(c, kit, cw, cl, snap(xs - 1.4 - cw), -4.0)
+    c.box("Metal5", t["bot"][2] - 0.5, yi - 0.2, xs + 0.2, yi + 0.2)
+    # well ties, vdl to the axis
+    nty = -4.6
+    yv = snap(nty + 0.5)
+    nt = kit.pcell("ntap1", expect=(1.48, 1.48), w="1u", l="1u")
+    wells = ((xh, x1 + wd1), (x3, x3 + wd3))
+    xts = []
+    for a, b in wells:
+        xt = snap((a + b) / 2 - 0.5)
+        c.box("NWell", a - 0.31, nty - 0.24, b + 0.31, top + 0.31)
+        c.place(nt, xt, nty)
+        pad(c, xt + 0.5, yv, "Metal1", "Metal3")
+        xts.append(snap(xt + 0.5))
+    c.box("Metal3", xts[0] - 0.2, yv - 0.2, 0.0, yv + 0.2)
+    # vb to the axis
+    yb = -5.6
+    a = r["a"]
+    xa = snap((a[0] + a[2]) / 2)
+    c.box("Metal1", a[0], yb - 0.2, a[2], a[3])
+    c.box("Via1", xa - 0.095, yb - 0.095, xa + 0.095, yb + 0.095)
+    c.box("Metal2", xa - 0.2, yb - 0.2, 0.0, yb + 0.2)
+    # shunt to the ptap
+    yp = -7.2
+    strip_to(m2, 0, yp + 0.5)
+    return c, dict(sel=(xh + 0.1, ys, x3 + wd3 - 0.1, ys + 0.8), vdl=(xts[0], yv), vb=(xa, yb), yp=yp, yf=yf,
+                   cap=t, x_in=x3 + wd3)
 
 
 def detector(ly, kit):
-    """Taps at the bottom, tsum up the axis into Cc, followers and sinks above, the large capacitors to
-    the sides, the mode gates and the gate bias on top."""
+    """Taps at the bottom, fg up the axis to the followers and sinks in their ring, the followers' capacitors
+    to the sides; above them the mode gates, the select, vb, vdl and vdf capacitors, the resistors from
+    vdd and the weak pulls."""
     _, dev = read_subckt(circuit("lna_detector"), "lna_detector")
     c = Cell(ly, "lna_detector")
     c.netlist = (circuit("lna_detector"), len(dev))
+    for n in [n for n, _, _ in TAP_MOS] + ["XRh", "XCt"]:
+        if dev[n + "i"][2] != dev[n + "o"][2]:
+            raise ValueError(f"lna_detector: {n}i and {n}o differ; the output tap is the input tap mirrored")
     th, tp = tap_half(ly, kit, dev, "i")
     c.place(th.cell, 0.0, 0.0)
     c.place(th.cell, 0.0, 0.0, rot=180, mirror=True)      # output tap: x -> -x
-
-    # tsum up the axis into Cc
-    ym = tp["tsum_y"]
-    d = dev["XCc"]
-    cw, cl = size_um(d, "w"), size_um(d, "l")
-    ccy = snap(tp["sel"][3] + 2.2)
-    cc = cap(c, kit, cw, cl, snap(-cw / 2), ccy)
-    ys0 = snap(cc["bot"][1] - 0.3 - 1.3)
-    c.box("Metal2", -0.35, ym - 4.1, 0.35, ys0 + 0.5)
-    c.stack(-1.0, ys0, 1.0, ys0 + 1.3, "Metal2", "Metal5")
-    c.stack(-1.0, ys0, 1.0, ys0 + 1.3, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", -1.0, ys0, 1.0, cc["top"][1] + 0.5)
-    # Rts under the right tap
-    d = dev["XRts"]
-    rw, rl = size_um(d, "w"), size_um(d, "l")
-    ry = snap(ym - 4.1 + 0.3)
-    rt = res(c, kit, rw, rl, 0.8, ry, rot=90)
-    a = rt["a"]
-    c.box("Metal1", -0.3, a[1], a[2], a[3])
-    c.box("Via1", -0.2, a[1] + 0.05, -0.01, a[1] + 0.24)
-    fol = followers(c, kit, dev, cc)
+    fol = followers(c, kit, dev, snap(tp["sel"][3] + 1.5))
     rx0, ry0, rx1, ry1 = fol["ring"]
 
-    # Rb and Rbr in the channels beside the ring
-    tops = {}
-    for s_, rn, yb in ((-1, "XRb", fol["yfg"]), (1, "XRbr", fol["yfr"])):
-        d = dev[rn]
-        rw, rl = size_um(d, "w"), size_um(d, "l")
-        xr = snap(rx0 - 1.5 - rw / 2) if s_ < 0 else snap(rx1 + 1.5 - rw / 2)
-        r = res(c, kit, rw, rl, xr, snap(yb + 0.7))
-        a = r["a"]
-        c.box("Metal1", a[0], yb - 0.2, a[2], a[3])
-        c.box("Via1", (a[0] + a[2]) / 2 - 0.095, yb - 0.095, (a[0] + a[2]) / 2 + 0.095, yb + 0.095)
-        tops[rn] = r["b"]
-    sel = tp["sel"]                                       # select lines out to Metal4
-    xsl = (snap(rx0 - 2.6), snap(rx0 - 2.2))
+    # fg up the axis
+    c.box("Metal2", -0.2, tp["yf"] - 0.2, 0.2, fol["yfg"] + 0.2)
+    # select lines out to Metal4
+    sel = tp["sel"]
+    xsl = snap(rx0 - 2.4)
     for s_ in (-1, 1):
-        xa_, xb_ = (xsl[0] - 0.2, sel[0] + 0.3) if s_ < 0 else (-sel[0] - 0.3, -xsl[0] + 0.2)
+        xa_, xb_ = (xsl - 0.4, sel[0] + 0.3) if s_ < 0 else (-sel[0] - 0.3, -xsl + 0.4)
         c.box("Metal2", xa_, sel[1], xb_, sel[3])
-        xp = xsl[0] - 0.2 if s_ < 0 else -xsl[1] - 0.2
+        xp = xsl - 0.4 if s_ < 0 else -xsl - 0.4
         c.stack(xp, sel[1], xp + 0.8, sel[3], "Metal2", "Metal4", draw_bottom=False)
-
     side = {}
     for s_, cb_, rf_, cf_, yb in ((-1, "XCbyp", "XRf", "XCf", fol["ysf"]), (1, "XCbypr", "XRfr", "XCfr", fol["ysr"])):
         side[s_] = side_caps(c, kit, dev, s_, cb_, rf_, cf_, yb, rx0 if s_ < 0 else -rx1,
                              snap(tp["cap"]["bot"][3] + 2.0 + 0.6), fol)
-    gt_, up = upper(c, kit, dev, tp, fol, side, tops, rt)
-
-    # ptap under the taps
-    cb_ = side[-1]["cb"]["bot"]
-    yp = snap(rt["box"][1] - 1.0 - 0.78)
-    xp = snap(tp["vdl"][0] - 6.0)
+    # ptap under the taps, tied to Cf's plate
+    yp = tp["yp"]
+    cbl, cfl = side[-1]["cb"]["bot"], side[-1]["cf"]["bot"]
+    xp = snap(cfl[2] - 8.0 - 1.0)
     c.place(kit.pcell("ptap1", expect=(-2 * xp, 0.78), w=f"{snap(-2 * xp):g}u", l="0.78u"), xp, yp)
     c.box("Metal1", xp + 0.08, yp + 0.08, -xp - 0.08, yp + 0.7)
-    b = rt["b"]
-    c.box("Metal1", b[0], yp + 0.5, b[2], b[3])
-    c.box("Metal1", xp + 0.08, yp + 0.08, xp + 1.08, cb_[1] + 2.0)
-    c.stack(xp + 0.08, cb_[1] + 0.6, xp + 1.08, cb_[1] + 2.0, "Metal1", "Metal5")
+    c.box("Metal1", xp + 0.08, yp + 0.08, xp + 1.08, cfl[1] + 0.5)
+    c.stack(xp + 0.08, cfl[1] - 0.9, xp + 1.08, cfl[1] + 0.5, "Metal1", "Metal5")
     c.label("Metal1", 0.0, yp + 0.4, "vss")
-    # grounded Metal4 shield over tsum
-    xsh = snap(max(-tp["x_ends"][1] + 0.9, 2.4))
+    # grounded Metal4 shield over fg
+    xsh = snap(-tp["x_in"] + 1.5)
     c.stack(-xsh, yp + 0.08, -xsh + 1.0, yp + 0.7, "Metal1", "Metal4")
-    c.box("Metal4", -xsh, yp + 0.08, xsh, ys0 - 0.3)
+    c.box("Metal4", -xsh, yp + 0.08, xsh, tp["sel"][1] - 0.3)
+    c.box("Metal4", -1.0, yp + 0.08, 1.0, ry0 + 0.7)
+
+    # vb under the taps, up both sides
+    yb = tp["vb"][1]
+    xvl = snap(cfl[2] - 2.4)                                # under Cf, clear of Rf's stacks
+    xvr = snap(-cbl[0] - 3.3)                               # under Cbypr, clear of Rfr's stacks
+    c.box("Metal2", xvl - 0.2, yb - 0.2, tp["vb"][0], yb + 0.2)
+    c.box("Metal2", -tp["vb"][0], yb - 0.2, xvr + 0.2, yb + 0.2)
+    for x in (xvl, xvr):
+        c.box("Via2", x - 0.095, yb - 0.095, x + 0.095, yb + 0.095)
+    c.box("Metal3", xvr - 0.2, yb - 0.2, xvr + 0.2, fol["yfr"] + 0.2)
+    c.box("Metal2", rx1 + 1.8, fol["yfr"] - 0.2, xvr + 0.2, fol["yfr"] + 0.2)
+    c.box("Via2", xvr - 0.095, fol["yfr"] - 0.095, xvr + 0.095, fol["yfr"] + 0.095)
+    # vdl to its riser
+    xdl = snap(xvr - 6.0)
+    yv = tp["vdl"][1]
+    c.box("Metal3", -tp["vdl"][0] - 0.2, yv - 0.2, xdl + 0.2, yv + 0.2)
+
+    # XMfg0 beside the ring
+    mf = fg_pull(c, kit, dev, fol)
+    gt_, up = upper(c, kit, dev, tp, fol, side, dict(xvl=xvl, xdl=xdl, yb=yb, yv=yv, mf=mf))
+
     # pins on the caps' top plates
     pt = tp["cap"]["top"]
     for s_, net in ((-1, "rfin"), (1, "rfout")):
@@ -154,7 +163,7 @@ def detector(ly, kit):
                    vdd_line=up["vdd_line"],
                    probes=dict(fg=fol["fg"], vb=up["cvb"]["top"],
                                **{n: (gt_["conn"][n][0] - 0.2, gt_["conn"][n][1] - 0.2, gt_["conn"][n][0] + 0.2,
-                                      gt_["conn"][n][2] + 0.2) for n in ("seli", "selo")}))
+                                      gt_["conn"][n][2] + 0.2) for n in ("selib", "selob")}))
     for s_, net in ((-1, "vdet"), (1, "vdetref")):
         p = side[s_]["cf"]["top"]
         c.box("TopMetal1", p[0] + 1.0, p[3] - 3.0, p[2] - 1.0, p[3] + 0.0)
@@ -162,9 +171,9 @@ def detector(ly, kit):
     return c
 
 
-def followers(c, kit, dev, cc):
+def followers(c, kit, dev, ry0):
     """Mf and Mfr in halves, D A B B A D on the axis with grounded dummies, their sinks likewise
-    above, in one ptap ring."""
+    above, in one ptap ring from ry0."""
     wf_, lf, ngf = mos_of(dev, "XMf")
     if mos_of(dev, "XMfr") != (wf_, lf, ngf) or mos_of(dev, "XMkr") != mos_of(dev, "XMk"):
         raise ValueError("lna_detector: the reference follower and sink must equal the follower and sink")
@@ -178,24 +187,25 @@ def followers(c, kit, dev, cc):
     order = "DABBAD"
     W = len(order) * wd + (len(order) - 1) * gap
     xs = [snap(-W / 2 + k * (wd + gap)) for k in range(len(order))]
-    m5top = cc["bot"][3]
-    ry0 = snap(m5top + 2.0)
+    ry0 = snap(ry0)
     yvdf = (ry0 + 1.78, ry0 + 2.58)
     yfg, yfr = snap(ry0 + 3.2), snap(ry0 + 3.9)
     Yf = snap(yfr + 0.2 + 0.3 + 0.44)
-    F = [Mos(c, kit, "nmos", wf_ / 2, lf, hf, x + (wd - wdf) / 2, Yf, "XMf" + o) for x, o in zip(xs, order)]
+    # right-aligned: sink drains share the followers' source vias
+    F = [Mos(c, kit, "nmos", wf_ / 2, lf, hf, x + wd - wdf, Yf, "XMf" + o) for x, o in zip(xs, order)]
     top_f = F[0].top
     ysf, ysr = snap(top_f + 0.9), snap(top_f + 1.7)
     Ys = snap(ysr + 0.2 + 0.7)
-    K = [Mos(c, kit, "nmos", wk_ / 2, lk, hk, x + (wd - wdk) / 2, Ys, "XMk" + o) for x, o in zip(xs, order)]
+    K = [Mos(c, kit, "nmos", wk_ / 2, lk, hk, x + wd - wdk, Ys, "XMk" + o) for x, o in zip(xs, order)]
+    for f, k in zip(F, K):
+        if any(0 < abs(f.sx(i) - k.sx(j)) < 0.5 for i in f.strips(0) for j in k.strips(1)):
+            raise ValueError("lna_detector: a sink's drain via overlaps a follower's source via")
     top_k = K[0].top
     yvss = (top_k + 1.4, top_k + 2.2)
     rx0, rx1 = snap(xs[0] - 1.0 - 0.78), snap(xs[-1] + wd + 1.0 + 0.78)
     ry1 = snap(yvss[1] + 1.0 + 0.78)
     ring(c, kit, rx0, ry0, rx1, ry1)
 
-    xa = [x for x, o in zip(xs, order) if o == "A"]
-    xb = [x for x, o in zip(xs, order) if o == "B"]
     for m, o in zip(F, order):
         mb, _ = m.gate_bar("bottom")
         xm = snap(m.x + m.width / 2)
@@ -214,7 +224,9 @@ def followers(c, kit, dev, cc):
             strip_to(m, i, yb + 0.2)
             c.box("Via1", m.sx(i) - 0.095, yb - 0.095, m.sx(i) + 0.095, yb + 0.095)
     fa = [m for m, o in zip(F, order) if o != "D"]
-    c.box("Metal2", rx0 - 2.0, yfg - 0.2, max(m.x + m.width / 2 for m, o in zip(F, order) if o == "A") + 0.2, yfg + 0.2)
+    # fg and vb buses
+    xa_max = max(m.x + m.width / 2 for m, o in zip(F, order) if o == "A")
+    c.box("Metal2", rx0 - 2.0, yfg - 0.2, xa_max + 0.2, yfg + 0.2)
     xbr = [m.x + m.width / 2 for m, o in zip(F, order) if o == "B"]
     c.box("Metal2", min(xbr) - 0.2, yfr - 0.2, rx1 + 2.0, yfr + 0.2)
     c.box("Metal3", min(m.sx(1) for m in fa) - 0.2, yvdf[0], rx1 + 2.0, yvdf[1])
@@ -242,7 +254,7 @@ def followers(c, kit, dev, cc):
     ka = [m for m, o in zip(K, order) if o != "D"]
     yn = snap(top_k + 0.18)
     c.box("Metal1", ka[0].x + 0.14, yn, ka[-1].x + ka[-1].width - 0.14, yn + 0.26)
-    c.box("Metal2", ka[0].x + 0.14, yn, rx1 + 2.0, yn + 0.8)
+    c.box("Metal2", ka[0].x + 0.14, yn, ka[-1].x + ka[-1].width - 0.14, yn + 0.8)
     for m in ka:
         for j in range(m.ng):
             x = m.gx(j)
@@ -250,18 +262,31 @@ def followers(c, kit, dev, cc):
     c.box("Metal3", rx0, yvss[0], rx1, yvss[1])
     for x in (rx0, rx1 - 0.78):
         c.stack(x, yvss[0], x + 0.78, yvss[1], "Metal1", "Metal3")
-    # fg from Cc's bottom plate to its bus
-    c.box("Metal5", -7.2, m5top - 0.5, -6.2, m5top + 1.3)
-    c.stack(-7.2, m5top + 0.3, -6.2, m5top + 1.3, "Metal2", "Metal5")
-    c.box("Metal2", -6.9, m5top + 0.3, -6.5, yfg + 0.2)
     # grounded Metal4 shield over fg
-    xa_max = max(m.x + m.width / 2 for m, o in zip(F, order) if o == "A")
     c.box("Metal4", rx0 - 1.7, yfg - 0.35, xa_max + 0.35, yfg + 0.35)
-    c.box("Metal4", -7.25, m5top + 1.6, -6.15, yfg + 0.35)
     c.stack(rx0 + 0.1, yfg + 0.55, rx0 + 0.68, yfg + 1.15, "Metal1", "Metal4")
     c.box("Metal4", rx0 + 0.1, yfg, rx0 + 0.68, yfg + 1.15)
     return dict(ring=(rx0, ry0, rx1, ry1), yvdf=yvdf, yfg=yfg, yfr=yfr, ysf=ysf, ysr=ysr, yn=(yn, yn + 0.8),
                 yvss=yvss, fg=(rx0 - 2.0, yfg - 0.2, rx0 - 0.5, yfg + 0.2))
+
+
+def fg_pull(c, kit, dev, fol):
+    """XMfg0 in the channel left of the ring: drain on fg's bus, source to the ring, gate bar below for
+    tonb; returns the gate bar."""
+    w, l, ng = mos_of(dev, "XMfg0")
+    if ng != 1:
+        raise ValueError("lna_detector: XMfg0 is drawn with one finger")
+    rx0, ry0, _, _ = fol["ring"]
+    yfg = fol["yfg"]
+    wd = snap(0.38 + l + 0.3)
+    x = snap(rx0 - 1.0 - wd)
+    m = Mos(c, kit, "nmos", w, l, 1, x, snap(yfg - 1.4), "XMfg0")
+    strip_to(m, 0, yfg + 0.2)
+    c.box("Metal2", m.sx(0) - 0.2, yfg - 0.2, rx0 - 1.8, yfg + 0.2)
+    c.box("Via1", m.sx(0) - 0.095, yfg - 0.095, m.sx(0) + 0.095, yfg + 0.095)
+    c.box("Metal1", m.sx(1) - 0.13, m.y + 0.1, rx0 + 0.5, m.y + 0.4)
+    mb, _ = m.gate_bar("bottom")
+    return mb
 
 
 def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
@@ -316,233 +341,207 @@ def side_caps(c, kit, dev, s, cbn, rfn, cfn, yb, rxo, y0, fol):
     return dict(cf=cf, cb=cb)
 
 
-GATE_COLS = [("XMe1n", "XMe1p"), ("XMe2n", "XMe2p"), ("XMi1n", "XMi1p"), ("XMi2n", "XMi2p"), ("XMa1n", "XMa1p"),
-             ("XMa2n", "XMa2p"), ("XMb1n", "XMb1p"), ("XMb2n", "XMb2p"), ("XMtn", None), ("XMpd", "XMtp"), (None, "XMpb")]
-CONNECT_SIDE = {"seli": -1, "tonb": -1, "tapb": -1, "selo": 1, "nbs": 1, "nbias": 1}
+# bias switches under the select decode, XMtn between the wells
+GATE_TIERS = [[("XMvb0", "XMpb"), ("XMpd", "XMtp"), ("XMtn", None), ("XMe1n", "XMe1p"), ("XMe2n", "XMe2p")],
+              [("XMi1n", "XMi1p"), ("XMi2n", "XMi2p"), ("XMa1n", "XMa1p"), ("XMa2n", "XMa2p"), ("XMb1n", "XMb1p"),
+               ("XMb2n", "XMb2p")]]
+CONNECT_SIDE = {"nbias": -1, "nbs": -1, "vb": -1, "tonb": -1, "selib": 1, "selob": 1, "tapb": 1, "ton": 1, "vdl": 1}
 PULL_COLS = [("XMwtm", None), ("XMwtap", None)]
-PINS_UP = ("tm", "tap", "en")
+PINS_UP = ("en", "tm", "tap")
+LANE = 0.8      # level pitch under the row
 
 
-def upper(c, kit, dev, tp, fol, side, tops, rt):
-    """Above the followers: Ccr, the mode gates, the select caps, the gate bias, the vdf and vdl
-    filters, the weak pulls and the pins."""
+def upper(c, kit, dev, tp, fol, side, low):
+    """Above the followers: Cnbs over the ring; one row of Cvb, the mode gates, Cseli, Cselo, Cdl and Cdf,
+    joined on four levels under it; Rdl and Rdf beside their capacitors, Rvb and the vdd line over the
+    row, the weak pulls and the pins on top."""
     rx0, ry0, rx1, ry1 = fol["ring"]
-    cbl, cbr = side[-1]["cb"], side[1]["cb"]
-    cfr = side[1]["cf"]
-    ytop_caps = max(cbl["bot"][3], ry1)
-    # Ccr above the ring, fgr up to it
-    d = dev["XCcr"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    ccr = cap(c, kit, w, l, snap(-w / 2), snap(ytop_caps + 1.2 + 0.6 + 2.6))
-    xg = snap(rx1 - 1.28)
-    yfr = fol["yfr"]
-    pad(c, xg, yfr, "Metal2", "Metal4")
-    yk = snap(ry1 + 0.7)
-    xk = snap(min(xg, ccr["top"][2] - 1.2))
-    c.box("Metal4", xg - 0.2, yfr, xg + 0.2, yk + 1.3)
-    c.stack(xk - 1.0, yk, max(xk + 1.0, xg + 0.2), yk + 1.3, "Metal4", "Metal5")
-    c.stack(xk - 1.0, yk, xk + 1.0, yk + 1.3, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", xk - 1.0, yk, xk + 1.0, ccr["top"][1] + 0.5)
-    c.stack(-3.0, ry1 - 0.78, -1.0, ry1, "Metal1", "Metal5")
-    c.box("Metal5", -3.0, ry1 - 0.78, -1.0, ccr["bot"][1] + 0.5)
-    # vb over Ccr
-    ta, tb = tops["XRb"], tops["XRbr"]
-    yvb = snap(max(ta[3], tb[3]) + 0.5)
-    c.box("Metal1", ta[0], ta[1], ta[2], yvb + 0.2)
-    c.box("Metal1", tb[0], tb[1], tb[2], yvb + 0.2)
-    c.box("Metal1", ta[0], yvb - 0.2, tb[2] + 4.0, yvb + 0.2)
-    # mode gates
-    ysel = snap(yvb + 0.9)
-    ynb = snap(ysel + 0.8)
-    gt = columns(c, kit, dev, GATE_COLS, CONNECT_SIDE, -9.2, snap(ynb + 0.6), "lna_detector")
-    cn = gt["conn"]
-    # select lines from the taps
+    cf_l, cf_r = side[-1]["cf"]["bot"], side[1]["cf"]["bot"]
+    ytl = max(cf_l[3], side[-1]["cb"]["bot"][3], ry1)
+    y1, y2, y3, y4 = (snap(ytl + k * LANE) for k in (1, 2, 3, 4))
+    yst = (snap(ytl + 3.8), snap(ytl + 5.6))              # stacks into the row's top plates
+    ycap = snap(yst[1] + 0.9)                            # the row's MIM bottom
+
+    def cap_of(n, x, y):
+        d = dev[n]
+        return cap(c, kit, size_um(d, "w"), size_um(d, "l"), x, y)
+
+    def up_into(k, x, bottom):
+        """A stack from `bottom` to TopMetal1 at x over the stack levels, its TopMetal1 up into k's top plate."""
+        c.stack(x - 1.0, yst[0], x + 1.0, yst[1], bottom, "TopMetal1")
+        c.box("TopMetal1", x - 1.0, yst[0], x + 1.0, k["top"][1] + 1.8)
+
+    # Cnbs over the ring
+    xn = 3.0
+    yq = (snap(ry1 + 0.3), snap(ry1 + 2.1))
+    cnb = cap_of("XCnbs", -6.0, snap(yq[1] + 0.9))
+    if cnb["bot"][3] > ytl:
+        raise ValueError("lna_detector: Cnbs stands above the followers' capacitors")
+    c.box("Metal2", xn - 0.2, fol["yn"][0], xn + 0.2, y2 + 0.2)
+    c.stack(xn - 0.9, yq[0], xn + 0.9, yq[1], "Metal2", "TopMetal1")
+    c.box("TopMetal1", xn - 0.9, yq[0], xn + 0.9, cnb["top"][1] + 1.8)
+    c.stack(-5.0, ry1 - 0.78, -3.0, ry1, "Metal1", "Metal5")
+    c.box("Metal5", -5.0, ry1 - 0.78, -3.0, cnb["bot"][1] + 0.5)
+
+    # the row, plates abutting
+    cvb = cap_of("XCvb", snap(cf_l[0] + 0.6), ycap)
+    x0 = snap(cvb["bot"][2] + 1.0 + 9.2)
+    tiers, cn = stack(c, kit, dev, GATE_TIERS, CONNECT_SIDE, x0, snap(ycap - 0.6), "lna_detector")
+    xg1 = snap(max(x_ for x_, _, _ in cn.values()) + 0.2 + 1.0 + 0.6)    # Cseli's MIM left edge
+    row = {"XCvb": cvb}
+    x = xg1
+    for n in ("XCseli", "XCselo", "XCdl", "XCdf"):
+        row[n] = cap_of(n, x, ycap)
+        x = snap(row[n]["mim"][2] + 1.2)
+    cse, cso, cdl, cdf = (row[n] for n in ("XCseli", "XCselo", "XCdl", "XCdf"))
     xsl = snap(rx0 - 2.4)
-    for s_, net in ((-1, "seli"), (1, "selo")):
-        xc = s_ * -xsl
-        c.box("Metal4", xc - 0.2, tp["sel"][1], xc + 0.2, ysel + 0.2)
-        pad(c, xc, ysel, "Metal3", "Metal4")
-        x_, y1, y2 = cn[net]
-        c.box("Metal3", x_ - 0.2, ysel - 0.2, x_ + 0.2, y1 + 0.2)
-        c.box("Metal3", min(x_, xc) - 0.2, ysel - 0.2, max(x_, xc) + 0.2, ysel + 0.2)
-    # nbs from the sinks' strap
-    xnb = 3.0
-    c.box("Metal2", xnb - 0.2, fol["yn"][0], xnb + 0.2, ynb + 0.2)
-    x_, y1, y2 = cn["nbs"]
-    c.box("Metal2", xnb - 0.2, ynb - 0.2, x_ + 0.2, ynb + 0.2)
-    c.box("Metal3", x_ - 0.2, ynb - 0.2, x_ + 0.2, y1 + 0.2)
-    c.box("Via2", x_ - 0.095, ynb - 0.095, x_ + 0.095, ynb + 0.095)
-    c.stack(-3.0, gt["ybot"], -1.0, gt["yt"], "Metal1", "Metal5")
-    c.box("Metal5", -3.0, ccr["bot"][3] - 0.5, -1.0, gt["yt"])
-    tr_p, tr_g = gt["ytr_p"], gt["ytr_g"]
-    yb0 = snap(ytop_caps + 0.6 + 4.2)                     # upper row's MIM bottom
+    if not (cse["mim"][0] + 1.0 < xsl < cse["mim"][2] - 1.0 and cso["mim"][0] + 1.0 < -xsl < cso["mim"][2] - 1.0):
+        raise ValueError("lna_detector: the select caps are not over their lines from the taps")
+    xdl, xvl = low["xdl"], low["xvl"]
+    if not cdl["mim"][0] + 1.0 < xdl < cdl["mim"][2] - 1.0:
+        raise ValueError("lna_detector: Cdl is not over vdl's riser")
 
-    # select caps
-    for s_, net, cn_ in ((-1, "seli", "XCseli"), (1, "selo", "XCselo")):
-        d = dev[cn_]
-        w, l = size_um(d, "w"), size_um(d, "l")
-        xc = s_ * -xsl
-        ys = snap(ysel + 1.5)
-        xm = snap(xc - 2.4 - w) if s_ < 0 else snap(xc + 2.4)
-        cs = cap(c, kit, w, l, xm, ys)
-        c.box("Metal4", xc - 0.2, ysel, xc + 0.2, ys + 2.0)
-        c.stack(xc - 0.8, ys, xc + 0.8, ys + 2.0, "Metal4", "Metal5")
-        tx = (cs["top"][2] - 1.0, xc + 0.8) if s_ < 0 else (xc - 0.8, cs["top"][0] + 1.0)
-        c.stack(xc - 0.8, ys, xc + 0.8, ys + 2.0, "Metal5", "TopMetal1", draw_bottom=False)
-        c.box("TopMetal1", tx[0], ys, tx[1], ys + 2.0)
-        side[s_]["csel"] = cs
+    # LEVELS UNDER THE ROW
+    def via2(x, y):
+        c.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    # vdl: the taps' ntaps joined, up the left to the gates and Cdl
-    nx = snap(tp["vdl_pad"][0])
-    for x in (nx, -nx):
-        pad(c, x, tp["vdl"][1], "Metal2", "Metal3")
-    c.box("Metal3", nx - 0.2, tp["vdl"][1] - 0.2, -nx + 0.2, tp["vdl"][1] + 0.2)
-    xv = tp["vdl"][0]
-    yv = tr_p["vdl"]
-    pad(c, xv + 0.2, tp["vdl"][1], "Metal2", "Metal3")
-    c.box("Metal3", xv, tp["vdl"][1] - 0.2, xv + 0.4, yv + 0.2)
-    pad(c, xv + 0.2, yv, "Metal3", "Metal4")
-    nl = sum(1 for x_, _, _ in cn.values() if x_ < gt["xl"])
-    nr = sum(1 for x_, _, _ in cn.values() if x_ > gt["xr"])
-    xl4 = snap(gt["xl"] - 1.6 - nl * 0.8 - 0.4)
-    c.box("Metal4", xv, yv - 0.2, xl4 + 0.2, yv + 0.2)
-    pad(c, xl4, yv, "Metal2", "Metal4")
-    a, b = gt["span"][("p", "vdl")]
-    c.box("Metal2", xl4 - 0.2, yv - 0.2, a, yv + 0.2)
-    d = dev["XCdl"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    cdl = cap(c, kit, w, l, snap(xv - 2.4 - 0.6 - w), yb0)
-    yd = snap(cdl["mim"][1] + 2.0)
-    c.stack(xv - 1.6, yd, xv + 0.4, yd + 2.0, "Metal3", "Metal5")
-    c.stack(xv - 1.6, yd, xv + 0.4, yd + 2.0, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", cdl["top"][2] - 1.0, yd, xv + 0.4, yd + 2.0)
-    # right: Cvb, Cnbs, Cdf with Rdf
-    d = dev["XCvb"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    xr0 = snap(max(side[1]["csel"]["bot"][2], cn["selo"][0] + 0.4) + 4.0)
-    cvb = cap(c, kit, w, l, xr0, yb0)
-    c.box("Metal5", cvb["bot"][0] + 2.0, cbr["bot"][3] - 0.5, cvb["bot"][0] + 6.0, cvb["bot"][1] + 0.5)
-    c.box("Metal1", tb[2], yvb - 0.2, xr0 - 2.2, yvb + 0.2)
-    c.stack(xr0 - 3.2, yvb - 0.7, xr0 - 1.4, yvb + 1.0, "Metal1", "Metal5")
-    c.stack(xr0 - 3.2, yvb - 0.7, xr0 - 1.4, yvb + 1.0, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", xr0 - 3.2, yvb - 0.7, cvb["top"][0] + 1.0, yvb + 1.0)
-    d = dev["XCnbs"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    cnb = cap(c, kit, w, l, xr0, snap(cvb["bot"][3] + 2.0 + 0.6))
-    c.box("Metal5", cnb["bot"][0], cvb["bot"][3] - 0.5, cnb["bot"][0] + 4.0, cnb["bot"][1] + 0.5)
-    cs = side[1]["csel"]
-    c.box("Metal5", cs["bot"][2] - 0.5, cs["bot"][1], cvb["bot"][0] + 0.5, cs["bot"][1] + 3.0)
-    # nbs to Cnbs
-    x_, y1, y2 = cn["nbs"]
-    yq = snap(cnb["mim"][1] + 2.0)
-    c.box("Metal3", x_ - 0.2, y2, x_ + 0.2, yq + 0.2)
-    pad(c, x_, yq, "Metal3", "Metal4")
-    c.box("Metal4", x_ - 0.2, yq - 0.2, xr0 - 1.2, yq + 0.2)
-    c.stack(xr0 - 3.0, yq - 0.9, xr0 - 1.2, yq + 0.9, "Metal4", "Metal5")
-    c.stack(xr0 - 3.0, yq - 0.9, xr0 - 1.2, yq + 0.9, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", xr0 - 3.0, yq - 0.9, cnb["top"][0] + 1.0, yq + 0.9)
-    # Rdl across the top
-    d = dev["XRdl"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    ytopr = snap(max(gt["ytop"], cdl["bot"][3], cnb["bot"][3], cvb["bot"][3]) + 2.0)
-    rdl = res(c, kit, w, l, snap(xv + 0.8 - l), ytopr, rot=90)
-    t = rdl["b"]
-    c.box("Metal1", t[0], t[1], t[2] + 0.3, t[3])
-    pad(c, t[2] + 0.1, snap((t[1] + t[3]) / 2), "Metal1", "Metal3")
-    c.box("Metal3", xv, yv, xv + 0.4, ytopr + w / 2 + 0.2)
-    c.box("Metal3", xv, snap((t[1] + t[3]) / 2) - 0.2, t[2] + 0.3, snap((t[1] + t[3]) / 2) + 0.2)
-    vdd_pts = [(rdl["a"][0] + 0.15, snap((t[1] + t[3]) / 2))]
-    # vss plates on the left
-    c.box("Metal5", cdl["bot"][0] + 2.0, cbl["bot"][3] - 0.5, cdl["bot"][0] + 6.0, cdl["bot"][1] + 0.5)
-    cs = side[-1]["csel"]
-    c.box("Metal5", cdl["bot"][2] - 0.5, cs["bot"][1], cs["bot"][0] + 0.5, cs["bot"][1] + 3.0)
+    def conn_down(net, y):
+        x_, y1_, _ = cn[net]
+        c.box("Metal3", x_ - 0.2, y - 0.2, x_ + 0.2, y1_ + 0.2)
+        return x_
 
-    # Rb1 across the top, Rb2 folded above it, vb down to Cvb
-    d1, d2 = dev["XRb1"], dev["XRb2"]
-    w1, l1 = size_um(d1, "w"), size_um(d1, "l")
-    w2, l2 = size_um(d2, "w"), size_um(d2, "l")
-    x1 = snap(cnb["bot"][2] + 2.0 - 0.6 - l1)
-    r1 = res(c, kit, w1, l1, x1, ytopr, rot=90)
-    y2 = snap(ytopr + w1 + 1.4)
-    r2 = res(c, kit, w2, l2, snap(x1 + l1 - l2), y2, rot=90)
-    xj = snap(r1["b"][0])
-    c.stack(xj, ytopr, xj + 1.8, y2 + w2, "Metal1", "Metal5")
-    c.stack(xj, ytopr, xj + 1.8, y2 + w2, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", xj, cvb["top"][3] - 1.8, xj + 1.8, y2 + w2)
-    t = r2["a"]                                            # Rb2's vss end
-    cs = side[-1]["csel"]
-    c.stack(t[0], y2, t[0] + 1.8, y2 + w2, "Metal1", "Metal5")
-    c.box("Metal5", t[0], cs["bot"][3] - 0.5, t[0] + 1.8, y2 + w2)
-    # vbt to Rb1
-    a, b = gt["span"][("p", "vbt")]
-    yt_ = tr_p["vbt"]
-    t = r1["a"]
-    c.box("Metal2", a - 0.2, yt_ - 0.2, t[2], yt_ + 0.2)
-    c.box("Metal1", t[0], yt_ - 0.2, t[2], t[3])
-    c.box("Via1", (t[0] + t[2]) / 2 - 0.095, yt_ - 0.095, (t[0] + t[2]) / 2 + 0.095, yt_ + 0.095)
-    d = dev["XCdf"]
-    w, l = size_um(d, "w"), size_um(d, "l")
-    xdf = snap(max(cvb["bot"][2], cnb["bot"][2]) + 2.6 + 3.0)
-    cdf = cap(c, kit, w, l, xdf, yb0)
-    c.box("Metal5", cdf["bot"][0] + 2.0, cfr["bot"][3] - 0.5, cdf["bot"][0] + 8.0, cdf["bot"][1] + 0.5)
-    # vdf into Cdf
+    # y1: tonb to XMfg0, vdf to Cdf
+    xt = conn_down("tonb", y1)
+    xtd = snap(xsl - 0.9)
+    c.box("Metal2", xt - 0.2, y1 - 0.2, xtd + 0.2, y1 + 0.2)
+    via2(xt, y1)
+    via2(xtd, y1)
+    mb = low["mf"]
+    ym = snap((mb[1] + mb[3]) / 2)
+    c.box("Metal1", xtd - 0.2, mb[1], mb[2], mb[3])
+    pad(c, xtd, ym, "Metal1", "Metal3")
+    c.box("Metal3", xtd - 0.2, ym, xtd + 0.2, y1 + 0.2)
     xv3 = snap(rx1 + 1.05)
-    yq = snap(cbr["bot"][3] + 1.3)
-    c.box("Metal3", xv3 - 0.2, fol["yvdf"][0], xv3 + 0.2, yq + 0.2)
-    c.box("Metal3", xv3 - 0.2, yq - 0.2, xdf - 2.6, yq + 0.2)
-    c.stack(xdf - 3.6, yq - 0.2, xdf - 1.6, yq + 1.2, "Metal3", "Metal5")
-    c.stack(xdf - 3.6, yq - 0.2, xdf - 1.6, yq + 1.2, "Metal5", "TopMetal1", draw_bottom=False)
-    c.box("TopMetal1", xdf - 3.6, yq - 0.2, cdf["top"][0] + 1.8, cdf["top"][1] + 1.8)
+    xdf = snap(cdf["mim"][0] + 2.0)
+    c.box("Metal3", xv3 - 0.2, fol["yvdf"][0], xv3 + 0.2, y1 + 0.2)
+    via2(xv3, y1)
+    c.box("Metal2", xv3 - 0.2, y1 - 0.2, xdf + 0.2, y1 + 0.2)
+    c.box("Metal2", xdf - 0.2, y1 - 0.2, xdf + 0.2, yst[0] + 0.5)
+    up_into(cdf, xdf, "Metal2")
+    # y2: nbs; selib on Metal4
+    x_ = conn_down("nbs", y2)
+    c.box("Metal2", x_ - 0.2, y2 - 0.2, xn + 0.2, y2 + 0.2)
+    via2(x_, y2)
+    c.box("Metal4", xsl - 0.2, tp["sel"][1], xsl + 0.2, yst[0] + 0.5)
+    x_ = conn_down("selib", y2)
+    pad(c, x_, y2, "Metal3", "Metal4")
+    c.box("Metal4", x_ - 0.2, y2 - 0.2, xsl + 0.2, y2 + 0.2)
+    up_into(cse, xsl, "Metal4")
+    # y3: selob; vb on Metal4
+    c.box("Metal4", -xsl - 0.2, tp["sel"][1], -xsl + 0.2, yst[0] + 0.5)
+    pad(c, -xsl, y3, "Metal3", "Metal4")
+    x_ = conn_down("selob", y3)
+    c.box("Metal3", x_ - 0.2, y3 - 0.2, -xsl + 0.2, y3 + 0.2)
+    up_into(cso, -xsl, "Metal4")
+    c.box("Metal3", xvl - 0.2, low["yb"] - 0.2, xvl + 0.2, yst[0] + 0.5)
+    pad(c, xvl, y3, "Metal3", "Metal4")
+    x_ = conn_down("vb", y3)
+    pad(c, x_, y3, "Metal3", "Metal4")
+    c.box("Metal4", xvl - 0.2, y3 - 0.2, x_ + 0.2, y3 + 0.2)
+    up_into(cvb, xvl, "Metal3")
+    # y4: vdl
+    c.box("Metal3", xdl - 0.2, low["yv"] - 0.2, xdl + 0.2, yst[0] + 0.5)
+    x_ = conn_down("vdl", y4)
+    c.box("Metal3", x_ - 0.2, y4 - 0.2, xdl + 0.2, y4 + 0.2)
+    up_into(cdl, xdl, "Metal3")
+
+    # VSS
+    # gates' ptaps to the plates
+    t0, t1 = tiers
+    xs = snap(x0 + 2.0)
+    for t in tiers:
+        c.stack(xs - 1.0, t["ybot"], xs + 1.0, t["yt"], "Metal1", "Metal5")
+    c.box("Metal5", xs - 1.0, t0["ybot"], xs + 1.0, t1["yt"])
+    c.box("Metal5", cvb["bot"][2] - 0.5, t0["ybot"], cse["bot"][0] + 0.5, t0["yt"])
+    for s_, k in ((-1, cvb), (1, cdf)):                  # down to Cf and Cfr
+        xq = snap(k["bot"][0] + 8.0) if s_ < 0 else snap(k["bot"][2] - 12.0)
+        c.box("Metal5", xq, (cf_l if s_ < 0 else cf_r)[3] - 0.5, xq + 4.0, k["bot"][1] + 0.5)
+
+    # RESISTORS
+    ytb = max(cvb["bot"][3], cdf["bot"][3])
+    # Rdf beside Cdf
     d = dev["XRdf"]
     w, l = size_um(d, "w"), size_um(d, "l")
-    rdf = res(c, kit, w, l, snap(cdf["bot"][2] + 2.2), yb0 + 2.0)
+    rdf = res(c, kit, w, l, snap(cdf["bot"][2] + 2.2), snap(ycap + 2.0))
     t = rdf["a"]
-    c.stack(t[0], t[1] - 1.6, t[2], t[3], "Metal1", "Metal5")
-    c.stack(t[0], t[1] - 1.6, t[2], t[3], "Metal5", "TopMetal1", draw_bottom=False)
+    c.stack(t[0], t[1] - 1.6, t[2], t[3], "Metal1", "TopMetal1")
     c.box("TopMetal1", cdf["top"][2] - 1.0, t[1] - 1.6, t[2], t[3])
-    vdd_pts.append((snap((rdf["b"][0] + rdf["b"][2]) / 2), rdf["b"][3]))
-
-    # vdd line on Metal4
-    yvdd = snap(ytopr + size_um(dev["XRb1"], "w") + 1.4 + size_um(dev["XRb2"], "w") + 1.6)
-    xa_ = snap(vdd_pts[0][0])
-    xb_ = snap(vdd_pts[1][0])
-    c.box("Metal4", xa_ - 0.5, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5)
+    # Rdl over Cselo and Cdl
+    d = dev["XRdl"]
+    w, l = size_um(d, "w"), size_um(d, "l")
+    yr = snap(cdl["bot"][3] + 1.2)
+    xr = snap(cdf["bot"][0] - 2.0 - 1.8 - 0.43 - l)
+    rdl = res(c, kit, w, l, xr, yr, rot=90)
+    t = rdl["b"]
+    c.stack(t[0], yr - 0.6, t[0] + 1.8, yr + 1.2, "Metal1", "TopMetal1")
+    c.box("TopMetal1", t[0], cdl["top"][3] - 1.8, t[0] + 1.8, yr + 1.2)
     t = rdl["a"]
-    c.box("Metal1", t[0] - 0.3, t[1], t[2], t[3])
-    yc_ = snap((t[1] + t[3]) / 2)
-    pad(c, xa_, yc_, "Metal1", "Metal4")
-    c.box("Metal4", xa_ - 0.2, yc_, xa_ + 0.2, yvdd)
+    xa_ = snap(t[2] - 0.9)
+    c.stack(t[2] - 1.8, yr - 0.6, t[2], yr + 1.2, "Metal1", "Metal4")
+    # Rvb over Cvb
+    d = dev["XRvb"]
+    w, l = size_um(d, "w"), size_um(d, "l")
+    yrv = snap(ytb + 1.0)
+    xrv = snap(cvb["bot"][0] + 2.2)
+    rvb = res(c, kit, w, l, xrv, yrv, rot=90)
+    t = rvb["a"]
+    c.stack(t[0] - 1.6, ytb + 0.4, t[2], ytb + 2.2, "Metal1", "TopMetal1")
+    c.box("TopMetal1", t[0] - 1.6, cvb["top"][3] - 1.8, t[2], ytb + 2.2)
+    a, _ = t0["span"][("p", "vbt")]
+    yt_ = t0["ytr_p"]["vbt"]
+    xq = snap(x0 - 1.6 - 6.6)
+    if rvb["b"][2] > xq - 0.6:
+        raise ValueError("lna_detector: Rvb reaches over the gates' lines")
+    c.box("Metal2", xq - 0.2, yt_ - 0.2, a + 0.2, yt_ + 0.2)
+    via2(xq, yt_)
+    c.box("Metal3", xq - 0.2, yt_ - 0.2, xq + 0.2, yrv + w / 2 + 0.2)
+    t = rvb["b"]
+    c.box("Metal1", t[0], t[1], xq + 0.2, t[3])
+    pad(c, xq, snap(yrv + w / 2), "Metal1", "Metal3")
+
+    # VDD LINE
+    yvdd = snap(ytb + 3.2)
+    xb_ = snap((rdf["b"][0] + rdf["b"][2]) / 2)
+    xl_ = snap(cvb["bot"][0])
+    c.box("Metal4", xl_, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5)
     t = rdf["b"]
     c.stack(t[0], t[1], t[2], t[3] + 1.0, "Metal1", "Metal4")
     c.box("Metal4", xb_ - 0.5, t[3], xb_ + 0.5, yvdd)
-    a, b = gt["span"][("p", "vdd")]
-    yq = tr_p["vdd"]
-    xq = snap(gt["xr"] + 1.6 + nr * 0.8 + 0.4)
-    c.box("Metal2", a - 0.2, yq - 0.2, xq + 0.2, yq + 0.2)
-    pad(c, xq, yq, "Metal2", "Metal4")
-    c.box("Metal4", xq - 0.2, yq, xq + 0.2, yvdd)
-    c.label("Metal4", snap((xa_ + xb_) / 2), yvdd, "vdd")
-    # weak pulls above the vdd line
-    x0p = snap(gt["xl"] - 1.6 - nl * 0.8 - 1.2 - len(PINS_UP) * 0.8 - 2.0)
-    pl = columns(c, kit, dev, PULL_COLS, {}, snap(x0p - 61.0), snap(yvdd + 1.5), "lna_detector")
+    c.box("Metal4", xa_ - 0.5, yr, xa_ + 0.5, yvdd)
+    a, _ = t0["span"][("p", "vdd")]
+    yq_ = t0["ytr_p"]["vdd"]
+    xq = snap(x0 - 1.6 - 7.4)
+    c.box("Metal2", xq - 0.2, yq_ - 0.2, a + 0.2, yq_ + 0.2)
+    pad(c, xq, yq_, "Metal2", "Metal4")
+    c.box("Metal4", xq - 0.2, yq_, xq + 0.2, yvdd)
+    c.label("Metal4", snap((xl_ + xb_) / 2), yvdd, "vdd")
+
+    # WEAK PULLS AND PINS
+    pl = columns(c, kit, dev, PULL_COLS, {}, snap(cvb["bot"][0] + 1.0), snap(yvdd + 1.5), "lna_detector")
     a, b = pl["span"][("g", "vdd")]
     yg = pl["ytr_g"]["vdd"]
-    xg = snap(min(max(a, xa_ + 0.5), b))
+    xg = snap(min(max(a, xa_ + 1.0), b))
     pad(c, xg, yg, "Metal2", "Metal4")
     c.box("Metal4", xg - 0.2, yvdd, xg + 0.2, yg)
-    t = r2["a"]
-    xs_ = snap(max(t[0], pl["xl"]) + 0.9)
-    if xs_ + 1.0 > pl["xr"]:
-        raise ValueError("lna_detector: the pulls' ptap does not reach over Rb2's vss end")
+    xs_ = snap(cvb["bot"][0] + 20.0)
     c.stack(xs_ - 0.9, pl["ybot"], xs_ + 0.9, pl["yt"], "Metal1", "Metal5")
-    c.box("Metal5", xs_ - 0.9, y2, xs_ + 0.9, pl["yt"])
-    c.box("Metal5", min(xs_ - 0.9, t[0]), y2, max(xs_ + 0.9, t[0] + 1.8), y2 + w2)
-    # tm, tap, en and nbias to the top edge
+    c.box("Metal5", xs_ - 0.9, cvb["bot"][3] - 0.5, xs_ + 0.9, pl["yt"])
     ytop_pins = snap(pl["ytop"] + 1.5)
     for k, net in enumerate(PINS_UP):
-        a, b = gt["span"][("g", net)]
-        y = tr_g[net]
-        xq = snap(gt["xl"] - 1.6 - nl * 0.8 - 1.2 - k * 0.8)
+        t = t0 if net in t0["ytr_g"] else t1
+        a, b = t["span"][("g", net)]
+        y = t["ytr_g"][net]
+        xq = snap(x0 - 1.6 - 4.2 - k * 0.8)
         c.box("Metal2", xq - 0.2, y - 0.2, a, y + 0.2)
         pad(c, xq, y, "Metal2", "Metal3")
         c.box("Metal3", xq - 0.2, y, xq + 0.2, ytop_pins)
@@ -551,8 +550,8 @@ def upper(c, kit, dev, tp, fol, side, tops, rt):
             yp_ = pl["ytr_n"][net]
             a, b = pl["span"][("n", net)]
             c.box("Metal2", min(a, xq) - 0.2, yp_ - 0.2, max(b, xq) + 0.2, yp_ + 0.2)
-            c.box("Via2", xq - 0.095, yp_ - 0.095, xq + 0.095, yp_ + 0.095)
-    x_, y1, y2 = cn["nbias"]
-    c.box("Metal3", x_ - 0.2, y2, x_ + 0.2, ytop_pins)
+            via2(xq, yp_)
+    x_, _, y2_ = cn["nbias"]
+    c.box("Metal3", x_ - 0.2, y2_, x_ + 0.2, ytop_pins)
     c.label("Metal3", x_, snap(ytop_pins - 0.4), "nbias")
-    return gt, dict(cvb=cvb, vdd_line=(xa_ - 0.5, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5))
+    return dict(conn=cn), dict(cvb=cvb, vdd_line=(xl_, yvdd - 0.5, xb_ + 0.5, yvdd + 0.5))

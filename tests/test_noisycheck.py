@@ -23,25 +23,25 @@ def test_finds_the_gate_resistors_inside_the_block():
     lines = lines_of("schematic.spice")
     found = noisycheck.gate_resistors(lines, "dawlet")
     names = [lines[i].split()[0] for i, *_ in found]
-    assert names == ["XRb", "XRbr"]
-    assert [(a, b) for _, a, b, _ in found] == [("vb", "fg"), ("fgr", "vb")]
-    assert found[0][3] == "w=0.5u l=38u"
+    assert names == ["XRhi", "XRho"]
+    assert [(a, b) for _, a, b, _ in found] == [("vb", "hi"), ("ho", "vb")]
+    assert found[0][3] == "w=0.5u l=1u"
 
 
 def test_finds_the_gate_resistors_in_a_flat_extraction():
     lines = lines_of("extracted.spice")
     found = noisycheck.gate_resistors(lines, "dawlet")
     assert [lines[i].split()[0] for i, *_ in found] == ["X208", "X287"]
-    assert found[1][1:3] == ("xdet_fgr", "xdet_vb")
+    assert found[1][1:3] == ("xdet_ho", "xdet_vb")
 
 
 def test_a_missing_gate_resistor_fails():
-    with pytest.raises(noisycheck.Failed, match="no gate resistor joins vb and fgr"):
+    with pytest.raises(noisycheck.Failed, match="no gate resistor joins vb and ho"):
         noisycheck.gate_resistors(lines_of("missing.spice"), "dawlet")
 
 
 def test_two_resistors_on_one_pair_fail():
-    with pytest.raises(noisycheck.Failed, match="two rppd join fg and vb"):
+    with pytest.raises(noisycheck.Failed, match="two rppd join hi and vb"):
         noisycheck.gate_resistors(lines_of("twice.spice"), "dawlet")
 
 
@@ -72,11 +72,32 @@ def test_the_tone_steps_through_the_readings_levels():
 def test_the_measures_open_the_readings_windows():
     lines, names = noisycheck.measures("in")
     wins, _ = testproc.windows()
-    assert names[0] == "in_off"
+    assert names[0] == "in_off_0" and names[-1] == f"in_off_{noisycheck.REPEATS}"
     for line, (a, b) in zip(lines, wins):
         m = re.search(r"from=(\S+) to=(\S+)", line)
         assert float(m.group(1)) == pytest.approx(a, rel=1e-9)
         assert float(m.group(2)) == pytest.approx(b, rel=1e-9)
+
+
+def test_the_windows_average_into_the_testers_readings():
+    """in_off and in_off2 are the means of the first and the last REPEATS off windows, each level the
+    mean of its windows: the procedure's steps of the averaged readings are the repeats' mean steps."""
+    n = noisycheck.REPEATS
+    windows = {}
+    for tap, scale in (("in", 1.0), ("out", 10.0)):
+        for k in range(n + 1):
+            windows[f"{tap}_off_{k}"] = scale * (1.0 + 0.5 * k)          # a linear drift
+        for k in range(1, n + 1):
+            base = scale * (1.0 + 0.5 * (k - 1))
+            windows[f"{tap}_lo_{k}"] = base + scale * (0.5 / 3 + 0.2 * k)
+            windows[f"{tap}_up_{k}"] = base + scale * (1.0 / 3 + 0.8 * k)
+    avg = noisycheck.averaged(windows)
+    assert avg["in_off"] == pytest.approx(sum(1.0 + 0.5 * k for k in range(n)) / n)
+    assert avg["in_off2"] == pytest.approx(sum(1.0 + 0.5 * k for k in range(1, n + 1)) / n)
+    steps = noisycheck.steps_of(avg)
+    assert steps["in", "lo"] == pytest.approx(sum(0.2 * k for k in range(1, n + 1)) / n)
+    assert steps["in", "up"] == pytest.approx(sum(0.8 * k for k in range(1, n + 1)) / n)
+    assert steps["out", "up"] == pytest.approx(10 * sum(0.8 * k for k in range(1, n + 1)) / n)
 
 
 def test_the_steps_are_testprocs():
@@ -93,3 +114,9 @@ def test_the_steps_are_testprocs():
             assert steps[tap, level] * 1e6 == pytest.approx(fig[f"step_{tap}_{level}_uv"], rel=1e-9)
     assert 10 * math.log10(steps["out", "up"] / steps["in", "up"]) == pytest.approx(
         fig["testmode_gain_db"], abs=1e-9)
+
+
+def test_the_level_is_the_testmode_benchs():
+    assert noisycheck.level(os.path.join(CASES, "levels_ok"), "dawlet") == pytest.approx(0.3)
+    with pytest.raises(noisycheck.Failed, match="no .param ainj"):
+        noisycheck.level(os.path.join(CASES, "levels_missing"), "dawlet")

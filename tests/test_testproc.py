@@ -262,3 +262,27 @@ def test_noise_option_refuses_an_unreadable_density(case, reason):
     assert fig == {}
     assert reason in proc.stderr
     assert "Traceback" not in proc.stderr
+
+
+# ---- the rules against the reading's noise ------------------------------------------------------
+
+@pytest.mark.parametrize("case,reason,gain", [
+    ("law_noisy", "outside the square law: input tap", 12.83996),
+    ("drift_noisy", "drift: input tap", 13.97940),
+])
+def test_the_noise_allowance_follows_the_repeats(case, reason, gain):
+    """A law or drift outside the bound of the tester's 1024 repeats is refused; read as 2 repeats, whose
+    noise is 23 times larger, the same readings lie inside the bound widened by 4 times that noise."""
+    err = expect_error(case, 1, reason)
+    assert "output tap" not in err
+    proc, fig = run(case, extra=["--repeats", "2"])
+    assert proc.returncode == 0, proc.stderr
+    assert fig["testmode_gain_db"] == pytest.approx(gain, abs=1e-4)
+
+
+def test_no_repeats_is_refused():
+    proc, fig = run("clean", extra=["--repeats", "0"])
+    assert proc.returncode == 2
+    assert fig == {}
+    assert "at least one repeat" in proc.stderr
+

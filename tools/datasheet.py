@@ -743,7 +743,8 @@ def build(a):
         for k in ("s21_db", "s11_db", "s21_band_db", "s11_band_db", "s22_band_db", "mu_min"):
             F[k, c] = run.fig("sparam", c, k)
         for k in TESTMODE_STEPS + ("law_in_db", "law_out_db", "gain_error_db", "testmode_gain_db", "tau_ns",
-                                   "settle_taus", "isup_tm_in_ma", "isup_tm_out_ma"):
+                                   "settle_taus", "isup_tm_in_ma", "isup_tm_out_ma", "noise_step1_uv",
+                                   "noise_off_uv", "gain_rms_db"):
             F[k, c] = run.fig("testmode", c, k)
         for s in geometry:
             for k in ("l_f0_nh", "l_nh", "q", "srf_ghz"):
@@ -1009,8 +1010,8 @@ def build(a):
     cycle_ns = 1 / f0 * 1e9
     p_lo = 10 * math.log10(cond["ainj"] ** 2 / (8 * cond["rsrc"]) / 1e-3)
     p_up = 10 * math.log10((2 * cond["ainj"]) ** 2 / (8 * cond["rsrc"]) / 1e-3)
-    level_cycles = cond["nset"] + cond["nwin"]
-    tap_ns = (cond["nlead"] + 4 * cond["nwin"] + 3 * cond["nset"]) * cycle_ns
+    level_cycles = testproc.SETTLE + testproc.WINDOW
+    tap_us = (testproc.LEAD + testproc.WINDOW + 3 * testproc.REPEATS * level_cycles) * cycle_ns / 1e3
     steps = {k: [F[k, c] for c in corners] + sample_steps[i::len(TESTMODE_STEPS)]
              for i, k in enumerate(TESTMODE_STEPS)}
     lo_key = min(steps, key=lambda k: min(steps[k]))
@@ -1018,10 +1019,13 @@ def build(a):
     smallest = min(min(v) for v in steps.values())
     tau = {c: F["tau_ns", c] for c in corners}
     settle = {c: F["settle_taus", c] for c in corners}
+    step1 = {c: F["noise_step1_uv", c] for c in corners}
+    off1 = {c: F["noise_off_uv", c] for c in corners}
+    gain_rms = {c: F["gain_rms_db", c] for c in corners}
     w("## Production test procedure")
     w("")
     w("The tester reads the amplifier's gain as a DC voltage. The procedure below is the one tools/testproc.py "
-      "implements and the testmode bench runs.")
+      "implements.")
     w("")
     w(f"1. Terminate rfin and rfout in 50 Ohm, and load vdet and vdetref each with the meter, "
       f"{g(cond['meter_r'] / 1e6)} MOhm in parallel with {g(cond['meter_c'] * 1e12)} pF. With this load the "
@@ -1030,26 +1034,37 @@ def build(a):
     w(f"3. For each tap, read the off level with tin's source off. Then drive tin through {g(cond['rsrc'])} Ohm "
       f"with a {g(f0 / 1e9)} GHz tone at the lower level, {g(cond['ainj'])} V peak EMF ({p_lo:.1f} dBm "
       f"available), then at the upper level, {g(2 * cond['ainj'])} V peak ({p_up:.1f} dBm available), and turn "
-      f"the source off again. Each interval lasts {g(level_cycles)} RF cycles ({g(level_cycles * cycle_ns, 3)} "
-      f"ns), and a tap takes {g(tap_ns, 3)} ns with its first off reading.")
-    w(f"4. Read vdet - vdetref as its average over the last {g(cond['nwin'])} RF cycles "
-      f"({g(cond['nwin'] * cycle_ns, 3)} ns) of each interval. The window opens {g(cond['nset'])} cycles "
-      f"({g(cond['nset'] * cycle_ns, 3)} ns) after the level starts, which is {corner_span(settle)} time "
-      "constants of the filter.")
+      f"the source off again. Repeat the three levels {testproc.REPEATS} times in a row. Each interval lasts "
+      f"{g(level_cycles)} RF cycles ({g(level_cycles * cycle_ns, 3)} ns), and a tap takes {tap_us:.0f} us.")
+    w(f"4. Read vdet - vdetref as its average over the last {g(testproc.WINDOW)} RF cycles "
+      f"({g(testproc.WINDOW * cycle_ns, 3)} ns) of each interval. The window opens {g(testproc.SETTLE)} cycles "
+      f"({g(testproc.SETTLE * cycle_ns, 3)} ns) after the level starts, which is {corner_span(settle)} time "
+      "constants of the filter. Average the readings of each kind over the repeats: the lower level's, the "
+      "upper level's, the first repeats' off windows (off) and the last repeats' (off again).")
     w("5. Take each level's step as its reading less the tap's off reading. The off reading is interpolated "
-      "linearly between the two off windows, a third of the way for the lower level and two thirds for the "
+      "linearly between off and off again, a third of the way for the lower level and two thirds for the "
       "upper.")
     w(f"6. Check each tap's square law. The upper step must be 4 times the lower ({testproc.LAW_DB:.2f} dB) "
       f"within {testproc.LAW_TOL_DB['out']:.2f} dB on the output tap and {testproc.LAW_TOL_DB['in']:.2f} dB "
-      "on the input tap.")
+      "on the input tap, each widened by the reading's noise (below).")
     w("7. The gain is 10 log10 of the output tap's upper step over the input tap's upper step. Each tap reads "
       "the square of its node's amplitude, so this is S21 - 20 log10|1 + S11| in dB.")
     w("")
     w("The procedure returns an error with its reason instead of a gain when a step is negative, when it is "
       f"below its floor ({g(testproc.FLOOR_V['up'] * 1e6)} uV at the upper level and "
       f"{g(testproc.FLOOR_V['lo'] * 1e6)} uV at the lower) or above {g(testproc.STEP_MAX_V * 1e3)} mV, when a "
-      "law is outside its tolerance, and when the off reading drifts by more than "
-      f"{g(testproc.DRIFT_MAX * 100)} % of the upper step.")
+      "law is outside its tolerance, and when off again differs from off, the off reading's mean change a "
+      f"repeat, by more than {g(testproc.DRIFT_MAX * 100)} % of the upper step and the noise's allowance.")
+    w("")
+    w("The detector's own noise is in every reading: ngspice's devices are silent in a transient, so the "
+      "testmode bench reads its steps noiselessly over 40 cycles once (a settled level reads the same over the "
+      "tester's windows and repeats), and its .noise densities of vdet - vdetref are weighted by the reading "
+      f"above (testproc --noise). One repeat's step carries {corner_span(step1, ' uV')} rms, and the off "
+      f"reading's change over the whole reading {corner_span(off1, ' uV')}; the procedure states "
+      f"{g(testproc.NOISE_STEP_V['single'] * 1e6)} and {g(testproc.NOISE_OFF_V['single'] * 1e6)} uV, and "
+      f"widens the laws and the drift bound by {testproc.ALLOWANCE} times that noise for the repeats read. "
+      f"Over {testproc.REPEATS} repeats the gain's rms error from noise is {corner_span(gain_rms, ' dB')} "
+      f"(testmode bench, {R}, extracted).")
     w("")
     w(f"The meter must read differences. Over the {len(offsets) // 2} fixed-seed mismatch samples of taps and "
       f"detector at {len(sample_corners)} corners, the detector's offset (the off reading) spans "

@@ -12,8 +12,9 @@ over its resistance from an operating point), which also prints the resistor's n
 the circuit's as a check that the kit's resistor is noisy. Every other device stays silent, so the
 check is a lower bound on the reading's noise; testproc --noise in the testmode bench gives the whole.
 
-The deck is the testmode bench's circuit, ports, pins and meter, with the tester's tone stepped through
-the reading as testproc's timing gives it: off, then REPEATS times lower level, upper level, off. The
+The deck is the testmode bench's circuit, ports, pins and meter, with the tester's tone (the bench's
+levels) stepped through the reading as testproc's timing gives it: off, then REPEATS times lower level,
+upper level, off; the tester reads testproc.REPEATS repeats, this check 2. The
 readings go to testproc's rules; the gain error is printed from the steps also when a rule refuses the
 reading, so that a refused reading still shows how far it lay from S21.
 
@@ -35,14 +36,15 @@ import testproc  # noqa: E402
 BOLTZMANN = 1.380649e-23
 SEED = 20261226                            # the noise's fixed seed (the output tap's, one more)
 HOLD = 1e-9                                # trrandom's hold time: flat to 0.3 GHz within 1.3 dB
-REPEATS = testproc.REPEATS
-# The follower gate resistors, by the two nets they join inside the detector block; an extracted
+REPEATS = 2                                # repeats the transient runs (the tester reads testproc.REPEATS)
+# The gate resistors, the taps' holds, by the two nets they join inside the detector block; an extracted
 # netlist is flat and names a block's nets with the block's instance (xdet_).
 MACROS = {
-    "dawlet": {"cell": "dawlet_core", "block": "lna_detector", "prefix": "xdet_",
-               "resistors": (("vb", "fg"), ("vb", "fgr"))},
+    "dawlet": {"cell": "dawlet_core", "block": "lna_detector", "prefix": "xdet_", "bench": "benches/testmode.sp",
+               "resistors": (("vb", "hi"), ("vb", "ho"))},
     "dawlet_diff": {"cell": "dawlet_diff_core", "block": "lna_detector_diff", "prefix": "xdet_",
-                    "resistors": (("vb", "gp"), ("vb", "gn"), ("vb", "grp"), ("vb", "grn"))},
+                    "bench": "benches/diff/testmode.sp",
+                    "resistors": (("tip1", "hip"), ("tin1", "hin"), ("top1", "hop"), ("ton1", "hon"))},
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -142,6 +144,15 @@ def size(folder, header, params, temp):
     return (e / r) ** 2, e * e / (4 * BOLTZMANN * (temp + 273.15) * r)
 
 
+def level(root, macro):
+    """The tester's lower level (V peak EMF, a pin), the testmode bench's ainj."""
+    path = os.path.join(root, MACROS[macro]["bench"])
+    m = re.search(r"^\.param\b.*\bainj=(\S+)", open(path).read(), re.MULTILINE | re.IGNORECASE)
+    if not m:
+        raise Failed(f"{path}: no .param ainj")
+    return float(m.group(1))
+
+
 def tone(vinj):
     """Series sources of the tester's tone through the reading: each level starts on a whole cycle."""
     wins, _ = testproc.windows()
@@ -159,11 +170,23 @@ def tone(vinj):
 
 
 def window_names(tap):
-    names = [f"{tap}_off"]
+    names = [f"{tap}_off_0"]
     for k in range(1, REPEATS + 1):
-        names += [f"{tap}_lo", f"{tap}_up", f"{tap}_off2"] if REPEATS == 1 else \
-                 [f"{tap}_lo_{k}", f"{tap}_up_{k}", f"{tap}_off_{k}"]
+        names += [f"{tap}_lo_{k}", f"{tap}_up_{k}", f"{tap}_off_{k}"]
     return names
+
+
+def averaged(windows_read):
+    """The tester's readings from the windows: each level's mean over the repeats, and the off
+    readings' means over the first and the last REPEATS off windows (testproc's in_off, in_off2)."""
+    out = {}
+    for tap in ("in", "out"):
+        w = [windows_read[n] for n in window_names(tap)]
+        out[f"{tap}_off"] = sum(w[0:3 * REPEATS:3]) / REPEATS
+        out[f"{tap}_off2"] = sum(w[3:3 * REPEATS + 1:3]) / REPEATS
+        out[f"{tap}_lo"] = sum(w[1::3]) / REPEATS
+        out[f"{tap}_up"] = sum(w[2::3]) / REPEATS
+    return out
 
 
 def measures(tap):
@@ -240,29 +263,20 @@ def deck(header, netlist, root, macro, vdd, vinj):
         lines += [f"setseed {SEED + (tap == 'out')}", f"alter vtm dc = {vdd}", f"alter vtap dc = {level}",
                   "save v(vdet) v(vdetref)", f"tran 2p {stop:.12g} 0 20p",
                   "let vd = v(vdet) - v(vdetref)", *meas,
-                  f"print {' '.join(tap_names)} {'>' if tap == 'in' else '>>'} testmode_readings.txt"]
+                  f"print {' '.join(tap_names)} {'>' if tap == 'in' else '>>'} testmode_windows.txt"]
     lines.append(".endc")
     return "\n".join(lines), names
 
 
 def steps_of(readings):
-    """The drift-corrected steps of each tap and level, averaged over the repeats (V)."""
-    steps = {}
-    for tap in ("in", "out"):
-        names = window_names(tap)
-        off = [readings[names[0]]] + [readings[names[3 * k]] for k in range(1, REPEATS + 1)]
-        for j, level in ((1, "lo"), (2, "up")):
-            w = testproc.BASELINE[level]
-            steps[tap, level] = sum(readings[names[3 * k + j]] - (off[k] + w * (off[k + 1] - off[k]))
-                                    for k in range(REPEATS)) / REPEATS
-    return steps
+    """The drift-corrected steps (V) of the tester's readings, as testproc takes them."""
+    return {(tap, level): readings[f"{tap}_{level}"] - (readings[f"{tap}_off"] + testproc.BASELINE[level] * (
+        readings[f"{tap}_off2"] - readings[f"{tap}_off"])) for tap in ("in", "out") for level in ("lo", "up")}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--diff", action="store_true", help="the differential macro (dawlet_diff)")
-    ap.add_argument("--vinj", type=float, default=0.25,
-                    help="the lower level's peak EMF (V), as the testmode bench's ainj")
     args = ap.parse_args(argv)
     macro = "dawlet_diff" if args.diff else "dawlet"
     try:
@@ -281,19 +295,21 @@ def main(argv=None):
         noisy = os.path.join(folder, "netlist_noisy.spice")
         with open(noisy, "w") as fh:
             fh.write("\n".join(lines) + "\n")
-        text, names = deck(header, noisy, os.getcwd(), macro, vdd, args.vinj)
+        text, names = deck(header, noisy, os.getcwd(), macro, vdd, level(os.getcwd(), macro))
         run(folder, "reading", text, ())
-        readings = testproc.read_values(os.path.join(folder, "testmode_readings.txt"))
+        windows_read = testproc.read_values(os.path.join(folder, "testmode_windows.txt"))
+        missing = [n for tap in ("in", "out") for n in window_names(tap) if n not in windows_read]
+        if missing:
+            raise Failed(f"reading: no {', '.join(missing)} in testmode_windows.txt")
+        values = averaged({k: float(v) for k, v in windows_read.items()})
         sparams = testproc.read_values(os.path.join(folder, "testmode_sp.txt"))
     except (Failed, testproc.Unreadable, OSError, ValueError) as e:
         print(f"noisycheck: error: {e}", file=sys.stderr)
         return 1
-    errors = []
-    if REPEATS == 1:
-        figures, errors = testproc.judge(readings, sparams, diff=args.diff)
+    readings = {k: repr(v) for k, v in values.items()}
+    figures, errors = testproc.judge(readings, sparams, diff=args.diff, repeats=REPEATS)
     for e in errors:
         print(f"noisycheck: refused: {e}", file=sys.stderr)
-    values = {k: float(v) for k, v in readings.items()}
     steps = steps_of(values)
     s = {k: float(v) for k, v in sparams.items()}
     s21 = math.hypot(s["sdd21_re" if args.diff else "s21_re"], s["sdd21_im" if args.diff else "s21_im"])

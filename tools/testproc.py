@@ -2,59 +2,65 @@
 """Dawlet production test procedure (design review R10, R22): gain from the test-mode detector readings.
 
 The tester sets test mode (en=1, tm=1), and for each tap (tap=0 input tap on rfin, tap=1 output tap on
-rfout) reads vdet - vdetref four times, at equal intervals: source off, lower level, upper level 6 dB
-higher, source off again. A step is a reading at a level less the detector's baseline at that time: the
-baseline is the off reading, corrected for a linear drift between the two off readings (off + (off2 -
-off)/3 at the lower level, off + 2 (off2 - off)/3 at the upper). The follower detects v^2, so on each tap
-the upper step over the lower step is 4 (6 dB in power, 10 log10 4 = 6.02 dB) while the detector is in its
-square-law region and nothing ahead of it compresses. The gain is 10 log10(output tap's upper step / input
-tap's upper step): the taps and the detector are common, so this is the power ratio of rfout to rfin,
-S21 - 20 log|1+S11| (architecture, "Test-mode error").
+rfout) steps the tone on tin through off, lower level, upper level 6 dB higher, off again, REPEATS
+times in a row (LEAD, SETTLE, WINDOW below: each interval lasts SETTLE + WINDOW cycles of F0 and is read
+as the mean of vdet - vdetref over its last WINDOW cycles). It averages the windows of each kind: the
+lower and the upper level's, the first REPEATS off windows (off) and the last REPEATS (off2). A step is
+a level's reading less the detector's baseline at that time: the off reading, corrected for a linear
+drift between the two off readings (off + (off2 - off)/3 at the lower level, off + 2 (off2 - off)/3 at
+the upper), which is the mean of each repeat's own interpolated baseline. The follower detects v^2, so
+on each tap the upper step over the lower step is 4 (6 dB in power, 10 log10 4 = 6.02 dB) while the
+detector is in its square-law region and nothing ahead of it compresses. The gain is 10 log10(output
+tap's upper step / input tap's upper step): the taps and the detector are common, so this is the power
+ratio of rfout to rfin, S21 - 20 log|1+S11| (architecture, "Test-mode error").
+
+The detector's own noise is part of every reading. NOISE_STEP_V and NOISE_OFF_V state it for the worst
+corner: the rms of one repeat's step, and of off_N - off_0 over the tester's REPEATS (the testmode
+bench's --noise figures hold each corner to the statement). A reading of N repeats carries
+NOISE_STEP_V / sqrt(N) on a step, and NOISE_OFF_V / N on its drift; the laws and the drift are judged
+against their bounds widened by ALLOWANCE times that noise, so that a good part is refused by noise less
+than once in 10^4 readings a rule. At the tester's REPEATS the widening is small (a few hundredths of a
+dB on the output tap's law); a shorter reading (the noisy check's 2 repeats) is judged by the same
+rules with its own, larger noise. The floors and the range are not widened.
 
 Rules (every one is an error with its reason on stderr, a non-zero exit and no figures):
   - every reading present, once, a plain finite number (no unit, no 'nan'), and within +-1.5 V (vdet and
     vdetref sit between the rails, 1.32 V at most: anything else is not a reading in volts);
   - S21 finite with 0 < |S21| <= 100 (40 dB); S11, when given, finite with |S11| < 1;
-  - drift: |off2 - off| at most 1 % of that tap's upper step. The correction is exact for a linear drift;
-    for a drift of unknown shape the upper step's baseline can be off by up to 2/3 of it, so 1 % keeps the
-    gain's error from drift under 10 log10(1 + 0.0067) = 0.03 dB, inside the 0.05 dB numerics share of the
-    error budget (architecture). A larger drift is refused, not corrected;
+  - drift: |off2 - off|, the off reading's mean change a repeat, at most 1 % of that tap's upper step
+    (and the noise's allowance). The correction is exact for a linear drift; for a drift of unknown shape
+    a repeat's upper-step baseline can be off by up to 2/3 of its change, so 1 % keeps the gain's error
+    from drift under 10 log10(1 + 0.0067) = 0.03 dB, inside the 0.05 dB numerics share of the error
+    budget (architecture). A larger drift is refused, not corrected;
   - every step positive and at or above its floor: 100 uV at the upper level (R3: the input tap's upper
     step), 25 uV at the lower level (the upper floor over 4, as the law puts it); a step at its floor is
     accepted (a relative margin of 1e-9 absorbs the subtraction's rounding);
-  - every step within the detector's range: at most 16 mV. The follower is square-law up to about 80 mV of
-    gate swing. The testmode bench's own runs (tt, ss_hot, ss_cold, ff_cold, with the follower's gate
-    probed in a copy of the deck) put the detector's law at 1.77 to 2.50 V per V^2 (step over the squared
-    peak of the gate's 2.44 GHz swing): the output tap's upper step is 4.5 to 8.4 mV at 50 to 63 mV of
-    swing, the input tap's 173 to 321 uV at 8.3 to 11.9 mV. So 80 mV is 11.3 to 16.0 mV of step, and the
-    bound is the largest: a tap read in mV (steps of tens of mV or volts) is refused. The lower end of
-    the range is the floors above (100 and 25 uV are 6.3 to 7.5 and 3.2 to 3.8 mV of swing), not 10 mV:
-    the input tap's lower level swings only 4.4 to 5.6 mV at the gate, and its law still reads within
-    0.03 dB of 6.02 dB there;
+  - every step within the detector's range: at most 16 mV, the end of the follower's square law (about
+    80 mV of gate swing); a tap read in mV (steps of tens of mV or volts) is refused;
   - the law, 10 log10(upper step / lower step), within 0.10 dB of 6.02 dB on the output tap (its upper
     level carries the largest swing: 0.10 dB here is about 0.13 dB of departure at the upper level, inside
-    the 0.15 dB share of the error budget) and within 0.50 dB on the input tap (its lower step is about
-    30 uV, where 1 uV of meter error alone is 0.15 dB).
+    the 0.15 dB share of the error budget) and within 0.50 dB on the input tap (its lower step is a few
+    tens of uV), each with the noise's allowance.
 
 The differential macro (--diff) is read the same way with its mixed-mode parameters: the taps are pairs,
 the detector is a source-coupled square-law cell, and the gain is Sdd21 - 20 log|1+Sdd11|. Its
 testmode_sp.txt holds sdd21_re sdd21_im (sdd11_re sdd11_im optional) and the figure is sdd21_db; its
-detector's range is its own (DIFF_STEP_MAX_V).
+detector's range and stated noise are its own.
 
-The tester's reading (LEAD, SETTLE, WINDOW, REPEATS below): the first off window opens LEAD cycles of
-F0 after the tap is set; every interval then lasts SETTLE + WINDOW cycles and is read over its last
-WINDOW cycles. The noise model (--noise) takes the one-sided density of vdet - vdetref from .noise at
-the test-mode operating point, for each tap, and weights it by this reading: a step is a linear
-functional of the waveform (a window's mean less two others' weighted means), so its variance is the
-density's integral against |H(f)|^2, H the functional's transfer (a window of length T at centre t is
-sinc(f T) exp(-j 2 pi f t)); REPEATS repeats of one period P average as the Dirichlet kernel
-sin(pi f N P) / (N sin(pi f P)). It prints the rms of each step, the input tap's upper step's rms over
-that step, and the gain's rms error, 10 log10(e) times the root sum of squares of the two upper steps'
-relative rms errors (the two taps are read at different times, so their noise is independent).
+The noise model (--noise) takes the one-sided density of vdet - vdetref from .noise at the test-mode
+operating point, for each tap, and weights it by this reading: a step is a linear functional of the
+waveform (a window's mean less two others' weighted means), so its variance is the density's integral
+against |H(f)|^2, H the functional's transfer (a window of length T at centre t is sinc(f T)
+exp(-j 2 pi f t)); N repeats of one period P average as the kernel sin(pi f N P) / (N sin(pi f P)). It
+prints the rms of each step for the tester's reading, the input tap's upper step's rms over that step,
+the gain's rms error (10 log10(e) times the root sum of squares of the two upper steps' relative rms
+errors: the two taps are read at different times, so their noise is independent), one repeat's largest
+step rms, the larger tap's off drift rms, and noise_statement, the statement's margin over both.
 
 Input, in one folder (the testmode bench writes both; lines "name = number", as ngspice's print writes;
 blank lines and lines starting with '*' or '#' are skipped; UTF-8 or ASCII text only):
-  testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2 (volts, vdet - vdetref)
+  testmode_readings.txt  in_off in_lo in_up in_off2 out_off out_lo out_up out_off2 (volts, vdet - vdetref,
+                         each the mean over the repeats; --repeats says how many, the tester's by default)
   testmode_sp.txt        s21_re s21_im (S21 at 2.44 GHz, amplifier mode; s11_re s11_im optional)
 The folder is --dir, else $SIGNOFF_DIR (as the bench's post script).
 
@@ -64,7 +70,8 @@ With --noise, also testmode_noise_in.txt and testmode_noise_out.txt: the density
 Output, "name = number": testmode_gain_db, s21_db, gain_error_db = |testmode_gain_db - s21_db|, the four
 steps in uV (drift-corrected), smallest_step_uv, drift_in_uv, drift_out_uv (off2 - off), law_in_db,
 law_out_db, and match_term_db = 20 log10|1 + S11| when S11 is given; with --noise, noise_in_lo_uv,
-noise_in_up_uv, noise_out_lo_uv, noise_out_up_uv, noise_in_up_pct and gain_rms_db.
+noise_in_up_uv, noise_out_lo_uv, noise_out_up_uv, noise_in_up_pct, gain_rms_db, noise_step1_uv,
+noise_off_uv and noise_statement.
 Exit status: 0 pass; 1 a reading outside the rules; 2 an input that cannot be read.
 """
 import argparse
@@ -95,8 +102,13 @@ NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 # THE READING
 F0 = 2.44e9                                    # the tester's tone
-LEAD, SETTLE, WINDOW = 10, 300, 40             # cycles of F0
-REPEATS = 1
+LEAD, SETTLE, WINDOW = 10, 300, 400            # cycles of F0
+REPEATS = 1024
+# The reading's noise as stated (the testmode bench's --noise figures check it at every corner): the
+# rms of one repeat's step, and of off_N - off_0 over the production reading, for the worst corner.
+NOISE_STEP_V = {"single": 25e-6, "diff": 20e-6}
+NOISE_OFF_V = {"single": 50e-6, "diff": 40e-6}
+ALLOWANCE = 4                                  # standard deviations of the reading's noise
 # a step's weights on the windows off, lower, upper, off again: the level less the interpolated baseline
 STEP_WEIGHTS = {"lo": (-2 / 3, 1.0, 0.0, -1 / 3), "up": (-1 / 3, 0.0, 1.0, -2 / 3)}
 NOISE_FILES = {"in": "testmode_noise_in.txt", "out": "testmode_noise_out.txt"}
@@ -158,10 +170,13 @@ def number(values, name, where, errors, limit=None):
     return x
 
 
-def judge(readings, sparams, rfile="readings", sfile="sp", diff=False):
-    """Apply the rules (diff: the differential macro's names and detector range). Returns (figures,
-    errors): figures is an ordered list of (name, value), empty when errors holds any reason."""
+def judge(readings, sparams, rfile="readings", sfile="sp", diff=False, repeats=REPEATS):
+    """Apply the rules to readings averaged over `repeats` repeats (diff: the differential macro's
+    names, detector range and stated noise). Returns (figures, errors): figures is an ordered list of
+    (name, value), empty when errors holds any reason."""
     errors = []
+    macro = "diff" if diff else "single"
+    noise = NOISE_STEP_V[macro] / math.sqrt(repeats)
     names = DIFF_NAMES if diff else {k: k for k in SPARAMS + SPARAMS_OPTIONAL}
     s21_name, s11_name = ("Sdd21", "Sdd11") if diff else ("S21", "S11")
     step_max = DIFF_STEP_MAX_V if diff else STEP_MAX_V
@@ -187,10 +202,12 @@ def judge(readings, sparams, rfile="readings", sfile="sp", diff=False):
         for level in ("lo", "up"):
             steps[tap, level] = r[f"{tap}_{level}"] - (off + BASELINE[level] * drift[tap])
         up = steps[tap, "up"]
-        if abs(drift[tap]) > DRIFT_MAX * abs(up):
+        bound = DRIFT_MAX * abs(up) + ALLOWANCE * NOISE_OFF_V[macro] / repeats
+        if abs(drift[tap]) > bound:
             errors.append(f"drift: {TAP_NAME[tap]}: the off reading moved {drift[tap] * 1e6:.3f} uV "
-                          f"({tap}_off2 - {tap}_off), over {DRIFT_MAX * 100:g} % of the upper step "
-                          f"({abs(up) * 1e6:.3f} uV): not corrected")
+                          f"({tap}_off2 - {tap}_off) a repeat, over {DRIFT_MAX * 100:g} % of the upper step "
+                          f"({abs(up) * 1e6:.3f} uV) and the noise's {bound * 1e6 - DRIFT_MAX * abs(up) * 1e6:.3f} uV: "
+                          "not corrected")
         for level in ("lo", "up"):
             step = steps[tap, level]
             what = f"{TAP_NAME[tap]}, {LEVEL_NAME[level]}"
@@ -209,10 +226,11 @@ def judge(readings, sparams, rfile="readings", sfile="sp", diff=False):
         if lo <= 0 or up <= 0:
             continue
         law[tap] = 10 * math.log10(up / lo)
-        if abs(law[tap] - LAW_DB) > LAW_TOL_DB[tap]:
+        tol = LAW_TOL_DB[tap] + ALLOWANCE * 10 / math.log(10) * noise * math.hypot(1 / up, 1 / lo)
+        if abs(law[tap] - LAW_DB) > tol:
             errors.append(f"outside the square law: {TAP_NAME[tap]}: upper step over lower step is "
                           f"{up / lo:.4f} ({law[tap]:.3f} dB), wanted 4 ({LAW_DB:.3f} dB) "
-                          f"within {LAW_TOL_DB[tap]:.2f} dB")
+                          f"within {tol:.2f} dB ({LAW_TOL_DB[tap]:.2f} dB and the noise's)")
     if errors:
         return [], errors
 
@@ -247,33 +265,63 @@ def windows(lead=LEAD, settle=SETTLE, window=WINDOW):
     return [(a / F0, b / F0) for a, b in wins], 3 * (settle + window) / F0
 
 
-def step_transfer(f, level, repeats=REPEATS, **timing):
-    """|H(f)|^2 of a step averaged over `repeats` repeats (level "lo" or "up"), at frequencies f (Hz)."""
-    wins, period = windows(**timing)
-    h = np.zeros(len(f), dtype=complex)
+def one_repeat(f, level, **timing):
+    """|H(f)|^2 of one repeat's step (level "lo" or "up") at frequencies f (Hz); "drift" gives a lone
+    window's sinc^2, the drift's repeat kernel being applied by repeat_kernel."""
+    wins, _ = windows(**timing)
+    if level == "drift":
+        return np.sinc(f * (wins[0][1] - wins[0][0])) ** 2
+    h = np.zeros(np.shape(f), dtype=complex)
     for weight, (a, b) in zip(STEP_WEIGHTS[level], wins):
         if weight:
             h += weight * np.sinc(f * (b - a)) * np.exp(-1j * np.pi * f * (a + b))
-    x = np.pi * f * period
+    return np.abs(h) ** 2
+
+
+def repeat_kernel(u, level, repeats):
+    """The repeats' kernel at u = f P (P a repeat's period), periodic in u: the mean of N shifted
+    copies for a step, sin(pi N u)^2 / (N sin(pi u))^2; for the drift, (off_N - off_0) / N, whose
+    transfer is (exp(-j 2 pi N u) - 1) / N times a window's."""
+    x = np.pi * np.asarray(u)
+    if level == "drift":
+        return 4 * np.sin(repeats * x) ** 2 / repeats ** 2
     s = np.sin(x)
-    near = np.abs(s) < 1e-9
-    kernel = np.where(near, 1.0, np.sin(repeats * x) / (repeats * np.where(near, 1.0, s)))
-    return np.abs(h) ** 2 * kernel ** 2
+    near = np.abs(s) < 1e-12
+    return np.where(near, 1.0, np.sin(repeats * x) / (repeats * np.where(near, 1.0, s))) ** 2
+
+
+def step_transfer(f, level, repeats=REPEATS, **timing):
+    """|H(f)|^2 of a step averaged over `repeats` repeats, or of the drift per repeat, at f (Hz)."""
+    _, period = windows(**timing)
+    return one_repeat(f, level, **timing) * repeat_kernel(np.asarray(f) * period, level, repeats)
 
 
 def reading_noise(freq, density, level, repeats=REPEATS, **timing):
-    """rms (V) of a step averaged over `repeats` repeats, for the one-sided density `density` (V/rtHz)
-    of vdet - vdetref at the increasing frequencies `freq` (Hz), interpolated on log-log axes (flat
-    below the first point). The grid is 1/16 of the reading's inverse length and ends at 100 window
-    rates or at the last point: beyond, the window passes under 0.1 % of a white density's power."""
+    """rms (V) of a step averaged over `repeats` repeats (level "lo" or "up"), or of the drift per
+    repeat ("drift", (off_N - off_0) / N), for the one-sided density `density` (V/rtHz) of
+    vdet - vdetref at the increasing frequencies `freq` (Hz), interpolated on log-log axes and flat
+    below the first point. The repeats' kernel is periodic in f with the repeat rate 1/P, so above 1/P
+    the density times one repeat's transfer is folded onto one period (a sum over its aliases, sampled
+    at 1025 points) and integrated against the kernel on a grid of 32 points a kernel period; below
+    1/P the integral is taken directly on the same fine grid. The sum ends at 100 window rates or at
+    the last point: beyond, a window passes under 0.1 % of a white density's power."""
     wins, period = windows(**timing)
-    span = wins[0][1] - wins[0][0]
-    length = wins[3][1] + (repeats - 1) * period
-    top = min(freq[-1], 100 / span)
-    f = np.arange(1, int(top * 16 * length) + 2) / (16 * length)
-    f = f[f <= top]
-    log_s = np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2))
-    return math.sqrt(np.trapezoid(np.exp(log_s) * step_transfer(f, level, repeats, **timing), f))
+    top = min(freq[-1], 100 / (wins[0][1] - wins[0][0]))
+
+    def power(f):
+        log_s = np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2))
+        return np.exp(log_s) * one_repeat(f, level, **timing)
+
+    fine = np.linspace(0, 1, 32 * max(repeats, 32) + 1)
+    low = fine[1:] / period
+    total = np.trapezoid(np.concatenate(([0.0], power(low) * repeat_kernel(fine[1:], level, repeats))),
+                         fine / period)
+    aliases = np.arange(1, max(int(math.ceil(top * period)), 1) + 1)
+    u = np.linspace(0, 1, 1025)
+    f = (aliases[:, None] + u[None, :]) / period
+    folded = np.where(f <= top, power(np.minimum(f, top)), 0.0).sum(axis=0)
+    total += np.trapezoid(np.interp(fine, u, folded) * repeat_kernel(fine, level, repeats), fine) / period
+    return math.sqrt(total)
 
 
 def read_density(path):
@@ -306,17 +354,26 @@ def read_density(path):
     return f, d
 
 
-def noise_figures(folder, steps):
-    """The noise model's figures for the reading, from the two densities in folder and the steps (V)."""
-    rms = {}
+def noise_figures(folder, steps, diff=False):
+    """The noise model's figures for the reading, from the two densities in folder and the steps (V):
+    the production reading's rms steps and gain error, and the stated noise's margin (at least 1 when
+    the statement holds: one repeat's steps and the off drift under NOISE_STEP_V and NOISE_OFF_V)."""
+    macro = "diff" if diff else "single"
+    rms, single, drift = {}, [], []
     for tap, name in NOISE_FILES.items():
         f, d = read_density(os.path.join(folder, name))
         for level in ("lo", "up"):
             rms[tap, level] = reading_noise(f, d, level)
+            single.append(reading_noise(f, d, level, 1))
+        drift.append(reading_noise(f, d, "drift") * REPEATS)
     rel = [rms[tap, "up"] / steps[tap, "up"] for tap in ("in", "out")]
+    margin = min(NOISE_STEP_V[macro] / max(single), NOISE_OFF_V[macro] / max(drift))
     return [(f"noise_{tap}_{level}_uv", rms[tap, level] * 1e6) for tap, level in rms] + [
         ("noise_in_up_pct", 100 * rel[0]),
         ("gain_rms_db", 10 / math.log(10) * math.hypot(*rel)),
+        ("noise_step1_uv", max(single) * 1e6),
+        ("noise_off_uv", max(drift) * 1e6),
+        ("noise_statement", margin),
     ]
 
 
@@ -325,9 +382,14 @@ def main(argv=None):
     ap.add_argument("--dir", help="folder with testmode_readings.txt and testmode_sp.txt "
                                   "(default: $SIGNOFF_DIR)")
     ap.add_argument("--diff", action="store_true", help="the differential macro (dawlet_diff)")
+    ap.add_argument("--repeats", type=int, default=REPEATS,
+                    help=f"the repeats the readings average (default {REPEATS}, the tester's reading)")
     ap.add_argument("--noise", action="store_true", help="also the reading's noise, from the densities "
                                                          "testmode_noise_in.txt and testmode_noise_out.txt")
     args = ap.parse_args(argv)
+    if args.repeats < 1:
+        print(f"testproc: error: --repeats {args.repeats}: at least one repeat", file=sys.stderr)
+        return 2
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("testproc: error: no input folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
@@ -340,7 +402,7 @@ def main(argv=None):
     except Unreadable as e:
         print(f"testproc: error: {e}", file=sys.stderr)
         return 2
-    figures, errors = judge(readings, sparams, rfile, sfile, args.diff)
+    figures, errors = judge(readings, sparams, rfile, sfile, args.diff, args.repeats)
     if errors:
         for e in errors:
             print(f"testproc: error: {e}", file=sys.stderr)
@@ -351,7 +413,7 @@ def main(argv=None):
         steps = {(tap, level): values[f"step_{tap}_{level}_uv"] * 1e-6 for tap in ("in", "out")
                  for level in ("lo", "up")}
         try:
-            figures += noise_figures(folder, steps)
+            figures += noise_figures(folder, steps, args.diff)
         except Unreadable as e:
             print(f"testproc: error: {e}", file=sys.stderr)
             return 2

@@ -36,7 +36,7 @@ Vctap ctap 0 pwl(0 1 1 1)
 * Power-down at ss_cold: the leakage-held tap and gate nodes need over 100 Newton steps.
 .option itl1=500
 .control
-save i(vsup) v(vdd) v(en) v(tm) v(tap) v(g_p) v(g_n) v(xcore.xdet.vb) v(xcore.xdet.seli) v(xcore.xdet.selo)
+save i(vsup) v(vdd) v(en) v(tm) v(tap) v(g_p) v(g_n) v(xcore.xdet.vb) v(xcore.xdet.selib) v(xcore.xdet.selob)
 * Currents from the transients: a failed operating point silently becomes a transient one.
 * EN LET GO
 * amplifier on, then released
@@ -70,12 +70,13 @@ alter @vctm[pwl] = [ 0 1 1 1 ]
 alter vtap dc = $&vddc
 alter @vctap[pwl] = [ 0 1 0.2u 1 0.201u 0 ]
 tran 1n 1u 0 5n
-meas tran seli_t avg v(xcore.xdet.seli) from=0.5u to=1u
-meas tran selo_t avg v(xcore.xdet.selo) from=0.5u to=1u
+* select lines active low: the state is 1 - v(sel)/vdd
+meas tran seli_t avg v(xcore.xdet.selib) from=0.5u to=1u
+meas tran selo_t avg v(xcore.xdet.selob) from=0.5u to=1u
 meas tran vdd_t avg v(vdd) from=0.5u to=1u
 meas tran v_tap avg v(tap) from=0.5u to=1u
-let tap_open_seli = seli_t/vdd_t
-let tap_open_selo = selo_t/vdd_t
+let tap_open_seli = 1 - seli_t/vdd_t
+let tap_open_selo = 1 - selo_t/vdd_t
 let tap_open_pin_mv = v_tap*1e3
 print tap_open_seli tap_open_selo tap_open_pin_mv
 alter @vctap[pwl] = [ 0 1 1 1 ]

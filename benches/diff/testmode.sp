@@ -17,7 +17,8 @@ Vp4 rfout_n 0 dc 0 ac 0 portnum 4 z0 50
 
 * TESTER'S TONE
 * Tones in series, each starting on a whole cycle: off, ainj, 2 ainj (6 dB), then cancelled, off again.
-* windows: off, lower, upper, off
+* The tester reads 400-cycle windows 1024 times (tools/testproc.py): a settled level reads the same
+* over 40 cycles once, since transient devices are silent. Windows: off, lower, upper, off.
 .param f0=2.44e9 nlead=10 nset=300 nwin=40 ainj=0.25
 .param t1c={nlead+nwin} t2c={nlead+2*nwin+nset} t3c={nlead+3*nwin+2*nset} t4c={nlead+4*nwin+3*nset}
 Vtlo tlo 0   dc 0 sin(0 {ainj} {f0} {t1c/f0})

@@ -1,4 +1,4 @@
 * the reference follower's gate resistor is gone
 .subckt lna_detector rfin rfout vdet vdetref vb vss
-XRb   vb   fg vss rppd w=0.5u l=38u
+XRhi  vb   hi vss rppd w=0.5u l=1u
 .ends lna_detector

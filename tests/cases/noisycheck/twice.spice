@@ -1,6 +1,6 @@
-* two resistors join vb and fg
+* two resistors join vb and hi
 .subckt lna_detector rfin rfout vdet vdetref vb vss
-XRb   vb   fg vss rppd w=0.5u l=38u
-XRb2  fg   vb vss rppd w=0.5u l=38u
-XRbr  vb   fgr vss rppd w=0.5u l=38u
+XRhi  vb   hi vss rppd w=0.5u l=1u
+XRhi2 hi   vb vss rppd w=0.5u l=1u
+XRho  vb   ho vss rppd w=0.5u l=1u
 .ends lna_detector

@@ -117,7 +117,7 @@ drives tin_p and tin_n in antiphase through its balun, one lna_inject a side, so
 balanced. lna_detector_diff reads a pair of taps at the inputs or at the outputs with a source-coupled
 pair whose common source rises with the square of the differential signal and follows the common
 mode only linearly. The test procedure (tools/testproc.py --diff) reads the gain as Sdd21 - 20
-log|1 + Sdd11|, in the same steps as the single macro.
+log|1 + Sdd11|, in the same steps and repeats as the single macro.
 
 ```
  rfin_p o--pad--[Lg_p lgd]-- lg_p --[Cblk]-- g_p --||M1p  M2p-- drn_p o--+
@@ -136,7 +136,7 @@ log|1 + Sdd11|, in the same steps as the single macro.
 |---|---|
 | rfin_p, rfin_n | RF input pair, 100 Ohm differential |
 | rfout_p, rfout_n | RF output pair, 100 Ohm differential |
-| tin_p, tin_n | test injection pair, driven in antiphase by the tester's balun, 50 Ohm each |
+| tin_p, tin_n | test injection pair, driven in antiphase by the tester's balun, 50 Ohm each, at 0.25 V and then 0.5 V peak EMF a pin |
 | vdet, vdetref, en, tm, tap, iref, vdd, vss, vssls | as dawlet's |
 
 The ports are the architecture's. The macro adds lna_feed, a block of three devices beside lna_bias
@@ -231,9 +231,9 @@ Before the corners count as closed, each block's shortest bench runs once at sev
 specification's ranges allow beside the locked corners: ss at 1.08 V and -40 C with the best passives,
 ff at 85 C at 1.08 V and at 1.32 V, ss with the best passives and ff with the worst at 1.2 V and 27 C,
 and tt at 1.08 V and 85 C and at 1.32 V and -40 C. `make crossings` runs them on the extracted core
-outside CI, and tools/crossings.py writes the record, doc/crossings.md. In the run of 2026-12-25 no
+outside CI, and tools/crossings.py writes the record, doc/crossings.md. In the run of 2026-12-26 no
 binding row was missed and no block stopped working. The input tap's step is closest to its floor,
-105 uV at ff, 1.08 V, 85 C with the best passives against the procedure's 100 uV. The spirals' Q
+120 uV at ss, 1.08 V, -40 C with the best passives against the procedure's 100 uV. The spirals' Q
 stretch rows miss there as they do at ss_hot, and S21 at tt, 1.08 V, 85 C is 11.95 dB, under the
 12 dB that the specification sets at the typical corner (1.2 V, 27 C), where it is met.
 
@@ -288,8 +288,8 @@ signoff/pending, with its reason. CI prints that list.
   Each fault is a patch under tests/faults/ that signoff applies to a copy and rebuilds before it runs
   the row the fault must fail. pdsw_enable_inverted drives the power-down switch's gates with en
   instead of its inverse (s21_typ). bias_replica_one_finger draws the replica with two fingers in
-  place of four (power). rfout_over_input_tap lays rfout's route beside the input tap's inner node, a
-  slip that LVS passes (testmode_isolation). ld_diameter_mistyped types Ld's outer diameter as
+  place of four (power). rfout_over_input_tap draws rfout's pin landing in the detector from the input
+  tap's plate edge, so that it spans both taps' switches, a slip that LVS passes (testmode_isolation). ld_diameter_mistyped types Ld's outer diameter as
   172.5 um for 272.5 um in tools/geometry.toml (model_s21, the model's own S21).
 - signoff/dawlet_core.toml includes signoff/dawlet_core.limits.toml and runs the drawn core's DRC,
   LVS, extraction, LEF abstract, the row core_s21 at every corner, and the rule bench with its rows

@@ -412,6 +412,88 @@ models), at tt unless a corner is named, from the runs named with them.
   hand run with an ideal 20 pF and 5 Ohm did not damp it, 10 Ohm did. mu is 1.04 or more over the
   whole grid at the four corners.
 
+## Test mode: the detector's own noise decides a single reading (both macros)
+- Seen: the testmode bench's new .noise densities of vdet - vdetref at the test-mode operating point,
+  weighted by the tester's reading (testproc --noise), gave the gain's rms error as 2.47 dB (tt),
+  2.31 (ss_hot), 1.52 (ss_cold) and 2.73 dB (ff_cold) on dawlet's extracted core, the input tap's upper
+  step's rms 35 to 63 % of the step; dawlet_diff's schematic 0.75 to 1.35 dB (17 to 31 %). The noisy
+  check (tools/noisycheck.py, the gate resistors' thermal noise put in, one fixed seed a corner) was
+  refused at every corner on both macros: drift 10 to 27 uV against a 1 % bound of about 2 uV, the
+  input tap's law 0.6 to 1.6 dB off (signoff sim of 2026-12-26, every corner, no mismatch samples).
+- Cause: the follower gates are biased through 19.4 kOhm rppd whose thermal noise reaches the gates
+  flat to about 27 MHz (a gate's only capacitance is Cc and its own), and the 40-cycle windows pass
+  that band; the two gate resistors give 91 of the 97 uV rms a step carries at tt, the followers' and
+  sinks' flicker most of the rest. The budget had no share for the detector's noise, and the drift
+  bound came from the noiseless bench.
+- Fix: both detectors' gate bias and sinks redrawn (next notes), and the tester's reading made longer
+  and judged against its noise: 400-cycle windows read 1024 times, the laws' and the drift's bounds
+  widened by 4 times the stated noise of the repeats read; dawlet's levels 1.6 dB higher (0.3 and 0.6 V
+  peak EMF), for margin on its input tap's step.
+
+## Test mode: a gate resistor small enough to be quiet loaded the RF (three attempts, then met)
+- Seen (scratch .noise runs on the schematic, tt, the averaged step's rms for 400-cycle windows and 2
+  repeats; the tap transfer fg/rfin at 2.44 GHz from .ac): 1. Rb and Rbr cut from 19.4 to 4 kOhm:
+  55 uV from 97, fg/rfin 0.67 from 0.69, at 1 kOhm 0.56; the gate's RF source impedance, about 700 Ohm
+  through the tap cap and two switches, sets the smallest resistor. 2. fg and the tap's inner node one
+  node held at vb from fg, PMOS series switches: the same, 45 uV at 4 kOhm, the reference's gate noise
+  gone. 3. The hold at the tap's outer end (ti1), where the source impedance is the tap cap's alone,
+  through a 4u PMOS and 2 squares of rppd: 14 uV at unchanged transfer (0.68), the followers' own
+  flicker now the largest share.
+- Cause: the follower gate is a 0.3 pF node; any resistor on it brings kT/C, flat to 1/(2 pi R C),
+  and a resistor that keeps that out of the reading's band loads the 2.44 GHz tone.
+- Fix: attempt 3, with the reference follower's gate on vb directly and the sinks 13u/1u (their
+  flicker under a quarter of the short sinks'). On the extracted core (signoff sim of 2026-12-26): one
+  repeat's step carries 15.7 to 22.5 uV rms, the tester's reading 0.6 to 0.8 uV; the gain's rms error
+  0.012 to 0.015 dB; isolation 75.4 dB or more. lna_detector_diff takes the same scheme (its own notes
+  below): 8.4 to 11.8 uV for two repeats against 20.9 to 27.0 uV (schematic, every corner).
+
+## Test mode: the new taps' first cut lost 15 dB of isolation and doubled the power-down leakage
+- Seen (schematic, isolation bench): 58 dB at tt and 53 dB at ff_cold against 75 and 69 dB before; at
+  ff, 1.32 V, 85 C the power-down current rose from 0.57 to 1.45 uA.
+- Cause: the drain filter vdf, widened to 137 Ohm for a four-times reference follower, let vdd's RF reach
+  the gate through Cgd; the off tap's wider PMOS switch gates coupled its RF onto an 0.1 pF select line
+  and through the inner switch into fg; in power-down the followers' gates sat at vdd over off sinks.
+- Fix: one reference follower of the detector's size on the old 550-Ohm vdf; select lines RF-grounded
+  by 1 pF; vb switched by tonb and pulled to vss, fg pulled to vss out of test mode. Isolation 76.0
+  (tt) to 68.6 dB (ff_cold) on the schematic, power-down 0.60 uA at ff, 1.32 V, 85 C.
+
+## Test mode: the layout fault no longer broke isolation
+- Seen: the rebased rfout_over_input_tap patch (rfout's route beside the input tap) gave 66.2 to 69.8 dB
+  on the extracted core, over the row's 60 dB.
+- Cause: the redrawn taps shield fg with grounded Metal4, and rfout's TopMetal2 route lies high above
+  the taps: 0.12 fF into the tap nodes.
+- Fix: the planted slip is now a mirroring error in layout/detector.py (rfout's pin landing drawn from
+  the input tap's plate edge, over both taps' switches): 0.34 fF into ti1, isolation 51.7 to 52.8 dB.
+
+## Differential detector: a PMOS hold at the tap rectified its RF
+- Seen: lna_detector's hold (PMOS at the tap's outer end, 2-square rppd to vb): cm_step_ratio -0.061
+  and an input-tap step of 152 uV at tt (short transients of the testmode set-up, 2026-12-26).
+- Cause: the hold's channel, in triode with the tap's whole RF on one terminal, draws a DC current in
+  v^2; the gates have no other DC path, so they settle lower and cs follows them down.
+- Fix: the hold is a 1.2 kOhm rppd at the tap and the PMOS at vb's end, which sees a fifth of the RF:
+  cm_step_ratio 0.105 at tt (0.080 to 0.151 over the corners).
+
+## Differential detector: a hold on the gate cost a quarter of the transfer
+- Seen: a 0.65 kOhm rppd from vb to each gate: tap-to-gate transfer 0.43, against 0.57 with the same
+  hold at the tap's outer end (AC at tt, 2026-12-26).
+- Cause: the hold's RF current runs through both series switches (0.25 kOhm each), a divider with it.
+- Fix: the hold at the tap's outer end. The switches then carry the hold's noise: 3.8 of 10.1 uV at tt.
+
+## Differential detector: small tails broke the settling
+- Seen: 0.36 mA tails (L 1 um): tau 11.8 ns and settle_taus 10.4 at tt (testmode, 2026-12-26), with
+  less current and more tau still to come at ss_hot.
+- Cause: cs's 1/(2 gm) adds to Rf against the meter's 20 pF, and the long tails lose 17 % at 85 C.
+- Fix: 0.61 mA tails (0.51 to 0.88 mA over the corners) and Rf 0.36 kOhm: tau 9.1 to 11.6 ns,
+  settle_taus 10.6 or more.
+
+## Differential detector: vb at vdd took the pair's Vds margin
+- Seen: gates at vdd with Rdf at 160 Ohm: the pair's Vds - Vdsat at ff_cold 0.21 V, against 0.46 V
+  with vb at 0.8 vdd (operating points, 2026-12-26).
+- Cause: the pair's Vds is now its Vgs less Rdf's drop; the old divider gave it 0.2 vdd more and took
+  that from the tails.
+- Fix: Rdf 85 Ohm into 4.9 pF, the same 0.4 ns: 0.31 V at ff_cold, and the tails' margin at ss_cold
+  rose from 0.08 to 0.14 V.
+
 ## Sizing records moved out of the block files
 
 Reasons and figures that the circuit, bench and layout files carried as history, kept here when the
@@ -450,18 +532,3 @@ unless the extracted core is named.
 - layout/stage.py: the source bus (4 um high, Metal1 to TopMetal2, 62 um long, exit from its middle) is short and wide for the extracted stage's match (R26).
 - layout/detector.py: the grounded Metal4 shields over tsum and over fg's riser and bus came with R26.
 - layout/blocks.py: Rch1 (115 um) is drawn as three rppd of a third each in series: LVS merges series resistors, and one body would stand three times taller than the bank.
-
-## Test mode: the detector's own noise decides a single reading (both macros)
-- Seen: the testmode bench's new .noise densities of vdet - vdetref at the test-mode operating point,
-  weighted by the tester's reading (testproc --noise), gave the gain's rms error as 2.47 dB (tt),
-  2.31 (ss_hot), 1.52 (ss_cold) and 2.73 dB (ff_cold) on dawlet's extracted core, the input tap's upper
-  step's rms 35 to 63 % of the step; dawlet_diff's schematic 0.75 to 1.35 dB (17 to 31 %). The noisy
-  check (tools/noisycheck.py, the gate resistors' thermal noise put in, one fixed seed a corner) was
-  refused at every corner on both macros: drift 10 to 27 uV against a 1 % bound of about 2 uV, the
-  input tap's law 0.6 to 1.6 dB off (signoff sim of 2026-12-26, every corner, no mismatch samples).
-- Cause: the follower gates are biased through 19.4 kOhm rppd whose thermal noise reaches the gates
-  flat to about 27 MHz (a gate's only capacitance is Cc and its own), and the 40-cycle windows pass
-  that band; the two gate resistors give 91 of the 97 uV rms a step carries at tt, the followers' and
-  sinks' flicker most of the rest. The budget had no share for the detector's noise, and the drift
-  bound came from the noiseless bench.
-- Fix: later in this note set.

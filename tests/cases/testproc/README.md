@@ -31,3 +31,5 @@ lines give the case's steps and the figures worked out by hand; the test checks 
 | noise_white | clean's readings with white densities of 20 nV/rtHz (input tap) and 40 nV/rtHz (output tap), three points each (testproc --noise) | each step's rms from the closed form for white noise, the gain's rms error from the steps, exit 0 |
 | noise_garbled | the output tap's density with a unit after a number | "not two numbers", exit 2 |
 | noise_falling | the input tap's density with falling frequencies | "the frequencies must be positive and rise", exit 2 |
+| law_noisy | input tap's law 1.14 dB off (steps 50 and 260 uV) | refused at the tester's repeats ("outside the square law: input tap", exit 1); accepted with --repeats 2 (gain 12.83996 dB) |
+| drift_noisy | input tap's off reading moves 50 uV a repeat | refused at the tester's repeats ("drift: input tap", exit 1); accepted with --repeats 2 (gain 13.97940 dB) |
