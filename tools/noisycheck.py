@@ -250,8 +250,10 @@ def deck(header, netlist, root, macro, vdd, vinj):
              ".option reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap trtol=100",
              ".control",
              "set num_threads=1",
-             "option reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap trtol=100",
-             DIFF_SP if diff else SINGLE_SP]
+             # the testmode bench's tolerances: its S-parameters at the sparam bench's, its transients tight
+             "option reltol=1e-4 vntol=1e-6 abstol=1e-12",
+             DIFF_SP if diff else SINGLE_SP,
+             "option reltol=1e-6 vntol=1e-9 abstol=1e-13 method=trap trtol=100"]
     names = []
     for tap, level in (("in", 0), ("out", vdd)):
         meas, tap_names = measures(tap)

@@ -465,6 +465,20 @@ models), at tt unless a corner is named, from the runs named with them.
 - Fix: the planted slip is now a mirroring error in layout/detector.py (rfout's pin landing drawn from
   the input tap's plate edge, over both taps' switches): 0.34 fF into ti1, isolation 51.7 to 52.8 dB.
 
+## Test mode: the amplifier-mode operating point fell back on five ss_cold samples
+- Seen: CI's sign-off runs of 2026-12-26 (f0b7727) noted that the testmode bench's amplifier-mode
+  operating point converged only by ngspice's transient fallback in dawlet's ss_cold samples 3 and 9
+  and dawlet_diff's samples 4, 12 and 16, with a singular matrix at lna_inject's vch or its resistor
+  chain; the redrawn detector's devices had moved the mismatch draws.
+- Cause: the amplifier-mode S-parameters ran at the transients' tolerances (reltol 1e-6, abstol
+  0.1 pA), where gmin stepping failed at these draws.
+- Fix: the S-parameter run at the sparam bench's tolerances (reltol 1e-4), the transients' set after
+  it. The five decks, amplifier mode alone, then converge by gmin stepping and give S21 (Sdd21)
+  within 0.001 dB and S11 (Sdd11) within 0.08 dB of the fallback's figures (hand runs, 2026-12-26).
+  The testmode bench at ss_cold with 9 samples (dawlet) and 16 (dawlet_diff) then ran with no
+  fallback, and dawlet's samples 3 and 9 read gain errors within 0.0002 dB of CI's (signoff sim of
+  2026-12-26).
+
 ## Differential detector: a PMOS hold at the tap rectified its RF
 - Seen: lna_detector's hold (PMOS at the tap's outer end, 2-square rppd to vb): cm_step_ratio -0.061
   and an input-tap step of 152 uV at tt (short transients of the testmode set-up, 2026-12-26).
