@@ -105,21 +105,22 @@ datasheet:
 
 # TYPICAL CHARACTERISATION
 # Every bench once at tt into build/char/ (dawlet_diff's without its mismatch samples). signoff sim
-# exits 1 for a missed row too, so a bench fails the make only when it prints no value.
+# exits 1 for a missed row too, so a bench fails the make only when it prints no value; a grid bench
+# (package) tags its lines with its point after the corner.
 characterise: models extracted
 	@mkdir -p build/char
 	@status=0; for b in $(BENCHES); do \
 	    echo "== $$b (tt, extracted core)"; \
 	    signoff sim $(CONFIG) $$b --corner tt > build/char/$$b.txt 2>&1; \
 	    cat build/char/$$b.txt; \
-	    if ! grep -q "^$$b tt: [a-z0-9_]*=" build/char/$$b.txt || grep -qi "not measured\|gave no value" build/char/$$b.txt; then \
+	    if ! grep -q "^$$b tt[^:]*: [a-z0-9_]*=" build/char/$$b.txt || grep -qi "not measured\|gave no value" build/char/$$b.txt; then \
 	        echo "characterise: $$b gave no value at tt (build/char/$$b.txt)"; status=1; fi; \
 	done; \
 	for b in $(DIFF_BENCHES); do \
 	    echo "== dawlet_diff $$b (tt, schematic core)"; \
 	    signoff sim $(DIFF_CONFIG) $$b --corner tt --samples 0 > build/char/diff_$$b.txt 2>&1; \
 	    cat build/char/diff_$$b.txt; \
-	    if ! grep -q "^$$b tt: [a-z0-9_]*=" build/char/diff_$$b.txt || grep -qi "not measured\|gave no value" build/char/diff_$$b.txt; then \
+	    if ! grep -q "^$$b tt[^:]*: [a-z0-9_]*=" build/char/diff_$$b.txt || grep -qi "not measured\|gave no value" build/char/diff_$$b.txt; then \
 	        echo "characterise: dawlet_diff $$b gave no value at tt (build/char/diff_$$b.txt)"; status=1; fi; \
 	done; exit $$status
 

@@ -4,14 +4,16 @@ Dawlet design review
 We keep one row per finding of the design reviews: R1 to R12 from the review of the plan, the
 second review's case, R13 to R23 from the review of the first landing, R24 to R28 from the review of
 the drawn-core plan and R29 to R42 from the review of the drawn core and the model; T1 is the report
-on the test mode's reading noise. D1 to D4 are from the review of the differential plan; their
-figures come from ``signoff run signoff/dawlet_diff.toml`` of 2026-12-26 on the differential core's
-schematic (junction areas and estimated wire loads; the core is not drawn yet).
+on the test mode's reading noise. D1 to D4 are from the review of the differential plan.
 
 Figures come from the release run of ``signoff run --release signoff/dawlet.toml`` of 2026-12-25 on
 the extracted core (reduced extraction, spirals and pads as 2-pi models) unless the row names another
-run. "Spiral models" marks the inductors bench on the models alone, "model" the Verilog-A model fitted
-on the extracted core, "schematic" a run on the block netlists.
+run. The test mode's rows (R1 to R3, R7, R8, the second review's case and R40) come from CI's
+``signoff run signoff/dawlet.toml`` of 2026-12-26 on commit 2ca96e2, the detector as redrawn for T1,
+and D1 to D4 from the same CI's ``signoff run signoff/dawlet_diff.toml`` on the differential core's
+schematic (junction areas and estimated wire loads; the core is not drawn yet). "Spiral models" marks
+the inductors bench on the models alone, "model" the Verilog-A model fitted on the extracted core,
+"schematic" a run on the block netlists.
 
 Severity: serious (a requirement or a row fails, or an integrator's ordinary case breaks), moderate
 (a margin or a view is wrong), minor (form or cost).
@@ -29,18 +31,18 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - Test mode reads S21/(1+S11); an S11 of -15 dB moves the reading by 1.7 dB
      - serious
      - Re Zin held at 50 Ohm, abs(S11) under 0.07 at 2.44 GHz at every corner
-     - sparam s11_db: -23.8 dB worst (ff_cold); testmode row, 0.144 dB worst
+     - sparam s11_db: -24.0 dB worst (ff_cold); testmode row, 0.126 dB worst (ff_cold)
    * - R2
      - A 40 dB leak from rfout adds 0.6 dB to the input tap's reading
      - serious
      - Series-shunt-series switch per tap, tap wiring away from rfout, 60 dB from rfout to the
        follower's gate
-     - own row testmode_isolation: 64.1 dB worst (ss_hot); layout fault rfout_over_input_tap
+     - own row testmode_isolation: 75.4 dB worst (ff_cold); layout fault rfout_over_input_tap
    * - R3
      - An unbypassed follower barely detects; the input tap's step sits under ngspice's tolerance
      - serious
      - Source bypass, gain from the upper level, reltol 1e-6, matched reference follower on vdetref
-     - own row testmode_step: 137 uV worst (ff_cold); testproc refuses a step under its floor
+     - own row testmode_step: 158 uV worst (ff_cold); testproc refuses a step under its floor
        (pytest)
    * - R4
      - Spiral models frozen at the typical sheet resistance
@@ -61,13 +63,13 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - Test-mode transients would overrun CI
      - moderate
      - Filter time constant 50 ns or less, each testmode run under 2 minutes
-     - own rows testmode_tau (10.7 ns worst) and testmode_settle (11.5 time constants worst); CI time
+     - own rows testmode_tau (10.3 ns worst) and testmode_settle (11.9 time constants worst); CI time
        in the README
    * - R8
      - The injection switch passes a signal centred on 0 V and compresses
      - serious
      - Switch channel at a defined DC level, injection compression 0.05 dB or less
-     - own row testmode_injection: 0.0164 dB worst (ff_cold)
+     - own row testmode_injection: 0.0166 dB worst (ff_cold)
    * - R9
      - Gain, compression and tap span do not close at Q 10
      - moderate
@@ -92,7 +94,7 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - Mismatch samples at tt only while the test-mode row covers every corner
      - serious
      - The 16 samples run at every corner
-     - own row testmode_mismatch_corners: 0.206 dB worst (ff_cold, sample 7)
+     - own row testmode_mismatch_corners: 0.222 dB worst (ff_cold, sample 5)
    * - R13
      - Spiral resistors naming ``temper`` are noiseless, flattering the NF by 0.6 dB
      - serious
@@ -240,9 +242,10 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
        fallback
      - moderate
      - The bench's current tolerance raised from 1 fA to 0.1 pA: the off tap's outer node and the
-       extraction's floating resistor bodies are held by 1e15 Ohm or leakage alone
-     - the release run: none of the testmode bench's 68 runs fell back, the 16 samples at ss_cold
-       included
+       extraction's floating resistor bodies are held by 1e15 Ohm or leakage alone; the
+       amplifier-mode S-parameters at the sparam bench's reltol, 1e-4
+     - CI's runs: none of the testmode bench's 68 runs fell back on either macro, the 16 samples at
+       ss_cold included
    * - R41
      - The input tap's step falls to about 105 uV at ff with the best passives at 85 C (floor 100 uV);
        a comment claimed 170 uV at every corner
@@ -256,7 +259,7 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - make installs requirements.txt on first use; a bench with no value fails the make
      - ``make`` with the packages absent
    * - T1
-     - Detector noise: one gain reading 1.5 to 2.7 dB rms from S21; good parts refused
+     - Detector noise: one reading 1.5 to 2.7 dB rms from S21 (old detector); good parts refused
      - serious
      - Gates held quiet at the taps; 400-cycle windows read 1024 times; rules widened by 4 sigma
      - testmode_noise_* and testmode_noisy rows, both macros
@@ -272,21 +275,21 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - A single-sided injection puts vc = vd/2 on the taps, which the pair rectifies: +1.5 to +2 dB
      - serious
      - Balanced injection, tin_p and tin_n in antiphase, one lna_inject a side; the pair's common
-       source follows the common mode (0.7 mA tails); abs(Sdd11) under 0.07 at 2.44 GHz
-     - testmode: cm_step_ratio 0.089 to 0.107 (vssls through 0.5 nH); gain error 0.32 dB worst at
-       the corners, 0.44 dB over the mismatch samples; sdd11_typ row, -23.7 dB at ss_hot
+       source follows the common mode (0.61 mA tails); abs(Sdd11) under 0.07 at 2.44 GHz
+     - testmode: cm_step_ratio 0.080 to 0.151 (vssls through 0.5 nH); gain error 0.24 dB worst at
+       the corners, 0.34 dB over the mismatch samples; sdd11_typ row, -23.5 dB at ss_hot
    * - D3
      - The pair's step is a quarter of the follower's: 34 to 64 uV on the input tap (floor 100 uV)
      - serious
      - The balanced drive doubles vd at the same swing a switch
-     - testmode_step 169 uV worst (ff_cold); testmode_injection 0.024 dB worst
+     - testmode_step 158 uV worst (ff_cold); testmode_injection 0.024 dB worst
    * - D4
      - The differential benches push CI past its 30 minutes
      - minor
      - One testmode run timed first (3 min 8 s at tt on the schematic, one thread); the filter
-       stays near 10 ns (9.5 to 11.4 ns), the settle windows are the settle row's 10 time constants
+       stays near 10 ns (9.1 to 11.6 ns), the settle windows are the settle row's 10 time constants
        at ss_hot; a third transient, a common-mode one, runs only to the first level's window; no row
        left CI
-     - the sign-off run: 1878 s of spec on 8 cores (31 min 18 s of wall time, 242 min of CPU);
+     - CI's sign-off run: 2820 s of spec on 8 cores, the reading-noise rows (T1) included;
        .ci/run's time in the README
 

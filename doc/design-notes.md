@@ -479,6 +479,13 @@ models), at tt unless a corner is named, from the runs named with them.
   fallback, and dawlet's samples 3 and 9 read gain errors within 0.0002 dB of CI's (signoff sim of
   2026-12-26).
 
+## make: characterise failed on the package benches
+- Seen: `make characterise` of 2026-12-26 ran every bench and exited 1: "package gave no value at tt",
+  for both macros, though both package runs had printed their figures.
+- Cause: the check looked for "package tt: " and a grid bench tags each line with its point after the
+  corner ("package tt lsup=0.3n lvss=0: "); CI's make test does not characterise, so nothing caught it.
+- Fix: the check takes any tag after the corner; the same run's output then passes it.
+
 ## Differential detector: a PMOS hold at the tap rectified its RF
 - Seen: lna_detector's hold (PMOS at the tap's outer end, 2-square rppd to vb): cm_step_ratio -0.061
   and an input-tap step of 152 uV at tt (short transients of the testmode set-up, 2026-12-26).
