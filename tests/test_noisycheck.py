@@ -94,20 +94,21 @@ def test_the_windows_average_into_the_testers_readings():
     avg = noisycheck.averaged(windows)
     assert avg["in_off"] == pytest.approx(sum(1.0 + 0.5 * k for k in range(n)) / n)
     assert avg["in_off2"] == pytest.approx(sum(1.0 + 0.5 * k for k in range(1, n + 1)) / n)
-    steps = noisycheck.steps_of(avg)
+    steps = testproc.corrected(avg)[0]
     assert steps["in", "lo"] == pytest.approx(sum(0.2 * k for k in range(1, n + 1)) / n)
     assert steps["in", "up"] == pytest.approx(sum(0.8 * k for k in range(1, n + 1)) / n)
     assert steps["out", "up"] == pytest.approx(10 * sum(0.8 * k for k in range(1, n + 1)) / n)
 
 
 def test_the_steps_are_testprocs():
-    """The steps read back (also for a refused reading) equal the procedure's own, drift corrected."""
+    """The steps noisycheck reads back (testproc.corrected, also for a refused reading) equal the
+    procedure's printed ones, drift corrected."""
     folder = os.path.join(ROOT, "tests", "cases", "testproc", "drift_linear")
     readings = testproc.read_values(os.path.join(folder, "testmode_readings.txt"))
     sparams = testproc.read_values(os.path.join(folder, "testmode_sp.txt"))
     figures, errors = testproc.judge(readings, sparams)
     assert errors == []
-    steps = noisycheck.steps_of({k: float(v) for k, v in readings.items()})
+    steps = testproc.corrected({k: float(v) for k, v in readings.items()})[0]
     fig = dict(figures)
     for tap in ("in", "out"):
         for level in ("lo", "up"):

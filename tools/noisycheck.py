@@ -270,12 +270,6 @@ def deck(header, netlist, root, macro, vdd, vinj):
     return "\n".join(lines), names
 
 
-def steps_of(readings):
-    """The drift-corrected steps (V) of the tester's readings, as testproc takes them."""
-    return {(tap, level): readings[f"{tap}_{level}"] - (readings[f"{tap}_off"] + testproc.BASELINE[level] * (
-        readings[f"{tap}_off2"] - readings[f"{tap}_off"])) for tap in ("in", "out") for level in ("lo", "up")}
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--diff", action="store_true", help="the differential macro (dawlet_diff)")
@@ -312,7 +306,7 @@ def main(argv=None):
     figures, errors = testproc.judge(readings, sparams, diff=args.diff, repeats=REPEATS)
     for e in errors:
         print(f"noisycheck: refused: {e}", file=sys.stderr)
-    steps = steps_of(values)
+    steps = testproc.corrected(values)[0]
     s = {k: float(v) for k, v in sparams.items()}
     s21 = math.hypot(s["sdd21_re" if args.diff else "s21_re"], s["sdd21_im" if args.diff else "s21_im"])
     gain = 10 * math.log10(steps["out", "up"] / steps["in", "up"]) if min(steps.values()) > 0 else float("nan")

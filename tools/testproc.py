@@ -170,6 +170,17 @@ def number(values, name, where, errors, limit=None):
     return x
 
 
+def corrected(r):
+    """The drift-corrected steps {(tap, level): V} of the readings r (numbers), and each tap's drift
+    off2 - off (V)."""
+    steps, drift = {}, {}
+    for tap in ("in", "out"):
+        drift[tap] = r[f"{tap}_off2"] - r[f"{tap}_off"]
+        for level in ("lo", "up"):
+            steps[tap, level] = r[f"{tap}_{level}"] - (r[f"{tap}_off"] + BASELINE[level] * drift[tap])
+    return steps, drift
+
+
 def judge(readings, sparams, rfile="readings", sfile="sp", diff=False, repeats=REPEATS):
     """Apply the rules to readings averaged over `repeats` repeats (diff: the differential macro's
     names, detector range and stated noise). Returns (figures, errors): figures is an ordered list of
@@ -195,12 +206,8 @@ def judge(readings, sparams, rfile="readings", sfile="sp", diff=False, repeats=R
         errors.append(f"out of range: |{s11_name}| = {math.hypot(s11['s11_re'], s11['s11_im']):g} in "
                       f"{sfile}: wanted under 1")
 
-    steps, drift = {}, {}
+    steps, drift = corrected(r)
     for tap in ("in", "out"):
-        off = r[f"{tap}_off"]
-        drift[tap] = r[f"{tap}_off2"] - off
-        for level in ("lo", "up"):
-            steps[tap, level] = r[f"{tap}_{level}"] - (off + BASELINE[level] * drift[tap])
         up = steps[tap, "up"]
         bound = DRIFT_MAX * abs(up) + ALLOWANCE * NOISE_OFF_V[macro] / repeats
         if abs(drift[tap]) > bound:
@@ -308,18 +315,18 @@ def reading_noise(freq, density, level, repeats=REPEATS, **timing):
     wins, period = windows(**timing)
     top = min(freq[-1], 100 / (wins[0][1] - wins[0][0]))
 
-    def power(f):
-        log_s = np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2))
-        return np.exp(log_s) * one_repeat(f, level, **timing)
+    def psd(f):
+        return np.exp(np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-300) ** 2)))
 
     fine = np.linspace(0, 1, 32 * max(repeats, 32) + 1)
     low = fine[1:] / period
-    total = np.trapezoid(np.concatenate(([0.0], power(low) * repeat_kernel(fine[1:], level, repeats))),
+    total = np.trapezoid(np.concatenate(([0.0], psd(low) * step_transfer(low, level, repeats, **timing))),
                          fine / period)
     aliases = np.arange(1, max(int(math.ceil(top * period)), 1) + 1)
     u = np.linspace(0, 1, 1025)
     f = (aliases[:, None] + u[None, :]) / period
-    folded = np.where(f <= top, power(np.minimum(f, top)), 0.0).sum(axis=0)
+    g = np.minimum(f, top)
+    folded = np.where(f <= top, psd(g) * one_repeat(g, level, **timing), 0.0).sum(axis=0)
     total += np.trapezoid(np.interp(fine, u, folded) * repeat_kernel(fine, level, repeats), fine) / period
     return math.sqrt(total)
 
