@@ -4,7 +4,9 @@ Dawlet design review
 We keep one row per finding of the design reviews: R1 to R12 from the review of the plan, the
 second review's case, R13 to R23 from the review of the first landing, R24 to R28 from the review of
 the drawn-core plan and R29 to R42 from the review of the drawn core and the model; T1 is the report
-on the test mode's reading noise. D1 to D4 are from the review of the differential plan.
+on the test mode's reading noise, its figures from signoff sim of 2026-12-26 on the old detector
+(dawlet extracted, testmode bench with testproc --noise). D1 to D4 are from the review of the
+differential plan.
 
 Figures come from the release run of ``signoff run --release signoff/dawlet.toml`` of 2026-12-25 on
 the extracted core (reduced extraction, spirals and pads as 2-pi models) unless the row names another
