@@ -179,7 +179,7 @@ Severity: serious (a requirement or a row fails, or an integrator's ordinary cas
      - CI will not fit on extracted netlists
      - moderate
      - The macro's rows on a reduced extraction (fingers joined), checked against the full one at tt
-     - .ci/run's wall and CPU time in the README
+     - .ci/run's wall and CPU time in the README; 120 minutes on 2 cores unmet (signoff/pending)
    * - R29
      - tests/test_extract.py compares generated numbers byte for byte, which follow the BLAS kernel
      - moderate

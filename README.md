@@ -330,9 +330,9 @@ CI's runs of 2026-12-26 on commit 2ca96e2, on this machine's 8 cores, gave these
 
 What else stays open is listed in signoff/pending with its figure. It holds spiral_ladder_l_inf (the
 spiral models' skin ladder, 1.46 times the trace's internal inductance against a bound of 1, unmet
-after analysis), the review's repairs that are later work, and the differential core's layout. The table
-above also prints the stretch rows missed: the Q of Lg and Ls at ss_hot, the Q of Ld at every corner
-but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
+after analysis), the review's repairs that are later work, the differential core's layout, and CI's
+time on 2 cores. The table above also prints the stretch rows missed: the Q of Lg and Ls at ss_hot,
+the Q of Ld at every corner but ff_cold, and package_s21, 8.94 dB at ss_hot with vss through 0.5 nH.
 
 ## CI
 
@@ -344,8 +344,10 @@ listed miss, the macro's sign-off SIGNOFF PASS (40 rows in 1932 s, 4 faults in 1
 SIGNOFF OPEN on the two rule rows, and the differential macro's SIGNOFF PASS (35 rows in 2820 s). No
 other simulation ran during it. dawlet_diff's rows take about 47 minutes of that on 8 cores, most of
 it the testmode bench's 68 runs of two tap transients and a common-mode one, each with its
-reading-noise analysis; no row was left out to save time. A 2-core machine would take about 4.5
-hours at that CPU time, past CI's 120 minutes; none was run.
+reading-noise analysis; no row was left out to save time. A second run, on a clean clone of 51323d7
+started 2026-12-27 00:20 UTC (CPU time not measured), gave the same verdicts and figures in 106 min
+51 s of wall time (40 rows in 2660 s, 35 in 3615 s). A 2-core machine would take about 4.5 hours at
+the first run's CPU time, past CI's 120 minutes; none was run (signoff/pending, ci_two_cores).
 
 ## Commands
 
