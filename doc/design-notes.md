@@ -553,3 +553,13 @@ unless the extracted core is named.
 - layout/stage.py: the source bus (4 um high, Metal1 to TopMetal2, 62 um long, exit from its middle) is short and wide for the extracted stage's match (R26).
 - layout/detector.py: the grounded Metal4 shields over tsum and over fg's riser and bus came with R26.
 - layout/blocks.py: Rch1 (115 um) is drawn as three rppd of a third each in series: LVS merges series resistors, and one body would stand three times taller than the bank.
+
+## CI: about 4.5 hours on 2 cores against the 120 minutes allowed (unmet)
+- Seen: .ci/run on a clean clone of 2ca96e2 (2026-12-26): 80 min 38 s and 544 min of CPU on 8
+  cores, so about 4.5 hours on 2; on 51323d7 (2026-12-27) 106 min 51 s on 8 cores, same figures.
+  No run on 2 cores was made.
+- Cause: the two testmode benches (68 runs each: two tap transients, in dawlet_diff a common-mode
+  one too, each with its reading-noise analysis) take most of the CPU; the reading-noise rows of the
+  test-mode repair added about a third (405 min of CPU on 1ececdb).
+- Attempts recorded: one, R28's (20 ps largest step, the isolation AC run in a deck of its own), which
+  cut the time on 8 cores; none aimed at 2 cores. It stands in signoff/pending (ci_two_cores).
